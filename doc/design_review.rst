@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked cases by hand from the kit's model files and reported the faults below, each with its failing case. A second reading of the plan later added the cases S1 to S3. Nothing in either reading was simulated. The table keeps each finding with its fix and the bench or test that covers it in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Lock at a 2.5 MHz reference: a loop sized for 10 MHz crosses over at f_ref/6.6 with about 29 degrees of margin after the sampling lag, and worse where Kvco must be 30 to 50 MHz/V.
+     - high
+     - The loop bandwidth follows the reference: Icp is a multiple of the tuning current plus a small floor and R1 a fixed ratio of the tuning resistor. C1 is held at the tuning knee while ``en`` is low.
+     - ``lock`` at 2.5 and 10 MHz at every corner (lock time, phase error, Vtune overshoot); ``ring`` prints Kvco at both points.
+   * - R2
+     - Trim span below 90 degrees at a 10 MHz tone: the first line-current range left 16.8 degrees against 20.
+     - high
+     - Line current I_ring (0.70 + 0.80 code/127).
+     - ``span`` at every corner, tones of 2.5, 5 and 10 MHz, measured from the tone before its 1 kOhm source resistor to the quad gates.
+   * - R3
+     - A single-pole averager cannot both filter and settle within a 32-cycle search step, so the search keeps a wrong bit and ends 6 to 12 LSB off.
+     - high
+     - Two RC sections near 250 kHz, cleared differentially for the first two reference cycles of each step. The model will carry the averager, the clear and the step timing.
+     - RTL testbench ``tests/rtl/sar_tb.sv`` (all 128 best codes against a stand-in comparator, clear in the first two cycles of each step); the model's self-checking bench and the calibration-mode transistor deck are not built yet (pending).
+   * - R4
+     - Residual over 20 seeds: 1% master mirrors give 4.1 degrees at 3 sigma. A degree of the bit (69 ps) taken for a degree of the tone (278 ps at 10 MHz) reads residuals four times too large.
+     - medium
+     - Master mirrors at 0.5% current sigma. Phase is always 360 times delay over the ring period of the same run.
+     - ``tests/test_measure.py`` (25.000 ns at 10 MHz reads 90.0 degrees, 25.278 ns reads 91.0, swapped I and Q flip the sign, a factor of 2 is caught, missing and garbled waveforms fail); ``cal`` with 20 seeds.
+   * - R5
+     - Simulation time: the rows' runs and a whole sequence from enable exceed the CI aim.
+     - medium
+     - The whole-sequence run is ``make system`` with its result recorded, not a CI row. DAC current comes from operating points and line delay from one edge pair per code.
+     - CPU time per bench and CI wall time, recorded in the README.
+   * - R6
+     - The first bits after calibration: line Q still carries the calibration source and cell B's tail restarts for about 0.3 us, so bits at phase 0 fall on offset.
+     - medium
+     - The logic drops ``cal``, waits 8 reference cycles, then raises ``done``. ``dout`` is valid from the first full bit after ``done``.
+     - RTL testbench (``done`` exactly 8 cycles after the last step); ``system`` counts bits from ``done``.
+   * - R7
+     - ``tuning_low``: at the bottom of the window the ring is stopped, so the row reads 0 MHz and shows nothing, or finds no edge.
+     - medium
+     - Vtune swept in 50 mV steps, edges counted over a fixed time (no edge is a valid 0 MHz). The lowest running frequency is printed too, and a frequency that falls as Vtune rises is counted.
+     - ``ring`` at every corner.
+   * - L1
+     - The ss_cold Gilbert stack summed to 1.10 V against 1.08 V.
+     - low
+     - Input pair in weak inversion with VSG at most 0.55 V.
+     - ``prbs40`` at ss_cold.
+   * - L2
+     - Calibration switches have about 0.15 V of overdrive at 0.35 V and ss_cold.
+     - low
+     - Sized for under 200 ohm there, with matching switches held in data position on the other inputs.
+     - ``span`` and ``prbs`` at ss_cold (the prbs line-delay search runs through the switches).
+   * - L3
+     - ``cmp`` crosses from the bit clock into the reference clock domain, and a search can end at a rail.
+     - low
+     - Two-flop synchroniser on ``cmp`` and a ``railed`` output.
+     - RTL testbench (best codes 0 and 127 raise ``railed``); a stuck comparator case in the model's bench is pending.
+   * - L4
+     - At carrier phase 0 after a bit reversal the output clears 15 mV only in the last 4 to 5 ns of a 25 ns bit.
+     - low
+     - Benches sample at 0.9 Tb and print the smallest decision margin.
+     - ``prbs40`` and ``prbs10`` print ``margin_mv``.
+   * - L5
+     - DAC units are in weak inversion at the 2.5 MHz tuning current.
+     - low
+     - Units sized there. DNL measured at the 2.5 and 10 MHz tuning currents.
+     - ``dac``.
+   * - L6
+     - The ring's single-ended loop has an even number of inversions, so a latched state is possible.
+     - low
+     - See S2.
+     - ``lock`` from a supply ramp at every corner.
+   * - S1
+     - At 40 Mb/s and ss_cold, a -90 degree bit followed by a +90 degree bit with the carrier at -13 degrees and lines 5 degrees long. Limiting weak-inversion input pairs shrink the 166 mV Q - I difference at 0.9 Tb to about 9 mV, below the comparator's need.
+     - high
+     - Split tails with rppd degeneration between the input pair's sources, so the signal inputs stay nearly linear to 300 mV.
+     - ``benches/mixer.sp`` (carrier phases of +13 and -13 degrees with the quad drive 5 degrees late); a prbs row at those phases is not yet in the configuration.
+   * - S2
+     - Twelve pseudo-differential stages close one loop of 24 inverters. A state with both outputs of each stage equal, alternating from stage to stage, can be stable, and a supply ramp leads to it. The PFD then drives Vtune to the top.
+     - high
+     - While ``en`` is low, the force device of ring stage 0 holds its outputs complementary. The same device, tied off, sits in every other ring and line stage.
+     - ``lock`` starts from a supply ramp with no initial conditions.
+   * - S3
+     - The ``cal`` deck contains neither the calibration source nor the calibration switches, so a calibration path that passes too little signal, or delays the limiter differently from a real tone, goes unseen.
+     - high
+     - ``cal`` will drive ``calsine`` and ``calmux`` from the ring at every corner and check that the averaged product changes sign within 2 LSB of the searched code.
+     - Pending until the ``cal`` bench carries the calibration path.

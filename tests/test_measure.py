@@ -1,0 +1,149 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
+
+from qshift.measure import (MeasureError, crossings, delay, lag_deg, period, phase_deg,
+                            read_wrdata, sign_change, worst, wrap_deg)
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def tone(frequency, shift_s, stop=1e-6, points=20001):
+    t = np.linspace(0.0, stop, points)
+    return t, np.sin(2 * math.pi * frequency * (t - shift_s))
+
+
+# phase of a delay
+
+def test_quarter_period_at_10mhz_is_90_degrees():
+    assert phase_deg(25.000e-9, 100e-9) == pytest.approx(90.0, abs=0.05)
+
+
+def test_one_degree_is_278_ps_at_10mhz():
+    assert phase_deg(25.278e-9, 100e-9) == pytest.approx(91.0, abs=0.05)
+
+
+def test_phase_catches_a_factor_of_two():
+    assert abs(phase_deg(25e-9, 100e-9) - 2 * phase_deg(12.5e-9, 100e-9)) < 1e-9
+    assert abs(phase_deg(25e-9, 100e-9) - 180.0) > 45.0
+
+
+def test_phase_rejects_bad_period():
+    with pytest.raises(MeasureError):
+        phase_deg(25e-9, 0.0)
+    with pytest.raises(MeasureError):
+        phase_deg(float("nan"), 100e-9)
+
+
+# tones of known phase offset
+
+def test_delayed_tone_reads_its_shift():
+    t, i = tone(10e6, 0.0)
+    _, q = tone(10e6, 25e-9)
+    assert period(t, i, 0.0) == pytest.approx(100e-9, rel=1e-4)
+    assert lag_deg(t, i, q, 100e-9) == pytest.approx(90.0, abs=0.05)
+
+
+def test_tone_one_degree_late():
+    t, i = tone(10e6, 0.0)
+    _, q = tone(10e6, 25.278e-9)
+    assert lag_deg(t, i, q, 100e-9) == pytest.approx(91.0, abs=0.05)
+
+
+def test_swapped_iq_flips_the_sign():
+    t, i = tone(10e6, 0.0)
+    _, q = tone(10e6, 25e-9)
+    assert lag_deg(t, q, i, 100e-9) == pytest.approx(-90.0, abs=0.05)
+
+
+def test_inverted_q_reads_the_other_quadrature():
+    t, i = tone(10e6, 0.0)
+    _, q = tone(10e6, 25e-9)
+    assert lag_deg(t, i, -q, 100e-9) == pytest.approx(-90.0, abs=0.05)
+
+
+def test_rising_and_falling_edges_differ():
+    t = np.linspace(0.0, 1.0, 1001)
+    v = np.where((t > 0.25) & (t < 0.75), 1.0, 0.0)
+    assert crossings(t, v, 0.5, "rise")[0] == pytest.approx(0.2505, abs=1e-3)
+    assert crossings(t, v, 0.5, "fall")[0] == pytest.approx(0.7505, abs=1e-3)
+    assert len(crossings(t, v, 0.5, "both")) == 2
+
+
+def test_delay_between_square_edges():
+    t = np.linspace(0.0, 200e-9, 20001)
+    a = np.where((t % 100e-9) < 50e-9, 1.2, 0.0)
+    b = np.where(((t - 30e-9) % 100e-9) < 50e-9, 1.2, 0.0)
+    assert delay(t, a, b, 0.6, 0.6, "fall") == pytest.approx(30e-9, abs=0.05e-9)
+
+
+# picking a worst
+
+@pytest.mark.parametrize("values, expected", [
+    ([1.5, -3.0, 2.0], -3.0),
+    ([2.0, -3.0, 1.5], -3.0),
+    ([-0.5, 4.0], 4.0),
+    ([4.0, -0.5], 4.0),
+])
+def test_worst_in_both_orders(values, expected):
+    assert worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        worst([])
+
+
+# crossing code of the calibration output
+
+def test_sign_change_interpolates():
+    assert sign_change([60, 61, 62], [-2.0, -1.0, 3.0]) == pytest.approx(61.25)
+
+
+def test_sign_change_in_both_orders():
+    assert sign_change([62, 60, 61], [-3.0, 2.0, 1.0]) == pytest.approx(61.25)
+
+
+def test_sign_change_missing_fails():
+    with pytest.raises(MeasureError):
+        sign_change([1, 2, 3], [1.0, 2.0, 3.0])
+
+
+def test_wrap():
+    assert wrap_deg(270.0) == pytest.approx(-90.0)
+    assert wrap_deg(-190.0) == pytest.approx(170.0)
+
+
+# missing or garbled waveforms
+
+def test_wrdata_reads_a_file():
+    vectors = read_wrdata(os.path.join(CASES, "tone_90deg.txt"))
+    period_s = period(vectors["time"], vectors["v(i)"], 0.0)
+    assert period_s == pytest.approx(100e-9, rel=1e-3)
+    assert lag_deg(vectors["time"], vectors["v(i)"], vectors["v(q)"], period_s) == pytest.approx(90.0, abs=0.5)
+
+
+def test_missing_file_fails():
+    with pytest.raises(MeasureError):
+        read_wrdata(os.path.join(CASES, "no_such_file.txt"))
+
+
+def test_garbled_file_fails():
+    with pytest.raises(MeasureError):
+        read_wrdata(os.path.join(CASES, "garbled.txt"))
+
+
+def test_header_only_fails():
+    with pytest.raises(MeasureError):
+        read_wrdata(os.path.join(CASES, "header_only.txt"))
+
+
+def test_flat_waveform_has_no_period():
+    t = np.linspace(0.0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        period(t, np.zeros_like(t), 0.5)
