@@ -1,5 +1,7 @@
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+# the machine's environment names another kit, so this one is forced
+override PDK := ihp-sg13g2
+export PDK
 PYTHON ?= python3
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -11,6 +13,7 @@ LEAF_NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 CORE_PARTS := spice/core.spice spice/ring.spice spice/line.spice build/xschem/delaycell.spice build/xschem/tuning.spice
 
 .PHONY: all netlist check test sim cal system clean
+.DELETE_ON_ERROR:
 
 all: netlist
 
@@ -23,6 +26,7 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/xschem --netlist_filename $*.spice $<
 	@test -s $@ && echo >> $@
+	@if grep -q 'IS MISSING' $@; then echo "$@: a symbol is missing"; rm -f $@; exit 1; fi
 
 # the drawn core and everything below it, as one schematic view
 build/spice/core.spice: $(CORE_PARTS)
@@ -54,3 +58,10 @@ check: netlist test
 sim: netlist
 	signoff sim signoff/qshift.toml prbs$(RATE) --corner $(CORNER)
 	$(PYTHON) benches/eye.py build/signoff/qshift.sim.prbs$(RATE)/spec/prbs$(RATE) doc/eye_prbs$(RATE)_$(CORNER).png
+
+cal: netlist
+	signoff sim signoff/qshift.toml cal --corner $(CORNER)
+
+# whole sequence from enable, too long for CI; its result is recorded in the README
+system: netlist
+	$(PYTHON) benches/system.py --corner $(CORNER)

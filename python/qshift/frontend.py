@@ -1,11 +1,15 @@
 import math
 
 from . import bench
-from .measure import MeasureError, lag_deg, period, read_wrdata
+import numpy as np
+
+from .measure import MeasureError, crossings, lag_deg, period, read_wrdata
 
 # every block of the top level except the loop, with the tuning voltage forced
 FRONTEND = """\
 xbias vbp vbn vdd 0 bias
+xdecap_p vbp vdd cap_cmim w=12e-6 l=12e-6 m=1
+xdecap_n vbn 0 cap_cmim w=12e-6 l=12e-6 m=1
 xcore vtune en vbp li_p li_n lq_p lq_n loi_p loi_n loq_p loq_n ring_p ring_n dac_i dac_q vn_dac icp knee vdd 0 core
 xdac code0 code1 code2 code3 code4 code5 code6 vn_dac dac_i dac_q vdd 0 dac
 xsine ring_p ring_n cal csp csn vdd 0 calsine
@@ -30,9 +34,25 @@ def tone_sources(frequency, amplitude=0.15, common=0.35):
     return "\n".join(lines)
 
 
-def deck(corner, vtune, code, frequency, stop_s):
+def calibration_sources(calibrate, vdd, frequency, bit_time):
+    """Data mode: calibration off, comparator idle. Calibration mode: one search step."""
+    if not calibrate:
+        return "vcal cal 0 0\nvclear clear 0 0\nvbitclk bitclk 0 0"
+    clear_end = 2.0 / frequency
+    return "\n".join([
+        f"vcal cal 0 {vdd}",
+        f"vclear src_clear 0 pwl(0 {vdd} {clear_end:.6e} {vdd} {clear_end + 0.3e-9:.6e} 0)",
+        "rclear src_clear clear 100",
+        f"vbitclk src_bitclk 0 pulse(0 {vdd} {0.9 * bit_time:.6e} 0.3n 0.3n {bit_time / 2 - 0.3e-9:.6e} {bit_time:.6e})",
+        "rbitclk src_bitclk bitclk 100",
+    ])
+
+
+def deck(corner, vtune, code, frequency, stop_s, calibrate=False):
     vdd = corner.vdd
+    bit_time = 0.25 / frequency
     return corner.preamble("line delay and ring frequency at a forced tuning voltage") + f"""
+.include {corner.root}/spice/mixer.spice
 .include {corner.root}/spice/qshift.spice
 .subckt pumpload icp vdd vss
 * the pump's reference diode, so the core sinks into a real load
@@ -41,32 +61,71 @@ xm icp icp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 {FRONTEND}
 vdd vdd 0 {vdd}
 vvtune vtune 0 {vtune}
-ven en 0 {vdd}
-vcal cal 0 0
-vclear clear 0 0
-vbitclk bitclk 0 0
+ven src_en 0 pwl(0 0 2n 0 2.2n {vdd})
+ren src_en en 100
+{calibration_sources(calibrate, vdd, frequency, bit_time)}
 {code_sources(code, vdd)}
-{tone_sources(frequency)}
+{tone_sources(frequency, amplitude=0.0 if calibrate else 0.15)}
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(src_ip) v(src_in) v(src_qp) v(src_qn) v(loi_p) v(loi_n) v(loq_p) v(loq_n) v(ring_p)
+save v(src_ip) v(src_in) v(src_qp) v(src_qn) v(loi_p) v(loi_n) v(loq_p) v(loq_n) v(ring_p) v(mix_p) v(mix_n) v(dout) v(bitclk)
 tran 0.2n {stop_s:.6e} 0 1n
 let tone_i = v(src_ip) - v(src_in)
 let tone_q = v(src_qp) - v(src_qn)
 let line_i = v(loi_p) - v(loi_n)
 let line_q = v(loq_p) - v(loq_n)
-wrdata frontend.txt tone_i tone_q line_i line_q v(ring_p)
+let mixer = v(mix_p) - v(mix_n)
+wrdata frontend.txt tone_i tone_q line_i line_q v(ring_p) mixer v(dout) v(bitclk)
 .endc
 .end
 """
 
 
+def ring_deck(corner, vtune, stop_s):
+    vdd = corner.vdd
+    return corner.preamble("ring frequency at a forced tuning voltage") + f"""
+.subckt pumpload icp vdd vss
+xm icp icp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
+.ends pumpload
+xbias vbp vbn vdd 0 bias
+xcore vtune en vbp li_p li_n lq_p lq_n loi_p loi_n loq_p loq_n ring_p ring_n dac_i dac_q vn_dac icp knee vdd 0 core
+xpumpload icp vdd 0 pumpload
+vdd vdd 0 {vdd}
+vvtune vtune 0 {vtune}
+ven src_en 0 pwl(0 0 2n 0 2.2n {vdd})
+ren src_en en 100
+* lines held still, one side up, so they add no steps
+rli_p li_p 0 1k
+vli_n li_n 0 0.45
+rlq_p lq_p 0 1k
+vlq_n lq_n 0 0.45
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(ring_p)
+tran 0.2n {stop_s:.6e} 0 1n
+wrdata ring.txt v(ring_p)
+.endc
+.end
+"""
+
+
+def ring_mhz(corner, vtune, frequency, name="ring"):
+    """Ring frequency at one tuning voltage, from the core alone."""
+    settle = 0.3e-6
+    stop = settle + 4.0 / frequency
+    bench.run_deck(corner, name, ring_deck(corner, vtune, stop))
+    vectors = read_wrdata(corner.path("ring.txt"))
+    return 1e-6 / period(vectors["time"], vectors["v(ring_p)"], corner.vdd / 2, after=settle)
+
+
 def measure(corner, vtune, code, frequency, name="frontend"):
     """Ring frequency and both line phases (degrees of the ring period) at one tuning voltage and code."""
-    settle = 1.0e-6
-    stop = settle + 5.0 / frequency
+    settle = 0.15e-6
+    stop = settle + 3.2 / frequency
     bench.run_deck(corner, name, deck(corner, vtune, code, frequency, stop))
     vectors = read_wrdata(corner.path("frontend.txt"))
     t = vectors["time"]
@@ -78,42 +137,101 @@ def measure(corner, vtune, code, frequency, name="frontend"):
     return result
 
 
-def find_vtune(corner, frequency, low=0.3, high=None, tolerance=0.002, tries=12):
-    """Tuning voltage at which the ring runs at the tone frequency, by bisection."""
-    high = corner.vdd - 0.2 if high is None else high
+def calibrate_at(corner, vtune, code, frequency, name="calibrate"):
+    """Settled calibration-mode output: the mixer output averaged over whole ring periods."""
+    settle = 0.3e-6
+    stop = settle + 3.0 / frequency
+    bench.run_deck(corner, name, deck(corner, vtune, code, frequency, stop, calibrate=True))
+    vectors = read_wrdata(corner.path("frontend.txt"))
+    t = vectors["time"]
+    edges = crossings(t, vectors["v(ring_p)"], corner.vdd / 2, "rise")
+    edges = edges[edges >= settle]
+    if edges.size < 2:
+        raise MeasureError("fewer than two ring periods to average over")
+    grid = np.linspace(edges[0], edges[-1], 4001)
+    return 1e3 * float(np.mean(np.interp(grid, t, vectors["mixer"])))
+
+
+def trip_deck(corner, stop_s, span_v):
+    """The same instances as the frontend, with the ring stopped and the comparator fed a slow ramp."""
+    vdd = corner.vdd
+    text = deck(corner, 0.6, 64, 10e6, stop_s, calibrate=False)
+    text = text.replace("xcomparator cmp_p cmp_n bitclk", "xcomparator ramp_p ramp_n bitclk")
+    text = text.replace("vbitclk bitclk 0 0", f"vbitclk src_bitclk 0 pulse(0 {vdd} 10n 0.3n 0.3n 12.2n 25n)\nrbitclk src_bitclk bitclk 100")
+    text = text.replace(f"ven src_en 0 pwl(0 0 2n 0 2.2n {vdd})", "ven src_en 0 0")
+    ramp = f"vramp_p ramp_p 0 pwl(0 0.25 {stop_s:.6e} {0.25 + span_v / 2})\nvramp_n ramp_n 0 pwl(0 0.25 {stop_s:.6e} {0.25 - span_v / 2})\n"
+    text = text.replace(".control", ramp + ".control", 1)
+    return text.replace("wrdata frontend.txt", "wrdata trip.txt v(ramp_p) v(ramp_n)")
+
+
+def trip_mv(corner, span_v=0.02, stop_s=2.0e-6, name="trip"):
+    """Comparator input at the clock edge that first decides high on a slow rising ramp."""
+    bench.run_deck(corner, name, trip_deck(corner, stop_s, span_v).replace(
+        "wrdata trip.txt v(ramp_p) v(ramp_n)", "wrdata trip.txt v(ramp_p) v(ramp_n) v(dout) v(bitclk)"))
+    vectors = read_wrdata(corner.path("trip.txt"))
+    t = vectors["time"]
+    rises = crossings(t, vectors["v(dout)"], corner.vdd / 2, "rise")
+    clocks = crossings(t, vectors["v(bitclk)"], corner.vdd / 2, "rise")
+    if rises.size == 0:
+        raise MeasureError("comparator never decided high on the ramp")
+    before = clocks[clocks < rises[-1]]
+    if before.size == 0:
+        raise MeasureError("comparator decided high before its first clock edge")
+    differential = vectors["v(ramp_p)"] - vectors["v(ramp_n)"]
+    return 1e3 * float(np.interp(before[-1], t, differential))
+
+
+def find_vtune(corner, frequency, guesses=(0.45, 0.6), tolerance=0.002, tries=8):
+    """Tuning voltage at which the ring runs at the tone frequency, by the secant method."""
     target = frequency * 1e-6
     readings = {}
-    for _ in range(tries):
-        middle = 0.5 * (low + high)
+
+    def ring_at(vtune):
         try:
-            ring = measure(corner, middle, 64, frequency)["ring_mhz"]
+            readings[vtune] = ring_mhz(corner, vtune, frequency)
         except MeasureError:
-            ring = 0.0
-        readings[middle] = ring
-        if abs(ring - target) < tolerance * target:
-            return middle, readings
-        if ring < target:
-            low = middle
-        else:
-            high = middle
+            readings[vtune] = 0.0
+        return readings[vtune]
+
+    low, high = guesses
+    f_low, f_high = ring_at(low), ring_at(high)
+    for _ in range(tries):
+        if f_high == f_low:
+            break
+        guess = high + (target - f_high) * (high - low) / (f_high - f_low)
+        guess = min(max(guess, 0.3), corner.vdd - 0.15)
+        low, f_low = high, f_high
+        high, f_high = guess, ring_at(guess)
+        if abs(f_high - target) < tolerance * target:
+            return high, readings
     raise bench.BenchError(f"no tuning voltage gives {target:g} MHz: {readings}")
 
 
-def find_code(corner, vtune, frequency):
-    """Code whose line Q phase is nearest 90 degrees, by binary search and a look at the neighbour."""
+def line_model(code):
+    """Relative line delay: current goes as 0.70 + 0.80 code/127."""
+    return 1.0 / (0.70 + 0.80 * code / 127.0)
+
+
+def find_code(corner, vtune, frequency, line="q"):
+    """Code whose line phase is nearest 90 degrees: a fit to two codes, then the codes around it."""
     phases = {}
 
     def phase_at(code):
         if code not in phases:
             phases[code] = measure(corner, vtune, code, frequency)
-        return phases[code]["phase_q"]
+        return phases[code][f"phase_{line}"]
 
-    code = 0
-    for bit in range(6, -1, -1):
-        trial = code | (1 << bit)
-        if phase_at(trial) > 90.0:
-            code = trial
-    candidates = [c for c in (code, code + 1) if 0 <= c <= 127]
-    best = min(candidates, key=lambda c: abs(phase_at(c) - 90.0))
-    return best, phases
-LOOP_NODES = ("vtune",)
+    low, high = 32, 96
+    slope = (phase_at(high) - phase_at(low)) / (line_model(high) - line_model(low))
+    offset = phase_at(low) - slope * line_model(low)
+    guess = 127.0 * ((slope / (90.0 - offset)) - 0.70) / 0.80 if 90.0 != offset else 64.0
+    guess = int(round(min(max(guess, 0.0), 127.0)))
+    for _ in range(8):
+        for code in (guess - 1, guess, guess + 1):
+            if 0 <= code <= 127:
+                phase_at(code)
+        best = min(phases, key=lambda c: abs(phases[c][f"phase_{line}"] - 90.0))
+        if best == guess or best in (0, 127):
+            return best, phases
+        guess = best
+    raise bench.BenchError(f"code search did not settle: {sorted(phases)}")

@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
+
+import numpy as np
+
+from qshift import bench, frontend
+from qshift.measure import MeasureError, crossings, read_wrdata
+
+LEAD_BITS = 16
+SAMPLE_AT = 0.9
+STEPS_PER_BIT = 40
+
+
+def stimulus(bits, bit_time, phase0_deg, amplitude=0.15, common=0.35):
+    times = np.arange(len(bits) * STEPS_PER_BIT + 1) * bit_time / STEPS_PER_BIT
+    phase = np.array([bench.msk_phase(bits, bit_time, phase0_deg, t) for t in times])
+    waves = {
+        "ip": common + amplitude * np.cos(phase),
+        "in": common - amplitude * np.cos(phase),
+        "qp": common + amplitude * np.sin(phase),
+        "qn": common - amplitude * np.sin(phase),
+    }
+    lines = []
+    for pin, values in waves.items():
+        lines.append(f"v{pin} src_{pin} 0 pwl({bench.pwl(times, values)})")
+        lines.append(f"r{pin} src_{pin} {pin} 1k")
+    return "\n".join(lines)
+
+
+def deck(corner, bits, bit_time, phase0_deg, vtune, code, loop_nodes):
+    vdd = corner.vdd
+    tone_period = 4 * bit_time
+    stop = len(bits) * bit_time
+    initial = " ".join(f"v(x1.{node})={vtune:.4f}" for node in loop_nodes)
+    return corner.preamble(f"prbs at {1e-6 / bit_time:g} Mb/s, carrier phase {phase0_deg:g}") + f"""
+.include {corner.root}/spice/mixer.spice
+.include {corner.root}/spice/qshift.spice
+x1 vdd 0 ip in qp qn ref bitclk en cal code0 code1 code2 code3 code4 code5 code6 clear dout qshift
+cdout dout 0 10f
+vdd vdd 0 {vdd}
+ven src_en 0 pwl(0 0 2n 0 2.2n {vdd})
+ren src_en en 100
+vcal cal 0 0
+vclear clear 0 0
+{frontend.code_sources(code, vdd)}
+{stimulus(bits, bit_time, phase0_deg)}
+vref src_ref 0 pulse(0 {vdd} 0 0.3n 0.3n {tone_period / 2 - 0.3e-9:.6e} {tone_period:.6e})
+rref src_ref ref 100
+vbitclk src_bitclk 0 pulse(0 {vdd} {SAMPLE_AT * bit_time:.6e} 0.3n 0.3n {bit_time / 2 - 0.3e-9:.6e} {bit_time:.6e})
+rbitclk src_bitclk bitclk 100
+.ic {initial}
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(dout) v(bitclk) v(x1.cmp_p) v(x1.cmp_n) v(x1.vtune) i(vdd)
+tran 0.1n {stop:.6e} 0 0.5n
+let margin = v(x1.cmp_p) - v(x1.cmp_n)
+let supply = -i(vdd)
+wrdata prbs.txt v(dout) v(bitclk) margin v(x1.vtune) supply
+.endc
+.end
+"""
+
+
+def judge(corner, bits, bit_time):
+    vectors = read_wrdata(corner.path("prbs.txt"))
+    t = vectors["time"]
+    vdd = corner.vdd
+    edges = crossings(t, vectors["v(bitclk)"], vdd / 2, "rise")
+    errors = 0
+    compared = 0
+    margins = []
+    first = LEAD_BITS
+    for index in range(first, len(bits)):
+        sample = index * bit_time + SAMPLE_AT * bit_time
+        near = edges[np.abs(edges - sample) < 0.2 * bit_time]
+        if near.size != 1:
+            raise MeasureError(f"no bit clock edge near bit {index}")
+        read = near[0] + 0.5 * bit_time
+        if read > t[-1]:
+            raise MeasureError(f"run ends before bit {index} is read")
+        dout = np.interp(read, t, vectors["v(dout)"])
+        if 0.2 * vdd < dout < 0.8 * vdd:
+            decided = None
+        else:
+            decided = dout > vdd / 2
+        compared += 1
+        if decided is None or decided != bool(bits[index]):
+            errors += 1
+        sign = 1.0 if bits[index] else -1.0
+        margins.append(sign * np.interp(near[0], t, vectors["margin"]))
+    window = t >= first * bit_time
+    power = vdd * np.mean(np.interp(np.linspace(t[window][0], t[-1], 20001), t, vectors["supply"]))
+    return {
+        "errors": errors,
+        "bits": compared,
+        "power_uw": power * 1e6,
+        "margin_mv": min(margins) * 1e3,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--rate", type=float, choices=(10.0, 40.0), required=True)
+    parser.add_argument("--phase", type=float, default=float(os.environ.get("SIGNOFF_PHASE", "0")))
+    args = parser.parse_args()
+    corner = bench.Corner()
+
+    bit_time = 1e-6 / args.rate
+    tone = args.rate * 1e6 / 4
+    order, count = (7, 127) if args.rate == 40.0 else (6, 63)
+    bits = bench.prbs(order, LEAD_BITS + count)
+
+    # locked tuning voltage and line code of this corner, until the model searches
+    vtune, readings = frontend.find_vtune(corner, tone)
+    code, phases = frontend.find_code(corner, vtune, tone)
+    with open(corner.path("setup.json"), "w") as handle:
+        json.dump({"vtune": vtune, "ring": readings, "code": code,
+                   "phases": {str(k): v for k, v in phases.items()}}, handle, indent=1)
+
+    bench.run_deck(corner, "prbs", deck(corner, bits, bit_time, args.phase, vtune, code,
+                                        frontend.LOOP_NODES))
+    result = judge(corner, bits, bit_time)
+    result.update({"vtune_v": vtune, "code": code,
+                   "phase_i_deg": phases[code]["phase_i"], "phase_q_deg": phases[code]["phase_q"]})
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, MeasureError) as error:
+        print(f"prbs: {error}", file=sys.stderr)
+        sys.exit(1)

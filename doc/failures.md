@@ -1,0 +1,48 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Entries are kept in the order they were met.
+
+## Delay cell latched in a common-mode state under force
+The ring's force device first pulled only y_n low. The 24-inversion loop then settled with y_p low as well, a common-mode state that never oscillates. A second force device (nMOS from vdd, gate on force) now lifts y_p, so the forced state is differential.
+
+## Delay-cell keepers stalled the stage
+With the keepers on the inverter's own starve nodes, the keeper current equalled the pull current and the stage stalled. The keepers now have their own starve devices at a quarter of the inverter current.
+
+## Stage-to-master mirror ratio drifted over corners
+Starve devices at l=1u against masters at l=5u gave ratios of 1.28 (tt) to 1.8 (ss, pMOS side). Stages now use l=2u with the masters' W/L scaled, which holds the ratio within 5%.
+
+## Wide single-finger devices mirror wrongly
+A single-finger 63.5u DAC bias diode gave 1.7 uA where 8 uA was expected, and a single-finger 30u pMOS tail gave 4.6 uA for 15 uA. Wide devices are now split into fingers of the reference's width (ng=16 for the DAC diode, fingers of 2u for pMOS tails).
+
+## Ring operating point failed from an ideal DC supply
+A ring started from an ideal DC supply failed its operating point. Benches ramp the supply or start with en low, which forces stage 0 during the operating point.
+
+## PFD false DN pulses and missed edges
+The dynamic node of the TSPC stage leaked high after reset at ff_hot, and a slow feedback edge could be missed. Weak keepers on the dynamic and latch nodes and input buffer inverters fixed both.
+
+## Knee hold too weak to start the loop
+The knee replica supplies only 0.3 uA, so C1 sat near 0 V when en rose and the ring never started. A follower in the loop filter, on only while en is low, now charges C1 to the knee.
+
+## Timestep too small at vdd in the lock bench
+A 1 ohm supply resistor in the lock bench stopped the transient. The supply is now driven directly by its ramp source.
+
+## Gilbert cell compressed 13% at 300 mV
+A w=4u quad set the input pair's drains near 0.6 V, leaving the pair about 0.15 V. A w=10u quad brought compression to about 6%.
+
+## First common-mode loop had 1.8 dB of loop gain
+Its pMOS injectors could not turn off, because the amplifier's output cannot rise above its tail node. The loop now sinks current with nMOS devices on 10 kOhm loads.
+
+## Common-mode loop gain read -101 dB at ss_cold
+Breaking the loop with a large L and C made the operating point fall back to a transient one. The bench now closes the loop for the operating point and opens it with alter at that DC value.
+
+## Cell B's tail switch disturbed vbp at calibration exit
+The tail gate's charge landed on vbp when cal fell, and recovery through the 1 uA reference took 800 ns and disturbed every vbp user. Cell B now has its own 4 uA bias diode fed from vbn.
+
+## Wrong kit's symbols in netlists
+The machine's environment names another kit in PDK, and the Makefile's `PDK ?=` kept it, so xschem found no symbols and a failed netlist stayed behind with 'IS MISSING' lines. The Makefile now forces PDK, deletes a failed target and rejects a netlist with a missing symbol.
+
+## Timestep too small on vbp at ff_hot
+The mixer bench stopped at ff_hot after a reset. About 200 fF on vbp and vbn fixed it, so the top level carries a cap_cmim of 216 fF on each.
+
+## Comparator offset sigma 3.3 mV
+A larger preamp pair, 60 kOhm loads and longer latch devices brought it to 1.6 mV, at the cost of data margin (62 to 54 mV at tt) and bandwidth (95 MHz).
