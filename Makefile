@@ -55,12 +55,16 @@ check: netlist test
 	exit $$status
 
 # main job: PRBS through the demodulator at one corner and rate
+# prbs10 and cal are too long for CI, so they sit in their own configuration
+SIM_CONFIG = $(if $(filter 40,$(RATE)),signoff/qshift.toml,benches/long.toml)
+SIM_NAME = $(if $(filter 40,$(RATE)),qshift,qshift_long)
+
 sim: netlist
-	signoff sim signoff/qshift.toml prbs$(RATE) --corner $(CORNER)
-	$(PYTHON) benches/eye.py build/signoff/qshift.sim.prbs$(RATE)/spec/prbs$(RATE) doc/eye_prbs$(RATE)_$(CORNER).png
+	signoff sim $(SIM_CONFIG) prbs$(RATE) --corner $(CORNER)
+	$(PYTHON) benches/eye.py build/signoff/$(SIM_NAME).sim.prbs$(RATE)/spec/prbs$(RATE) doc/eye_prbs$(RATE)_$(CORNER).png
 
 cal: netlist
-	signoff sim signoff/qshift.toml cal --corner $(CORNER)
+	signoff sim benches/long.toml cal --corner $(CORNER) --samples 0
 
 # whole sequence from enable, too long for CI; its result is recorded in the README
 system: netlist

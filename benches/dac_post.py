@@ -6,35 +6,49 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 import numpy as np
 
-from qshift.measure import MeasureError, delay, read_wrdata
+from qshift.measure import MeasureError, crossings, read_wrdata
 
 CODES = 128
+TONE_PERIOD = 400e-9
 FAULT = 1000.0
 
 
 def linearity(path):
     try:
-        current = np.loadtxt(path, ndmin=2)[:, -1]
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    if current.size != CODES or not np.all(np.isfinite(current)):
-        raise MeasureError(f"{path}: {current.size} codes")
-    lsb = (current[-1] - current[0]) / (CODES - 1)
-    if lsb <= 0:
-        raise MeasureError(f"{path}: no output range")
-    dnl = np.diff(current) / lsb - 1.0
-    inl = (current - current[0]) / lsb - np.arange(CODES)
-    return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl))), lsb
+    if table.shape[0] != CODES or table.shape[1] < 3 or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: {table.shape[0]} codes")
+    worst_dnl = worst_inl = 0.0
+    for current in (table[:, 1], table[:, 2]):
+        lsb = (current[-1] - current[0]) / (CODES - 1)
+        if lsb <= 0:
+            raise MeasureError(f"{path}: no output range")
+        dnl = np.diff(current) / lsb - 1.0
+        inl = (current - current[0]) / lsb - np.arange(CODES)
+        worst_dnl = max(worst_dnl, float(np.max(np.abs(dnl))))
+        worst_inl = max(worst_inl, float(np.max(np.abs(inl))))
+    return worst_dnl, worst_inl, lsb, current[-1]
 
 
-def line_delays(folder, vdd):
-    delays = {"i": [], "q": []}
-    for code in range(CODES):
-        data = read_wrdata(os.path.join(folder, f"dac_line_{code}.dat"))
-        t = data["time"]
-        for line in ("i", "q"):
-            tone = data[f"v(l{line}_p)"] - data[f"v(l{line}_n)"]
-            delays[line].append(delay(t, tone, data[f"v(lo{line}_p)"], 0.0, vdd / 2, "rise"))
+def line_delays(path, vdd):
+    data = read_wrdata(path)
+    t = data["time"]
+    starts = crossings(t, data["v(tone_p)"] - data["v(tone_n)"], 0.0, "rise")
+    delays = {}
+    for line in ("i", "q"):
+        ends = crossings(t, data[f"v(lo{line}_p)"], vdd / 2, "rise")
+        found = np.full(CODES, np.nan)
+        for start in starts:
+            code = int(round((start - TONE_PERIOD / 4) / TONE_PERIOD))
+            later = ends[ends > start]
+            # an edge after the next code change belongs to no code
+            if 0 <= code < CODES and later.size and later[0] < (code + 0.75) * TONE_PERIOD:
+                found[code] = later[0] - start
+        if np.any(np.isnan(found)):
+            raise MeasureError("line %s: no edge at codes %s" % (line, np.nonzero(np.isnan(found))[0].tolist()))
+        delays[line] = found
     return delays
 
 
@@ -43,12 +57,13 @@ def main():
     worst_dnl = worst_inl = 0.0
     for label in ("2m5", "10m"):
         try:
-            dnl, inl, lsb = linearity(os.path.join(folder, f"dac_{label}.dat"))
+            dnl, inl, lsb, full = linearity(os.path.join(folder, f"dac_{label}.dat"))
         except MeasureError as error:
             print("dac: %s" % error, file=sys.stderr)
             dnl = inl = FAULT
-            lsb = 0.0
+            lsb = full = 0.0
         print("lsb_%s_na = %.4g" % (label, lsb * 1e9))
+        print("full_scale_%s_ua = %.4g" % (label, full * 1e6))
         worst_dnl = max(worst_dnl, dnl)
         worst_inl = max(worst_inl, inl)
     print("dnl_lsb = %.4g" % worst_dnl)
@@ -56,7 +71,7 @@ def main():
 
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        delays = line_delays(folder, vdd)
+        delays = line_delays(os.path.join(folder, "dac_line.dat"), vdd)
     except (KeyError, ValueError, MeasureError) as error:
         print("dac: %s" % error, file=sys.stderr)
         print("reversals = %d" % CODES)
@@ -66,6 +81,7 @@ def main():
     for line in ("i", "q"):
         print("delay_%s_code0_ns = %.4g" % (line, delays[line][0] * 1e9))
         print("delay_%s_code127_ns = %.4g" % (line, delays[line][-1] * 1e9))
+        print("smallest_step_%s_ns = %.4g" % (line, -np.max(np.diff(delays[line])) * 1e9))
     print("reversals = %d" % reversals)
 
 

@@ -1,12 +1,13 @@
 pll lock from a supply ramp
 
-.param t_enable=2u tref={1u/fref_mhz}
+.param t_enable=3u tref={1u/fref_mhz}
 .csparam t_enable={t_enable}
 .csparam tref={tref}
 .csparam vhalf={vdd/2}
 
 * supply and enable
-vsup vdd 0 pwl(0 0 1u {vdd})
+* en rises 1.5 us after the ramp because the knee follower needs that long to bring C1 to the knee.
+vsup vdd 0 pwl(0 0 1.5u {vdd})
 ven en_source 0 pwl(0 0 {t_enable} 0 {t_enable+1n} {vdd})
 ren en_source en 1k
 
@@ -48,7 +49,8 @@ xqq_n2 vdd loq_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xrn_p vdd ring_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xrn_n 0 ring_n 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
-.option method=gear reltol=1e-4
+* rshunt gives every node a 1 TOhm path to ground, because without it the time step can collapse at node en.
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 set wr_vecnames
@@ -56,7 +58,7 @@ set wr_singlescale
 save v(ref) v(ring_p) v(vtune) v(en) i(vicp) i(vfloor)
 
 * The run is cut into 1 us pieces and stops once the last feedback edge has stayed within 1 ns of
-* the reference for three pieces, plus ten reference cycles for the post script.
+* the reference for three pieces, plus eight reference cycles for the post script.
 let t_last = t_enable + 22u
 let t_next = t_enable + 2u
 let t_stop = t_last
@@ -77,13 +79,18 @@ while t_next < t_stop
   end
   let error_ns = error * 1e9
   echo "piece to $&t_next s, error $&error_ns ns"
+  let t_now = time[length(time) - 1]
+  if t_now < t_next - 1n
+    echo "transient stopped early at $&t_now s"
+    break
+  end
   if ref_edge > 0 and fb_edge > 0 and abs(error) < 1n
     let passed = passed + 1
   else
     let passed = 0
   end
   if passed = 3
-    let t_stop = t_next + 10 * tref
+    let t_stop = t_next + 8 * tref
   end
   let t_next = t_next + 1u
   if t_next > t_stop

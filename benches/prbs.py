@@ -13,12 +13,14 @@ from qshift.measure import MeasureError, crossings, read_wrdata
 
 LEAD_BITS = 16
 SAMPLE_AT = 0.9
+# bits start a quarter bit before zero, so that neither tone sits at zero at the operating point
+SHIFT = 0.25
 STEPS_PER_BIT = 40
 
 
 def stimulus(bits, bit_time, phase0_deg, amplitude=0.15, common=0.35):
     times = np.arange(len(bits) * STEPS_PER_BIT + 1) * bit_time / STEPS_PER_BIT
-    phase = np.array([bench.msk_phase(bits, bit_time, phase0_deg, t) for t in times])
+    phase = np.array([bench.msk_phase(bits, bit_time, phase0_deg, t + SHIFT * bit_time) for t in times])
     waves = {
         "ip": common + amplitude * np.cos(phase),
         "in": common - amplitude * np.cos(phase),
@@ -35,7 +37,7 @@ def stimulus(bits, bit_time, phase0_deg, amplitude=0.15, common=0.35):
 def deck(corner, bits, bit_time, phase0_deg, vtune, code, loop_nodes):
     vdd = corner.vdd
     tone_period = 4 * bit_time
-    stop = len(bits) * bit_time
+    stop = (len(bits) - SHIFT) * bit_time
     initial = " ".join(f"v(x1.{node})={vtune:.4f}" for node in loop_nodes)
     return corner.preamble(f"prbs at {1e-6 / bit_time:g} Mb/s, carrier phase {phase0_deg:g}") + f"""
 .include {corner.root}/spice/mixer.spice
@@ -43,17 +45,17 @@ def deck(corner, bits, bit_time, phase0_deg, vtune, code, loop_nodes):
 x1 vdd 0 ip in qp qn ref bitclk en cal code0 code1 code2 code3 code4 code5 code6 clear dout qshift
 cdout dout 0 10f
 vdd vdd 0 {vdd}
-ven src_en 0 pwl(0 0 2n 0 2.2n {vdd})
-ren src_en en 100
+ven en 0 {vdd}
 vcal cal 0 0
 vclear clear 0 0
 {frontend.code_sources(code, vdd)}
 {stimulus(bits, bit_time, phase0_deg)}
 vref src_ref 0 pulse(0 {vdd} 0 0.3n 0.3n {tone_period / 2 - 0.3e-9:.6e} {tone_period:.6e})
 rref src_ref ref 100
-vbitclk src_bitclk 0 pulse(0 {vdd} {SAMPLE_AT * bit_time:.6e} 0.3n 0.3n {bit_time / 2 - 0.3e-9:.6e} {bit_time:.6e})
+vbitclk src_bitclk 0 pulse(0 {vdd} {(SAMPLE_AT - SHIFT) * bit_time:.6e} 0.3n 0.3n {bit_time / 2 - 0.3e-9:.6e} {bit_time:.6e})
 rbitclk src_bitclk bitclk 100
 .ic {initial}
+{frontend.ring_start(vdd, "x1.")}
 .control
 set num_threads=1
 set wr_vecnames
@@ -68,7 +70,7 @@ wrdata prbs.txt v(dout) v(bitclk) margin v(x1.vtune) supply
 """
 
 
-def judge(corner, bits, bit_time):
+def judge(corner, bits, bit_time, count):
     vectors = read_wrdata(corner.path("prbs.txt"))
     t = vectors["time"]
     vdd = corner.vdd
@@ -77,8 +79,8 @@ def judge(corner, bits, bit_time):
     compared = 0
     margins = []
     first = LEAD_BITS
-    for index in range(first, len(bits)):
-        sample = index * bit_time + SAMPLE_AT * bit_time
+    for index in range(first, first + count):
+        sample = (index - SHIFT + SAMPLE_AT) * bit_time
         near = edges[np.abs(edges - sample) < 0.2 * bit_time]
         if near.size != 1:
             raise MeasureError(f"no bit clock edge near bit {index}")
@@ -95,7 +97,7 @@ def judge(corner, bits, bit_time):
             errors += 1
         sign = 1.0 if bits[index] else -1.0
         margins.append(sign * np.interp(near[0], t, vectors["margin"]))
-    window = t >= first * bit_time
+    window = t >= (first - SHIFT) * bit_time
     power = vdd * np.mean(np.interp(np.linspace(t[window][0], t[-1], 20001), t, vectors["supply"]))
     return {
         "errors": errors,
@@ -115,20 +117,20 @@ def main():
     bit_time = 1e-6 / args.rate
     tone = args.rate * 1e6 / 4
     order, count = (7, 127) if args.rate == 40.0 else (6, 63)
-    bits = bench.prbs(order, LEAD_BITS + count)
+    # one bit more than is compared, so the last one is read inside the run
+    bits = bench.prbs(order, LEAD_BITS + count + 1)
 
     # locked tuning voltage and line code of this corner, until the model searches
     vtune, readings = frontend.find_vtune(corner, tone)
-    code, phases = frontend.find_code(corner, vtune, tone)
+    code, phases = frontend.fit_code(corner, vtune, tone)
     with open(corner.path("setup.json"), "w") as handle:
         json.dump({"vtune": vtune, "ring": readings, "code": code,
                    "phases": {str(k): v for k, v in phases.items()}}, handle, indent=1)
 
     bench.run_deck(corner, "prbs", deck(corner, bits, bit_time, args.phase, vtune, code,
                                         frontend.LOOP_NODES))
-    result = judge(corner, bits, bit_time)
-    result.update({"vtune_v": vtune, "code": code,
-                   "phase_i_deg": phases[code]["phase_i"], "phase_q_deg": phases[code]["phase_q"]})
+    result = judge(corner, bits, bit_time, count)
+    result.update({"vtune_v": vtune, "code": code})
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 

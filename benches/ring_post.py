@@ -1,33 +1,32 @@
 #!/usr/bin/env python3
+import glob
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-import numpy as np
-
 from qshift.measure import MeasureError, crossings, read_wrdata
 
-START = 1e-6
-STEP = 1.2e-6
-SETTLE = 0.3e-6
 FAULT = -1.0
 
 
-def steps(data):
-    t = data["time"]
-    vdd = float(os.environ.get("SIGNOFF_VDD", np.max(data["v(vtune)"]) + 0.25))
-    edges = crossings(t, data["v(ring_p)"], vdd / 2, "rise")
+def step_table(folder):
+    paths = glob.glob(os.path.join(folder, "ring_*.dat"))
+    paths.sort(key=lambda path: int(re.search(r"ring_(\d+)\.dat$", path).group(1)))
     table = []
-    k = 0
-    while START + STEP * (k + 1) <= t[-1] + 1e-9:
-        begin = START + STEP * k + SETTLE
-        end = START + STEP * (k + 1) - 0.02e-6
-        vtune = float(np.interp(end, t, data["v(vtune)"]))
-        inside = edges[(edges >= begin) & (edges <= end)]
-        frequency = (inside.size - 1) / (inside[-1] - inside[0]) / 1e6 if inside.size >= 2 else 0.0
-        table.append((vtune, frequency))
-        k += 1
+    for path in paths:
+        data = read_wrdata(path)
+        vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else max(data["v(ring_p)"])
+        edges = crossings(data["time"], data["v(ring_p)"], vdd / 2, "rise")
+        # the first edge belongs to the start from the held state
+        if edges.size >= 3:
+            frequency = (edges.size - 2) / (edges[-1] - edges[1]) / 1e6
+        elif edges.size == 2:
+            frequency = 1.0 / (edges[1] - edges[0]) / 1e6
+        else:
+            frequency = 0.0
+        table.append((float(data["v(vtune)"][-1]), frequency))
     if len(table) < 2:
         raise MeasureError("fewer than two tuning steps")
     return table
@@ -41,12 +40,15 @@ def crossing_point(table, target):
 
 
 def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        table = steps(read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ring.dat")))
+        table = step_table(folder)
     except MeasureError as error:
         print("ring: %s" % error, file=sys.stderr)
-        for name in ("f_low_mhz", "f_high_mhz", "f_low_running_mhz", "falls"):
-            print("%s = %g" % (name, 1000.0 if name in ("f_low_mhz", "falls") else FAULT))
+        print("f_low_mhz = 1000")
+        print("f_high_mhz = %g" % FAULT)
+        print("f_low_running_mhz = %g" % FAULT)
+        print("falls = 1000")
         return
     for vtune, frequency in table:
         print("step %.3f V: %.3f MHz" % (vtune, frequency), file=sys.stderr)

@@ -36,21 +36,21 @@ rli_n tone_n li_n 1k
 rlq_p tone_p lq_p 1k
 rlq_n tone_n lq_n 1k
 
-* quad loads, two gates per output
-xqloi_p1 vdd loi_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xqloi_p2 vdd loi_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xqloi_n1 vdd loi_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xqloi_n2 vdd loi_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xqloq_p1 vdd loq_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xqloq_p2 vdd loq_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xqloq_n1 vdd loq_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xqloq_n2 vdd loq_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+* quad loads, two gilbert gates per output
+xqloi_p1 vdd loi_p vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=1
+xqloi_p2 vdd loi_p vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=1
+xqloi_n1 vdd loi_n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=1
+xqloi_n2 vdd loi_n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=1
+xqloq_p1 vdd loq_p vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=1
+xqloq_p2 vdd loq_p vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=1
+xqloq_n1 vdd loq_n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=1
+xqloq_n2 vdd loq_n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=1
 
 * the ring starts from complementary stage 0 outputs, so the operating point cannot leave it latched
 .ic v(xcore.xring.s0_p)={vdd} v(xcore.xring.s0_n)=0
 
 .option method=gear reltol=1e-4
-.save v(ring_p) v(li_p) v(li_n) v(loi_p) v(lq_p) v(lq_n) v(loq_p)
+.save v(ring_p) v(tone_p) v(tone_n) v(loi_p) v(loq_p) v(knee)
 
 .control
 set num_threads=1
@@ -60,55 +60,84 @@ let half = vddv / 2
 set half = "$&half"
 let top = vddv - 0.25
 set top = "$&top"
-set index = 0
 
+* The first guess is 0.40 V. Each later tone starts from the previous one, scaled on a line
+* through a point 40 mV under the knee, and the steps after a first miss are secant steps.
+set floor_v = 0.32
+set vt_now = 0.40
+set index = 0
 foreach tone 2.5e6 5e6 10e6
   alterparam ftone = $tone
 
-  * bisection of vtune on the ring frequency, code 0
+  * ring tuned to the tone at code 0, the run kept once within 3%
   alterparam bits = 0
-  set low = 0.25
-  set high = $top
-  repeat 6
-    let middle = ($low + $high) / 2
-    alterparam vt = $&middle
+  set vt_last = 0
+  set f_last = 0
+  set tries = 0
+  set done = 0
+  while $done = 0
+    alterparam vt = $vt_now
     reset
-    let stop = 3.2 / $tone
-    tran 1n $&stop
+    let stop = 2.5 / $tone
+    tran 0.5n $&stop
+    wrdata span_{$index}_0.dat v(ring_p) v(tone_p) v(tone_n) v(loi_p) v(loq_p)
+    if $index = 0
+      if $tries = 0
+        meas tran knee_v find v(knee) at=0
+        echo "knee_v = $&knee_v"
+        let floor_v = knee_v - 0.04
+        set floor_v = "$&floor_v"
+      end
+    end
     let ring_edge_a = -1
     let ring_edge_b = -1
-    meas tran ring_edge_a when v(ring_p)=$half rise=2
-    meas tran ring_edge_b when v(ring_p)=$half rise=3
+    meas tran ring_edge_a when v(ring_p)=$half rise=1
+    meas tran ring_edge_b when v(ring_p)=$half rise=2
     let frequency = 0
-    if ring_edge_a > 0
-      if ring_edge_b > ring_edge_a
+    if ring_edge_a gt 0
+      if ring_edge_b gt ring_edge_a
         let frequency = 1 / (ring_edge_b - ring_edge_a)
       end
     end
-    if frequency < $tone
-      set low = "$&middle"
-    else
-      set high = "$&middle"
+    echo "search_{$index}: vtune $vt_now ring $&frequency"
+    let error = abs(frequency / $tone - 1)
+    let next_try = $tries + 1
+    set tries = "$&next_try"
+    if error lt 0.03
+      set done = 1
+    end
+    if $tries ge 5
+      set done = 1
+    end
+    if $done = 0
+      if frequency le 0
+        let next = $vt_now + 0.05
+      else
+        if $f_last gt 0
+          let next = $vt_now + ($tone - frequency) * ($vt_now - $vt_last) / (frequency - $f_last)
+        else
+          let next = $floor_v + ($vt_now - $floor_v) * $tone / frequency
+        end
+      end
+      let next = min(max(next, 0.25), $top)
+      set vt_last = $vt_now
+      set f_last = "$&frequency"
+      set vt_now = "$&next"
     end
   end
-  let found = ($low + $high) / 2
-  echo "vtune_$index = $&found"
-  alterparam vt = $&found
+  echo "vtune_{$index} = $vt_now"
 
-  * line phase at both ends of the code range
-  foreach code 0 127
-    if $code = 0
-      alterparam bits = 0
-    else
-      alterparam bits = 1
-    end
-    reset
-    let stop = 2 / $tone
-    tran 0.5n $&stop
-    wrdata span_{$index}_{$code}.dat v(ring_p) v(li_p) v(li_n) v(loi_p) v(lq_p) v(lq_n) v(loq_p)
-  end
-  let index = $index + 1
-  set index = "$&index"
+  * other end of the code range at the same tuning
+  alterparam bits = 1
+  reset
+  let stop = 2.5 / $tone
+  tran 0.5n $&stop
+  wrdata span_{$index}_127.dat v(ring_p) v(tone_p) v(tone_n) v(loi_p) v(loq_p)
+
+  let next = $floor_v + ($vt_now - $floor_v) * 2
+  set vt_now = "$&next"
+  let next_index = $index + 1
+  set index = "$&next_index"
 end
 .endc
 

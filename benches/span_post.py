@@ -17,12 +17,11 @@ def phases(path, tone_mhz):
     data = read_wrdata(path)
     t = data["time"]
     vdd = float(os.environ.get("SIGNOFF_VDD", np.max(data["v(ring_p)"])))
-    after = 0.0
-    ring = period(t, data["v(ring_p)"], vdd / 2, "rise", after=after)
+    ring = period(t, data["v(ring_p)"], vdd / 2, "rise")
+    tone = data["v(tone_p)"] - data["v(tone_n)"]
     result = {}
     for line in ("i", "q"):
-        tone = data[f"v(l{line}_p)"] - data[f"v(l{line}_n)"]
-        lag = delay(t, tone, data[f"v(lo{line}_p)"], 0.0, vdd / 2, "rise", after=after)
+        lag = delay(t, tone, data[f"v(lo{line}_p)"], 0.0, vdd / 2, "rise")
         result[line] = phase_deg(lag, ring)
     return result
 

@@ -4,8 +4,8 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * charge-pump buffer
-* Copy of the dump buffer in xschem/chargepump.sch, with the diode gate of MB2 taken out to
-* cp_sense so that the loop can be broken there. It must stay in step with the schematic.
+* This copies the dump buffer of xschem/chargepump.sch with the gate of MB2 taken out to cp_sense,
+* so that the loop can be broken there. Keep it in step with the schematic.
 xcp_bias cp_vbp cp_vbn vdd vss bias
 vcp_tune cp_tune vss 0.5
 xcp_b1 cp_mirror cp_tune cp_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=1
@@ -18,17 +18,17 @@ xcp_cw1 cp_dump vss cparasitic C=2f
 xcp_cw2 cp_mirror vss cparasitic C=2f
 xcp_cw3 cp_tail vss cparasitic C=2f
 
-* steering switches on the dump node, both sources steered there
+* pump sources at 1.5 uA, both steered to the dump node
+icp_ref cp_pgate vss 1.5u
+xcp_pr cp_pgate cp_pgate vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1
+xcp_pm cp_ngate cp_pgate vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1
+xcp_nr cp_ngate cp_ngate vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
 xcp_ps cp_up_source cp_pgate vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1
 xcp_pd cp_dump vss cp_up_source vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 xcp_ns cp_down_source cp_ngate vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
 xcp_nd cp_dump vdd cp_down_source vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xcp_cw4 cp_up_source vss cparasitic C=2f
 xcp_cw5 cp_down_source vss cparasitic C=2f
-icp_ref cp_pgate vss 1.5u
-xcp_pr cp_pgate cp_pgate vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1
-xcp_pm cp_ngate cp_pgate vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1
-xcp_nr cp_ngate cp_ngate vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
 
 * charge-pump loop break, closed for the operating point and then opened at that point
 rcp_link cp_dump cp_sense 1m
@@ -114,7 +114,7 @@ echo "cmfb_pm_deg = $&cmfb_pm_deg"
 * The worst margin is printed. A point without a crossover has a loop gain under one, so the
 * buffer no longer holds the dump node and the point counts as a failure.
 set worst = 999
-foreach tune 0.40 0.55 0.70
+foreach tune 0.30 0.40 0.55 0.70
   alter vcp_tune dc = $tune
   alter rcp_link = 1m
   alter rcp_drive = 1t

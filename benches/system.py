@@ -25,7 +25,7 @@ CELLS = ["bias", "pfd", "chargepump", "loopfilter", "dac", "gilbert", "cmfb", "a
 REF_MHZ = 10.0
 RATE = 40.0
 EN_AT = 1e-6
-START_AT = 20e-6
+START_AT = 15e-6
 LEAD_BITS = 8
 
 
@@ -52,11 +52,11 @@ def header(corner_name, folder):
     return path, netlist, vdd
 
 
-def deck(corner, bits, library, start_data):
+def deck(corner, bits, library, start_data, stop=None):
     vdd = corner.vdd
     bit_time = 1e-6 / RATE
     tone_period = 1e-6 / REF_MHZ
-    stop = start_data + len(bits) * bit_time
+    stop = stop or start_data + len(bits) * bit_time
     times = start_data + np.arange(len(bits) * 40 + 1) * bit_time / 40
     phase = np.array([bench.msk_phase(bits, bit_time, 0.0, t - start_data) for t in times])
     sources = []
@@ -81,11 +81,12 @@ vbitclk src_bitclk 0 pulse(0 {vdd} {0.9 * bit_time:.6e} 0.3n 0.3n {bit_time / 2 
 rbitclk src_bitclk bitclk 100
 
 * search logic, co-simulated
-vrst rst 0 pwl(0 0 {EN_AT} 0 {EN_AT + 1e-9} {vdd})
+vrst rst 0 pwl(0 {vdd} 5n {vdd} 6n 0 {EN_AT} 0 {EN_AT + 1e-9} {vdd})
 vstart start 0 pwl(0 0 {START_AT} 0 {START_AT + 1e-9} {vdd})
 abridge_in [ref rst start dout] [d_clk d_rst d_start d_cmp] tologic
 .model tologic adc_bridge in_low={0.3 * vdd} in_high={0.7 * vdd}
-asearch [d_clk d_rst d_start d_cmp] [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_cal d_clear d_done d_railed] search
+* d_cosim lists each vector most significant bit first
+asearch [d_cmp d_start d_rst d_clk] [d_railed d_done d_clear d_cal d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] search
 .model search d_cosim simulation="{library}"
 abridge_out [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_cal d_clear d_done d_railed] [lcode0 lcode1 lcode2 lcode3 lcode4 lcode5 lcode6 lcal lclear done railed] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
@@ -116,11 +117,17 @@ rusage all
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--stop-us", type=float, help="end early, for a short check of the deck")
     args = parser.parse_args()
     folder = os.path.abspath(f"build/system/{args.corner}")
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
     head, netlist, vdd = header(args.corner, folder)
+
+    # the kit's init loads its compiled device models; it reads PDK_ROOT and PDK
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+    shutil.copy(os.path.join(kit, "libs.tech/ngspice/.spiceinit"), folder)
+    os.environ["PDK"] = "ihp-sg13g2"
     corner = bench.Corner({"SIGNOFF_HEADER": head, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": folder,
                            "SIGNOFF_VDD": str(vdd), "SIGNOFF_CORNER": args.corner})
 
@@ -131,17 +138,21 @@ def main():
     library = os.path.join(folder, "qshift_sar_cosim.so")
     os.replace(os.path.join(folder, ".so"), library)
 
-    # best code from the delay-against-code bench at this corner
-    vtune, _ = frontend.find_vtune(corner, REF_MHZ * 1e6)
-    best, _ = frontend.find_code(corner, vtune, REF_MHZ * 1e6)
-
     bit_time = 1e-6 / RATE
     search_end = START_AT + (7 * 32 + 8 + 4) / (REF_MHZ * 1e6)
     start_data = search_end + 4 * bit_time
     bits = bench.prbs(7, LEAD_BITS + 127 + 2)
     began = time.time()
-    bench.run_deck(corner, "system", deck(corner, bits, library, start_data), timeout_s=4 * 3600)
+    stop = args.stop_us * 1e-6 if args.stop_us else None
+    bench.run_deck(corner, "system", deck(corner, bits, library, start_data, stop), timeout_s=6 * 3600)
+    if stop:
+        print(f"stopped early at {args.stop_us} us")
+        return
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    # best code from the delay-against-code bench at this corner
+    vtune, _ = frontend.find_vtune(corner, REF_MHZ * 1e6)
+    best, _ = frontend.find_code(corner, vtune, REF_MHZ * 1e6)
 
     vectors = read_wrdata(corner.path("system.txt"))
     t = vectors["time"]

@@ -130,62 +130,63 @@ C {lab_pin.sym} 220 600 0 0 {name=p94 lab=codeb0}
 C {lab_pin.sym} 260 630 0 0 {name=p95 lab=bit0}
 C {lab_pin.sym} 260 600 0 0 {name=p96 lab=vss}
 T {dump to vdd keeps the unit drain near the output level} 280 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 600 0 0 {name=MSO1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one 0.5u finger per unit, so every bit node sits at the same voltage} 40 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 600 0 0 {name=MSO1 l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 570 0 0 {name=p97 lab=sum}
 C {lab_pin.sym} 460 600 0 0 {name=p98 lab=code1}
 C {lab_pin.sym} 500 630 0 0 {name=p99 lab=bit1}
 C {lab_pin.sym} 500 600 0 0 {name=p100 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 600 0 0 {name=MSD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 600 0 0 {name=MSD1 l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 570 0 0 {name=p101 lab=vdd}
 C {lab_pin.sym} 700 600 0 0 {name=p102 lab=codeb1}
 C {lab_pin.sym} 740 630 0 0 {name=p103 lab=bit1}
 C {lab_pin.sym} 740 600 0 0 {name=p104 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 600 0 0 {name=MSO2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 600 0 0 {name=MSO2 l=0.13u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 570 0 0 {name=p105 lab=sum}
 C {lab_pin.sym} 940 600 0 0 {name=p106 lab=code2}
 C {lab_pin.sym} 980 630 0 0 {name=p107 lab=bit2}
 C {lab_pin.sym} 980 600 0 0 {name=p108 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MSD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MSD2 l=0.13u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=p109 lab=vdd}
 C {lab_pin.sym} 1180 600 0 0 {name=p110 lab=codeb2}
 C {lab_pin.sym} 1220 630 0 0 {name=p111 lab=bit2}
 C {lab_pin.sym} 1220 600 0 0 {name=p112 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 600 0 0 {name=MSO3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 600 0 0 {name=MSO3 l=0.13u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 570 0 0 {name=p113 lab=sum}
 C {lab_pin.sym} 1420 600 0 0 {name=p114 lab=code3}
 C {lab_pin.sym} 1460 630 0 0 {name=p115 lab=bit3}
 C {lab_pin.sym} 1460 600 0 0 {name=p116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 600 0 0 {name=MSD3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 600 0 0 {name=MSD3 l=0.13u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 570 0 0 {name=p117 lab=vdd}
 C {lab_pin.sym} 1660 600 0 0 {name=p118 lab=codeb3}
 C {lab_pin.sym} 1700 630 0 0 {name=p119 lab=bit3}
 C {lab_pin.sym} 1700 600 0 0 {name=p120 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MSO4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MSO4 l=0.13u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=p121 lab=sum}
 C {lab_pin.sym} -20 800 0 0 {name=p122 lab=code4}
 C {lab_pin.sym} 20 830 0 0 {name=p123 lab=bit4}
 C {lab_pin.sym} 20 800 0 0 {name=p124 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 800 0 0 {name=MSD4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 800 0 0 {name=MSD4 l=0.13u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 770 0 0 {name=p125 lab=vdd}
 C {lab_pin.sym} 220 800 0 0 {name=p126 lab=codeb4}
 C {lab_pin.sym} 260 830 0 0 {name=p127 lab=bit4}
 C {lab_pin.sym} 260 800 0 0 {name=p128 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 800 0 0 {name=MSO5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 800 0 0 {name=MSO5 l=0.13u w=16u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 770 0 0 {name=p129 lab=sum}
 C {lab_pin.sym} 460 800 0 0 {name=p130 lab=code5}
 C {lab_pin.sym} 500 830 0 0 {name=p131 lab=bit5}
 C {lab_pin.sym} 500 800 0 0 {name=p132 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 800 0 0 {name=MSD5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 800 0 0 {name=MSD5 l=0.13u w=16u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 770 0 0 {name=p133 lab=vdd}
 C {lab_pin.sym} 700 800 0 0 {name=p134 lab=codeb5}
 C {lab_pin.sym} 740 830 0 0 {name=p135 lab=bit5}
 C {lab_pin.sym} 740 800 0 0 {name=p136 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=MSO6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=MSO6 l=0.13u w=32u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 770 0 0 {name=p137 lab=sum}
 C {lab_pin.sym} 940 800 0 0 {name=p138 lab=code6}
 C {lab_pin.sym} 980 830 0 0 {name=p139 lab=bit6}
 C {lab_pin.sym} 980 800 0 0 {name=p140 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MSD6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MSD6 l=0.13u w=32u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=p141 lab=vdd}
 C {lab_pin.sym} 1180 800 0 0 {name=p142 lab=codeb6}
 C {lab_pin.sym} 1220 830 0 0 {name=p143 lab=bit6}

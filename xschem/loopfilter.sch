@@ -18,8 +18,8 @@ C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C1 model=cap_cmim w=150e-6 l=150e-6
 T {34 pF, most of the area allowed} 640 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 270 0 0 {name=p3 lab=zero}
 C {lab_pin.sym} 600 330 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=C2 model=cap_cmim w=21.6e-6 l=21.6e-6 m=1 spiceprefix=X}
-T {0.7 pF, pole near 3 MHz} 940 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=C2 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+T {0.34 pF, pole near 6 MHz for margin at 10 MHz} 940 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 270 0 0 {name=p5 lab=vtune}
 C {lab_pin.sym} 900 330 0 0 {name=p6 lab=vss}
 T {knee follower, on while en is low} 0 520 0 0 0.3 0.3 {}

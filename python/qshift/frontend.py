@@ -21,15 +21,28 @@ xpumpload icp vdd 0 pumpload
 """
 
 
+# one ring stage set apart at the operating point, which otherwise sits metastable and fails
+def ring_start(vdd, prefix=""):
+    return f".ic v({prefix}xcore.xring.s0_p)={vdd} v({prefix}xcore.xring.s0_n)=0"
+
+
 def code_sources(code, vdd):
     return "\n".join(f"vcode{k} code{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(7))
 
 
-def tone_sources(frequency, amplitude=0.15, common=0.35):
-    """The same tone on I and Q, each side through 1 kOhm."""
+def tone_sources(frequency, amplitude=0.15, common=0.35, idle=0.025):
+    """The same tone on I and Q, each side through 1 kOhm.
+
+    The tone starts at its negative peak, and an idle input carries a small offset, because a
+    limiter balanced at the operating point leaves the lines metastable and the operating point
+    fails to converge.
+    """
     lines = []
     for pin, sign in (("ip", 1), ("in", -1), ("qp", 1), ("qn", -1)):
-        lines.append(f"v{pin} src_{pin} 0 sin({common} {sign * amplitude} {frequency:.6e})")
+        if amplitude > 0.0:
+            lines.append(f"v{pin} src_{pin} 0 sin({common} {sign * amplitude} {frequency:.6e} 0 0 -90)")
+        else:
+            lines.append(f"v{pin} src_{pin} 0 {common - sign * idle / 2}")
         lines.append(f"r{pin} src_{pin} {pin} 1k")
     return "\n".join(lines)
 
@@ -61,9 +74,9 @@ xm icp icp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 {FRONTEND}
 vdd vdd 0 {vdd}
 vvtune vtune 0 {vtune}
-ven src_en 0 pwl(0 0 2n 0 2.2n {vdd})
-ren src_en en 100
+ven en 0 {vdd}
 {calibration_sources(calibrate, vdd, frequency, bit_time)}
+{ring_start(vdd)}
 {code_sources(code, vdd)}
 {tone_sources(frequency, amplitude=0.0 if calibrate else 0.15)}
 .control
@@ -94,13 +107,13 @@ xcore vtune en vbp li_p li_n lq_p lq_n loi_p loi_n loq_p loq_n ring_p ring_n dac
 xpumpload icp vdd 0 pumpload
 vdd vdd 0 {vdd}
 vvtune vtune 0 {vtune}
-ven src_en 0 pwl(0 0 2n 0 2.2n {vdd})
-ren src_en en 100
+ven en 0 {vdd}
 * lines held still, one side up, so they add no steps
 rli_p li_p 0 1k
 vli_n li_n 0 0.45
 rlq_p lq_p 0 1k
 vlq_n lq_n 0 0.45
+{ring_start(vdd)}
 .control
 set num_threads=1
 set wr_vecnames
@@ -124,8 +137,8 @@ def ring_mhz(corner, vtune, frequency, name="ring"):
 
 def measure(corner, vtune, code, frequency, name="frontend"):
     """Ring frequency and both line phases (degrees of the ring period) at one tuning voltage and code."""
-    settle = 0.15e-6
-    stop = settle + 3.2 / frequency
+    settle = 1.0 / frequency
+    stop = settle + 2.2 / frequency
     bench.run_deck(corner, name, deck(corner, vtune, code, frequency, stop))
     vectors = read_wrdata(corner.path("frontend.txt"))
     t = vectors["time"]
@@ -158,7 +171,7 @@ def trip_deck(corner, stop_s, span_v):
     text = deck(corner, 0.6, 64, 10e6, stop_s, calibrate=False)
     text = text.replace("xcomparator cmp_p cmp_n bitclk", "xcomparator ramp_p ramp_n bitclk")
     text = text.replace("vbitclk bitclk 0 0", f"vbitclk src_bitclk 0 pulse(0 {vdd} 10n 0.3n 0.3n 12.2n 25n)\nrbitclk src_bitclk bitclk 100")
-    text = text.replace(f"ven src_en 0 pwl(0 0 2n 0 2.2n {vdd})", "ven src_en 0 0")
+    text = text.replace(f"ven en 0 {vdd}", "ven en 0 0")
     ramp = f"vramp_p ramp_p 0 pwl(0 0.25 {stop_s:.6e} {0.25 + span_v / 2})\nvramp_n ramp_n 0 pwl(0 0.25 {stop_s:.6e} {0.25 - span_v / 2})\n"
     text = text.replace(".control", ramp + ".control", 1)
     return text.replace("wrdata frontend.txt", "wrdata trip.txt v(ramp_p) v(ramp_n)")
@@ -235,3 +248,4 @@ def find_code(corner, vtune, frequency, line="q"):
             return best, phases
         guess = best
     raise bench.BenchError(f"code search did not settle: {sorted(phases)}")
+LOOP_NODES = ("vtune", "xfilter.zero")

@@ -46,3 +46,15 @@ The mixer bench stopped at ff_hot after a reset. About 200 fF on vbp and vbn fix
 
 ## Comparator offset sigma 3.3 mV
 A larger preamp pair, 60 kOhm loads and longer latch devices brought it to 1.6 mV, at the cost of data margin (62 to 54 mV at tt) and bandwidth (95 MHz).
+
+## DAC gain 35% high at tt
+The 4u/15u units ran in deep weak inversion, where their current rose 24% between 0.1 V and 0.5 V of drain voltage, and their diode sat at about 0.1 V (36 mV at ff_hot). The DAC bias mirror was also far narrower than its master. Units and diode are now 1u/60u, the diode built from 16 unit devices, and the bias mirror has its master's width.
+
+## Span at 10 MHz lost about 20 degrees to the line's fixed delay
+The limiter output slewed slowly on the 10 MHz tone (4.2 ns), and stage 0 was 1 ns slower than the rest. The limiter now runs at twice the current with shorter loads (2.5 ns).
+
+## DAC DNL 0.46 LSB at code 64
+Bit 6 passed 64 units through one narrow switch, so its unit drains sat lower than the other bits'. Switch widths now scale with the bit weight, which gives 0.02 LSB at nominal DC. The dac bench has not been rerun with mismatch since.
+
+## Operating point of the core failed with one ring output held
+Holding only s0_n left Newton's method stuck. Benches now hold both outputs of ring stage 0 at the operating point, and the tones start away from zero so that no limiter sits balanced.
