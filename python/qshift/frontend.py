@@ -225,6 +225,17 @@ def line_model(code):
     return 1.0 / (0.70 + 0.80 * code / 127.0)
 
 
+def fit_code(corner, vtune, frequency, line="q", low=32, high=96):
+    """Code at which a line's phase crosses 90 degrees, fitted to its phase at two codes."""
+    phases = {code: measure(corner, vtune, code, frequency) for code in (low, high)}
+    slope = (phases[high][f"phase_{line}"] - phases[low][f"phase_{line}"]) / (line_model(high) - line_model(low))
+    offset = phases[low][f"phase_{line}"] - slope * line_model(low)
+    if offset == 90.0 or slope == 0.0:
+        raise bench.BenchError(f"phase does not depend on the code: {phases}")
+    guess = 127.0 * (slope / (90.0 - offset) - 0.70) / 0.80
+    return int(round(min(max(guess, 0.0), 127.0))), phases
+
+
 def find_code(corner, vtune, frequency, line="q"):
     """Code whose line phase is nearest 90 degrees: a fit to two codes, then the codes around it."""
     phases = {}
