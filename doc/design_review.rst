@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Lock at a 2.5 MHz reference: a loop sized for 10 MHz crosses over at f_ref/6.6 with about 29 degrees of margin after the sampling lag, and worse where Kvco must be 30 to 50 MHz/V.
      - high
      - The loop bandwidth follows the reference: Icp is a multiple of the tuning current plus a small floor and R1 a fixed ratio of the tuning resistor. C1 is held at the tuning knee while ``en`` is low.
-     - ``lock`` at 2.5 and 10 MHz at every corner (lock time, phase error, Vtune overshoot); ``ring`` prints Kvco at both points.
+     - ``lock`` at 2.5 and 10 MHz at every corner (lock time, phase error, Vtune overshoot, and the loop's crossover and margin estimated from measured Kvco and Icp); ``ring`` prints Kvco at both points. ``lock`` runs outside CI for its run time and fails at 10 MHz (listed).
    * - R2
      - Trim span below 90 degrees at a 10 MHz tone: the first line-current range left 16.8 degrees against 20.
      - high
@@ -31,12 +31,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Residual over 20 seeds: 1% master mirrors give 4.1 degrees at 3 sigma. A degree of the bit (69 ps) taken for a degree of the tone (278 ps at 10 MHz) reads residuals four times too large.
      - medium
      - Master mirrors at 0.5% current sigma. Phase is always 360 times delay over the ring period of the same run.
-     - ``tests/test_measure.py`` (25.000 ns at 10 MHz reads 90.0 degrees, 25.278 ns reads 91.0, swapped I and Q flip the sign, a factor of 2 is caught, missing and garbled waveforms fail); ``cal`` with 20 seeds.
+     - ``tests/test_measure.py`` (25.000 ns at 10 MHz reads 90.0 degrees, 25.278 ns reads 91.0, swapped I and Q flip the sign, a factor of 2 is caught, missing and garbled waveforms fail); ``cal`` with 20 seeds, which runs outside CI for its run time (listed).
    * - R5
      - Simulation time: the rows' runs and a whole sequence from enable exceed the CI aim.
      - medium
      - The whole-sequence run is ``make system`` with its result recorded, not a CI row. DAC current comes from operating points and line delay from one edge pair per code.
-     - CPU time per bench and CI wall time, recorded in the README.
+     - ``doc/budgets.md`` (measured rates and CPU per bench) and CI's wall time in the README.
    * - R6
      - The first bits after calibration: line Q still carries the calibration source and cell B's tail restarts for about 0.3 us, so bits at phase 0 fall on offset.
      - medium
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The ring's single-ended loop has an even number of inversions, so a latched state is possible.
      - low
      - See S2.
-     - ``lock`` from a supply ramp at every corner.
+     - ``lock`` from a supply ramp with no initial conditions.
    * - S1
      - At 40 Mb/s and ss_cold, a -90 degree bit followed by a +90 degree bit with the carrier at -13 degrees and lines 5 degrees long. Limiting weak-inversion input pairs shrink the 166 mV Q - I difference at 0.9 Tb to about 9 mV, below the comparator's need.
      - high
@@ -86,9 +86,9 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Twelve pseudo-differential stages close one loop of 24 inverters. A state with both outputs of each stage equal, alternating from stage to stage, can be stable, and a supply ramp leads to it. The PFD then drives Vtune to the top.
      - high
      - While ``en`` is low, the force device of ring stage 0 holds its outputs complementary. The same device, tied off, sits in every other ring and line stage.
-     - ``lock`` starts from a supply ramp with no initial conditions.
+     - ``lock`` starts from a supply ramp with no initial conditions and locks at 2.5 MHz at tt.
    * - S3
      - The ``cal`` deck contains neither the calibration source nor the calibration switches, so a calibration path that passes too little signal, or delays the limiter differently from a real tone, goes unseen.
      - high
-     - ``cal`` will drive ``calsine`` and ``calmux`` from the ring at every corner and check that the averaged product changes sign within 2 LSB of the searched code.
-     - Pending until the ``cal`` bench carries the calibration path.
+     - The ``cal`` bench drives ``calsine`` and ``calmux`` from the ring and finds the code where the calibration-mode product, averaged over whole ring periods, crosses the comparator's own trip point. Its residual is measured through the data path at that code.
+     - ``cal`` (outside CI for its run time, not yet run to the end; listed).

@@ -30,7 +30,47 @@ whose sign is the bit at any carrier phase. A clocked comparator slices it on th
 
 Figures come from `signoff run signoff/qshift.toml` and `make` targets; each names its run. "Schematic" means the xschem and SPICE netlists with estimated wire loads, simulated in ngspice 45 on the PDK's models. No figure below comes from the model, which is not built yet.
 
-RESULTS_TABLE
+### Sign-off rows
+
+| Row | Limit | tt | ss_cold | ff_hot | View | Run |
+|---|---|---|---|---|---|---|
+| prbs40 errors, phase 0 / 45 (`main_tt`, `prbs40`) | 0 | PRBS_TT | PRBS_SS | PRBS_FF | schematic | R1 |
+| prbs40 bits compared | at least 127 | 127 / 127 | BITS_SS | BITS_FF | schematic | R1 |
+| power at 40 Mb/s | at most 450 uW | POWER_TT | | | schematic | R1 |
+| smallest decision margin at 40 Mb/s, phase 0 / 45 (printed) | | MARGIN_TT | MARGIN_SS | MARGIN_FF | schematic | R1 |
+| trim span below / above 90 degrees | at least 20 / 20 | 27.7 / 28.8 | 20.9 / 44.1 | 29.3 / 15.4 (missed) | schematic | R2 |
+| ring tuning, lowest steady / highest | at most 2 / at least 12 MHz | 0 / 41.9 | 0 / 21.3 | aborted | schematic | R3 |
+| Kvco at the 2.5 and 10 MHz points (printed) | | 27 / 59 MHz/V | 30 / 59 MHz/V | | schematic | R3 |
+| charge-pump buffer phase margin | at least 45 deg | 89.6 | 89.3 | 90.2 | schematic | R4 |
+| mixer common-mode loop phase margin | at least 45 deg | 75.7 | 80.0 | 72.9 | schematic | R4 |
+| bias start-up: settling after a 10 us ramp / current | at most 10 us / at least 0.1 uA | 0 / 0.999 | 0 / 0.674 | 0 / 1.507 | schematic | R4 |
+| lock at 2.5 MHz: time / phase error | at most 20 us / 2 ns | 12.1 / 0.51 | not run | not run | schematic | R5 |
+| lock at 10 MHz | at most 20 us / 2 ns | no lock by 13 us | no lock by 17 us | not run | schematic | R5 |
+| prbs10, residual, DAC DNL and monotonicity | | not run in CI | | | | `benches/long.toml` |
+| model code, jitter, logic bench, flow | | not built | | | | |
+
+Runs:
+- R1: `signoff sim signoff/qshift.toml prbs40`, all corners, on the committed netlists. The line code comes from a delay-against-code fit at the bench's own corner and the loop starts from the tuning voltage at which the ring runs at the tone frequency, both found by the bench itself because the model does not exist yet.
+- R2: `signoff sim signoff/qshift.toml span`, all corners.
+- R3: `signoff sim` of the ring bench at tt and ss_cold on a working copy of this bench; at ff_hot the run on the committed bench (`signoff sim signoff/qshift.toml ring --corner ff_hot`) aborted with timestep too small on node `en`.
+- R4: `signoff sim` of the stability and startup benches at each corner on the committed blocks.
+- R5: `signoff sim` of the lock bench on the committed blocks (tt at 2.5 MHz; tt and ss_cold at 10 MHz, each stopped by hand when the limit had passed).
+
+### Block benches outside sign-off
+
+| Bench | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `benches/mixer.sp` (calmux, mixer, averager, comparator; ideal quad drives with real edges; carrier phases 0, 45 and +/-13 degrees with the quads 5 degrees late) | bit errors / smallest margin | 0 / 54.0 mV | 0 / 58.3 mV | 0 / 47.9 mV |
+| comparator alone (scratch deck) | resolve time for 10 mV | 0.56 ns | 0.86 ns | 0.43 ns |
+| comparator, 10 mismatch samples at tt (scratch deck) | offset sigma | 1.6 mV | | |
+
+### Whole sequence
+
+`make system` (enable, lock at 10 MHz, search by `qshift_sar` in Verilator through d_cosim, exit, 127 PRBS7 bits at 40 Mb/s counted from `done`) was started once at tt. It did not finish: after 67 minutes it had reached 6.9 us of about 42 us of circuit time, at about 9.7 CPU-minutes per us, so it reports no errors, searched code or lock time yet. The lock at 10 MHz, which it needs, fails in the lock bench anyway.
+
+### CI time
+
+CI_TIME
 
 ## Using it
 

@@ -19,7 +19,7 @@ The ring and lines switch somewhere in almost every 0.15 ns, so the step count i
 | Bench | Runs in sign-off | CPU a run | In CI |
 |---|---|---|---|
 | `prbs40` | 6 (three corners, two carrier phases) | about 50 minutes: tuning search 4, line-code fit 3, main deck 41 | yes |
-| `lock` | 6 (three corners, two references) | 19 minutes at 2.5 MHz; over 34 minutes at 10 MHz, where it gives up at 22 us after enable | yes |
+| `lock` | 6 (three corners, two references) | 19 minutes at 2.5 MHz; about 50 minutes at 10 MHz, where it gives up 22 us after enable | no, `benches/long.toml` |
 | `ring` | 3 | 11 to 13 minutes | yes |
 | `span` | 3 | about 14 minutes | yes |
 | `stability`, `startup` | 3 each | under 1 minute | yes |
@@ -28,4 +28,4 @@ The ring and lines switch somewhere in almost every 0.15 ns, so the step count i
 | `dac` | 23 | 30 minutes or more | no, `benches/long.toml` |
 | `system` | outside sign-off | about 7 hours (estimated from the rate above) | no, `make system` |
 
-CI runs about 600 CPU-minutes of benches on 8 workers, so it exceeds the 30-minute aim. The reason is the simulation rate above. The benches outside CI would add about 1,500 CPU-minutes. Their rows stand in `signoff/pending` until they are made cheaper or the model carries them.
+CI runs about 400 CPU-minutes of benches on 8 workers, so it exceeds the 30-minute aim. The reason is the simulation rate above. The benches outside CI would add about 1,700 CPU-minutes, and with them CI would pass its 120-minute limit. Their rows stand in `signoff/pending` until they are made cheaper or the model carries them.

@@ -58,3 +58,18 @@ Bit 6 passed 64 units through one narrow switch, so its unit drains sat lower th
 
 ## Operating point of the core failed with one ring output held
 Holding only s0_n left Newton's method stuck. Benches now hold both outputs of ring stage 0 at the operating point, and the tones start away from zero so that no limiter sits balanced.
+
+## Trim span above 90 degrees is 15.4 degrees at ff_hot
+At the 2.5 MHz tone and code 0 the line delays 105.4 degrees of the ring period at ff_hot, against 118.8 at tt and 134.1 at ss_cold. The cause is not yet found. Listed as open.
+
+## Lock at 10 MHz too slow
+C1 must slew from the knee to about 0.55 V. The PFD's up duty falls as the ring approaches the reference, so the approach slows near the end (about 0.7 MHz/us); the ring was at 5.5 MHz 4.6 us after enable. A pump boost that drove the filter through R1 kicked Vtune by about 0.3 V and made the ring slip cycles, so it was removed; a boost must reach C1 directly. Not fixed; listed as open.
+
+## A loop zero near the crossover rang for 18 us
+With R1 cut to 50 kOhm to put the crossover at f_ref/12, the loop rang at about 250 kHz at the 2.5 MHz reference. R1 went back to 74 kOhm.
+
+## Ring bench aborts at ff_hot
+The stopped-ring steps of the ring bench stop with timestep too small on node en at ff_hot. Not fixed; listed as open.
+
+## Whole-circuit operating point failed
+With the tones starting at zero, a limiter sat balanced at the operating point and the lines' keepers left it metastable, so gmin and source stepping failed and the transient operating point left the ring stalled. Benches now start the tones away from zero and hold both outputs of ring stage 0 with .ic, with en high from the start.
