@@ -70,7 +70,7 @@ Runs:
 
 ### CI time
 
-CI_TIME
+CI's wall time on the final configuration has not been measured in this session. The one full run was stopped after 12 minutes, when it showed a bench script error that every prbs40 run hit. From the per-run CPU times in `doc/budgets.md`, CI takes about 60 to 80 minutes on 8 cores, two to three times the 30-minute aim, because a whole-circuit PRBS run costs about 50 CPU-minutes. `.ci/run` prints its wall time as its last line.
 
 ## Using it
 

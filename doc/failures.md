@@ -73,3 +73,6 @@ The stopped-ring steps of the ring bench stop with timestep too small on node en
 
 ## Whole-circuit operating point failed
 With the tones starting at zero, a limiter sat balanced at the operating point and the lines' keepers left it metastable, so gmin and source stepping failed and the transient operating point left the ring stalled. Benches now start the tones away from zero and hold both outputs of ring stage 0 with .ic, with en high from the start.
+
+## Line-delay deck's operating point fails at ss_cold
+In the prbs40 bench at ss_cold (tuning voltage 0.634 V), every operating-point method failed and the transient operating point stopped with timestep too small at xcore.vp_ring, so the bench ends before its PRBS run. Not fixed; listed as open.
