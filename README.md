@@ -34,10 +34,10 @@ Figures come from `signoff run signoff/qshift.toml` and `make` targets; each nam
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Run |
 |---|---|---|---|---|---|---|
-| prbs40 errors, phase 0 / 45 (`main_tt`, `prbs40`) | 0 | PRBS_TT | PRBS_SS | PRBS_FF | schematic | R1 |
-| prbs40 bits compared | at least 127 | 127 / 127 | BITS_SS | BITS_FF | schematic | R1 |
+| prbs40 errors, phase 0 / 45 (`main_tt`, `prbs40`) | 0 | PRBS_TT | bench stops at an operating point | PRBS_FF | schematic | R1 |
+| prbs40 bits compared | at least 127 | 127 / 127 | none | BITS_FF | schematic | R1 |
 | power at 40 Mb/s | at most 450 uW | POWER_TT | | | schematic | R1 |
-| smallest decision margin at 40 Mb/s, phase 0 / 45 (printed) | | MARGIN_TT | MARGIN_SS | MARGIN_FF | schematic | R1 |
+| smallest decision margin at 40 Mb/s, phase 0 / 45 (printed) | | MARGIN_TT | | MARGIN_FF | schematic | R1 |
 | trim span below / above 90 degrees | at least 20 / 20 | 27.7 / 28.8 | 20.9 / 44.1 | 29.3 / 15.4 (missed) | schematic | R2 |
 | ring tuning, lowest steady / highest | at most 2 / at least 12 MHz | 0 / 41.9 | 0 / 21.3 | aborted | schematic | R3 |
 | Kvco at the 2.5 and 10 MHz points (printed) | | 27 / 59 MHz/V | 30 / 59 MHz/V | | schematic | R3 |
