@@ -28,16 +28,16 @@ whose sign is the bit at any carrier phase. A clocked comparator slices it on th
 
 ## Results
 
-Figures come from `signoff run signoff/qshift.toml` and `make` targets; each names its run. "Schematic" means the xschem and SPICE netlists with estimated wire loads, simulated in ngspice 45 on the PDK's models. No figure below comes from the model, which is not built yet.
+Figures come from `signoff sim` runs of the project's benches on 2026-12-20, named under the table. "Schematic" means the xschem and SPICE netlists with estimated wire loads, simulated in ngspice 45 on the PDK's models. No figure below comes from the model, which is not built yet.
 
 ### Sign-off rows
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Run |
 |---|---|---|---|---|---|---|
-| prbs40 errors, phase 0 / 45 (`main_tt`, `prbs40`) | 0 | PRBS_TT | bench stops at an operating point | PRBS_FF | schematic | R1 |
-| prbs40 bits compared | at least 127 | 127 / 127 | none | BITS_FF | schematic | R1 |
-| power at 40 Mb/s | at most 450 uW | POWER_TT | | | schematic | R1 |
-| smallest decision margin at 40 Mb/s, phase 0 / 45 (printed) | | MARGIN_TT | | MARGIN_FF | schematic | R1 |
+| prbs40 errors, phase 0 / 45 (`main_tt`, `prbs40`) | 0 | 0 / 0 | bench stops at an operating point | not finished in this session | schematic | R1 |
+| prbs40 bits compared | at least 127 | 127 / 127 | none | not finished | schematic | R1 |
+| power at 40 Mb/s | at most 450 uW | 164 / 169 uW | | | schematic | R1 |
+| smallest decision margin at 40 Mb/s, phase 0 / 45 (printed) | | 107.7 / 241.9 mV | | | schematic | R1 |
 | trim span below / above 90 degrees | at least 20 / 20 | 27.7 / 28.8 | 20.9 / 44.1 | 29.3 / 15.4 (missed) | schematic | R2 |
 | ring tuning, lowest steady / highest | at most 2 / at least 12 MHz | 0 / 41.9 | 0 / 21.3 | aborted | schematic | R3 |
 | Kvco at the 2.5 and 10 MHz points (printed) | | 27 / 59 MHz/V | 30 / 59 MHz/V | | schematic | R3 |
@@ -50,7 +50,7 @@ Figures come from `signoff run signoff/qshift.toml` and `make` targets; each nam
 | model code, jitter, logic bench, flow | | not built | | | | |
 
 Runs:
-- R1: `signoff sim signoff/qshift.toml prbs40`, all corners, on the committed netlists. The line code comes from a delay-against-code fit at the bench's own corner and the loop starts from the tuning voltage at which the ring runs at the tone frequency, both found by the bench itself because the model does not exist yet.
+- R1: `signoff sim signoff/qshift.toml prbs40`, all corners, on the committed netlists (line code 57 and tuning voltage 0.542 V at tt). At ss_cold the bench stopped when its line-delay deck's operating point failed; the ff_hot runs had not finished when the session ended. The line code comes from a delay-against-code fit at the bench's own corner and the loop starts from the tuning voltage at which the ring runs at the tone frequency, both found by the bench itself because the model does not exist yet.
 - R2: `signoff sim signoff/qshift.toml span`, all corners.
 - R3: `signoff sim` of the ring bench at tt and ss_cold on a working copy of this bench; at ff_hot the run on the committed bench (`signoff sim signoff/qshift.toml ring --corner ff_hot`) aborted with timestep too small on node `en`.
 - R4: `signoff sim` of the stability and startup benches at each corner on the committed blocks.
