@@ -25,11 +25,8 @@ def main():
             phases[code] = frontend.measure(corner, vtune, code, TONE)
         return phases[code]
 
-    low, high = 32, 96
-    slope = (phases_at(high)["phase_q"] - phases_at(low)["phase_q"]) / (frontend.line_model(high) - frontend.line_model(low))
-    offset = phases_at(low)["phase_q"] - slope * frontend.line_model(low)
-    guess = 127.0 * (slope / (90.0 - offset) - 0.70) / 0.80
-    guess = int(round(min(max(guess, 0.0), 127.0)))
+    guess, fitted = frontend.fit_code(corner, vtune, TONE)
+    phases.update(fitted)
 
     # settled calibration-mode output against the comparator's own trip point
     trip = frontend.trip_mv(corner)
