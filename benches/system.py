@@ -118,6 +118,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--stop-us", type=float, help="end early, for a short check of the deck")
+    parser.add_argument("--options", default=bench.INTEGRATION, help="integration settings of the run")
     args = parser.parse_args()
     folder = os.path.abspath(f"build/system/{args.corner}")
     shutil.rmtree(folder, ignore_errors=True)
@@ -129,7 +130,8 @@ def main():
     shutil.copy(os.path.join(kit, "libs.tech/ngspice/.spiceinit"), folder)
     os.environ["PDK"] = "ihp-sg13g2"
     corner = bench.Corner({"SIGNOFF_HEADER": head, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": folder,
-                           "SIGNOFF_VDD": str(vdd), "SIGNOFF_CORNER": args.corner})
+                           "SIGNOFF_VDD": str(vdd), "SIGNOFF_CORNER": args.corner},
+                          options=args.options)
 
     # the search logic as a shared library
     subprocess.run(["ngspice", "vlnggen", "--", "--top-module", "qshift_sar_cosim",
@@ -169,6 +171,8 @@ def main():
         nearest = ring_edges[np.argmin(np.abs(ring_edges - edge))] if ring_edges.size else np.inf
         errors_ns.append((edge, abs(nearest - edge) * 1e9))
     unlocked = [edge for edge, error in errors_ns if error >= 2.0]
+    # locked only if the last 20 reference edges before the search all fall within 2 ns
+    locked = len(errors_ns) >= 20 and all(error < 2.0 for _, error in errors_ns[-20:])
     lock_us = ((max(unlocked) if unlocked else EN_AT) - EN_AT) * 1e6
 
     # data bits counted from the first full bit after done
@@ -186,11 +190,12 @@ def main():
         decided = np.interp(read, t, vectors["v(dout)"]) > vdd / 2
         errors += decided != bool(bits[index])
     result = {"errors": errors, "bits": compared, "searched_code": int(code), "best_code": best,
-              "lock_us": lock_us, "cpu_s": cpu, "wall_s": time.time() - began}
+              "locked": int(locked), "lock_us": lock_us, "cpu_s": cpu, "wall_s": time.time() - began}
     with open(os.path.join(folder, "result.json"), "w") as handle:
         json.dump(result, handle, indent=1)
     for name, value in result.items():
         print(f"{name} = {value}")
+    print(f"integration: {args.options}")
 
 
 if __name__ == "__main__":

@@ -78,6 +78,17 @@ C {lab_pin.sym} 2120 220 0 0 {name=p49 lab=inn}
 C {lab_pin.sym} 2080 250 0 0 {name=p50 lab=calb}
 C {lab_pin.sym} 2120 280 0 0 {name=p51 lab=outn}
 C {lab_pin.sym} 2120 250 0 0 {name=p52 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 250 0 0 {name=MHP l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 1 MOhm in data mode, so the sections never float at DC (the ss_cold operating point failed without it) and the mixer sees under 1% more load} 2440 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 220 0 0 {name=p80 lab=inp}
+C {lab_pin.sym} 2380 250 0 0 {name=p81 lab=calb}
+C {lab_pin.sym} 2420 280 0 0 {name=p82 lab=ap}
+C {lab_pin.sym} 2420 250 0 0 {name=p83 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 250 0 0 {name=MHN l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 220 0 0 {name=p84 lab=inn}
+C {lab_pin.sym} 2680 250 0 0 {name=p85 lab=calb}
+C {lab_pin.sym} 2720 280 0 0 {name=p86 lab=an}
+C {lab_pin.sym} 2720 250 0 0 {name=p87 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=p53 lab=calb}
 C {lab_pin.sym} 0 530 0 0 {name=p54 lab=vss}

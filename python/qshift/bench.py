@@ -12,10 +12,13 @@ class BenchError(Exception):
     pass
 
 
+INTEGRATION = "method=gear reltol=1e-4"
+
+
 class Corner:
     """What the sign-off tool hands a command bench."""
 
-    def __init__(self, environ=os.environ):
+    def __init__(self, environ=os.environ, options=INTEGRATION):
         try:
             self.header = environ["SIGNOFF_HEADER"]
             self.netlist = environ["SIGNOFF_NETLIST"]
@@ -25,13 +28,14 @@ class Corner:
             raise BenchError(f"not run by the sign-off tool: {error} is not set") from error
         self.name = environ.get("SIGNOFF_CORNER", "tt")
         self.root = os.getcwd()
+        self.options = options
 
     def preamble(self, title):
         return "\n".join([
             f"* {title}",
             f".include {self.header}",
             f".include {self.netlist}",
-            ".option method=gear reltol=1e-4",
+            f".option {self.options}",
             "",
         ])
 

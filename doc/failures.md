@@ -75,4 +75,4 @@ The stopped-ring steps of the ring bench stop with timestep too small on node en
 With the tones starting at zero, a limiter sat balanced at the operating point and the lines' keepers left it metastable, so gmin and source stepping failed and the transient operating point left the ring stalled. Benches now start the tones away from zero and hold both outputs of ring stage 0 with .ic, with en high from the start.
 
 ## Line-delay deck's operating point fails at ss_cold
-In the prbs40 bench at ss_cold (tuning voltage 0.634 V), every operating-point method failed and the transient operating point stopped with timestep too small at xcore.vp_ring, so the bench ends before its PRBS run. Not fixed; listed as open.
+In the prbs40 bench at ss_cold (tuning voltage 0.634 V), every operating-point method failed and the transient operating point stopped with timestep too small at xcore.vp_ring, so the bench ended before its PRBS run. Removing blocks one at a time from the deck at ss_cold found the cause: with the averager and comparator removed the operating point converged, with the comparator alone removed it still failed. In data mode the averager's input and output switches are both off, so its two RC sections (ap, m1p, m2p and their n sides) were tied to nothing but off-device leakage, which at -20 C on slow devices leaves the matrix nearly singular. Each input now has a weak hold device (0.15u/20u, about 1 MOhm) that is on in data mode, and the same deck converges at ss_cold.
