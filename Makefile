@@ -67,5 +67,6 @@ cal: netlist
 	signoff sim benches/long.toml cal --corner $(CORNER) --samples 0
 
 # whole sequence from enable, too long for CI; its result is recorded in the README
+# OPTIONS sets the run's integration, for example OPTIONS="method=trap reltol=1e-3"
 system: netlist
-	$(PYTHON) benches/system.py --corner $(CORNER)
+	$(PYTHON) benches/system.py --corner $(CORNER) $(if $(OPTIONS),--options "$(OPTIONS)")

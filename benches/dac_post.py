@@ -9,6 +9,9 @@ import numpy as np
 from qshift.measure import MeasureError, crossings, read_wrdata
 
 CODES = 128
+# the end codes and both sides of every carry of bits 3 to 6, in the order the deck steps them
+LINE_CODES = sorted({0, CODES - 1} | {carry + side for bit in range(3, 7)
+                                      for carry in range(1 << bit, CODES, 1 << (bit + 1)) for side in (-1, 0)})
 TONE_PERIOD = 400e-9
 FAULT = 1000.0
 
@@ -39,15 +42,16 @@ def line_delays(path, vdd):
     delays = {}
     for line in ("i", "q"):
         ends = crossings(t, data[f"v(lo{line}_p)"], vdd / 2, "rise")
-        found = np.full(CODES, np.nan)
+        found = np.full(len(LINE_CODES), np.nan)
         for start in starts:
-            code = int(round((start - TONE_PERIOD / 4) / TONE_PERIOD))
+            step = int(round((start - TONE_PERIOD / 4) / TONE_PERIOD))
             later = ends[ends > start]
             # an edge after the next code change belongs to no code
-            if 0 <= code < CODES and later.size and later[0] < (code + 0.75) * TONE_PERIOD:
-                found[code] = later[0] - start
+            if 0 <= step < len(LINE_CODES) and later.size and later[0] < (step + 0.75) * TONE_PERIOD:
+                found[step] = later[0] - start
         if np.any(np.isnan(found)):
-            raise MeasureError("line %s: no edge at codes %s" % (line, np.nonzero(np.isnan(found))[0].tolist()))
+            missing = [LINE_CODES[step] for step in np.nonzero(np.isnan(found))[0]]
+            raise MeasureError("line %s: no edge at codes %s" % (line, missing))
         delays[line] = found
     return delays
 
@@ -74,10 +78,10 @@ def main():
         delays = line_delays(os.path.join(folder, "dac_line.dat"), vdd)
     except (KeyError, ValueError, MeasureError) as error:
         print("dac: %s" % error, file=sys.stderr)
-        print("reversals = %d" % CODES)
+        print("reversals = %d" % len(LINE_CODES))
         return
-    reversals = sum(1 for code in range(1, CODES)
-                    if delays["i"][code] >= delays["i"][code - 1] or delays["q"][code] >= delays["q"][code - 1])
+    reversals = sum(1 for step in range(1, len(LINE_CODES))
+                    if delays["i"][step] >= delays["i"][step - 1] or delays["q"][step] >= delays["q"][step - 1])
     for line in ("i", "q"):
         print("delay_%s_code0_ns = %.4g" % (line, delays[line][0] * 1e9))
         print("delay_%s_code127_ns = %.4g" % (line, delays[line][-1] * 1e9))

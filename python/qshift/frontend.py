@@ -173,14 +173,22 @@ def trip_deck(corner, stop_s, span_v):
     text = text.replace("vbitclk bitclk 0 0", f"vbitclk src_bitclk 0 pulse(0 {vdd} 10n 0.3n 0.3n 12.2n 25n)\nrbitclk src_bitclk bitclk 100")
     text = text.replace(f"ven en 0 {vdd}", "ven en 0 0")
     ramp = f"vramp_p ramp_p 0 pwl(0 0.25 {stop_s:.6e} {0.25 + span_v / 2})\nvramp_n ramp_n 0 pwl(0 0.25 {stop_s:.6e} {0.25 - span_v / 2})\n"
-    text = text.replace(".control", ramp + ".control", 1)
-    return text.replace("wrdata frontend.txt", "wrdata trip.txt v(ramp_p) v(ramp_n)")
+    control = f"""{ramp}.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(ramp_p) v(ramp_n) v(dout) v(bitclk)
+tran 0.2n {stop_s:.6e} 0 1n
+wrdata trip.txt v(ramp_p) v(ramp_n) v(dout) v(bitclk)
+.endc
+.end
+"""
+    return text[:text.index(".control")] + control
 
 
 def trip_mv(corner, span_v=0.02, stop_s=2.0e-6, name="trip"):
     """Comparator input at the clock edge that first decides high on a slow rising ramp."""
-    bench.run_deck(corner, name, trip_deck(corner, stop_s, span_v).replace(
-        "wrdata trip.txt v(ramp_p) v(ramp_n)", "wrdata trip.txt v(ramp_p) v(ramp_n) v(dout) v(bitclk)"))
+    bench.run_deck(corner, name, trip_deck(corner, stop_s, span_v))
     vectors = read_wrdata(corner.path("trip.txt"))
     t = vectors["time"]
     rises = crossings(t, vectors["v(dout)"], corner.vdd / 2, "rise")
