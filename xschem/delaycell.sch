@@ -4,124 +4,149 @@ K {}
 V {}
 S {}
 E {}
-T {y_p inverter, starved} -40 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MSP1 l=2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=p1 lab=sp_p}
-C {lab_pin.sym} -20 0 0 0 {name=p2 lab=vp}
-C {lab_pin.sym} 20 -30 0 0 {name=p3 lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=p4 lab=vdd}
-T {l as masters, so the ratio tracks} 40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 0 0 0 {name=MIP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 30 0 0 {name=p5 lab=y_p}
-C {lab_pin.sym} 220 0 0 0 {name=p6 lab=a_p}
-C {lab_pin.sym} 260 -30 0 0 {name=p7 lab=sp_p}
-C {lab_pin.sym} 260 0 0 0 {name=p8 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MIN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 0 {name=p9 lab=y_p}
-C {lab_pin.sym} 460 0 0 0 {name=p10 lab=a_p}
-C {lab_pin.sym} 500 30 0 0 {name=p11 lab=sn_p}
-C {lab_pin.sym} 500 0 0 0 {name=p12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MSN1 l=2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 0 {name=p13 lab=sn_p}
-C {lab_pin.sym} 700 0 0 0 {name=p14 lab=vn}
-C {lab_pin.sym} 740 30 0 0 {name=p15 lab=vss}
-C {lab_pin.sym} 740 0 0 0 {name=p16 lab=vss}
-T {l as masters, so the ratio tracks} 760 -20 0 0 0.2 0.2 {}
-T {y_p keeper, starved} -40 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MKSP1 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=p17 lab=kp_p}
-C {lab_pin.sym} -20 200 0 0 {name=p18 lab=vp}
-C {lab_pin.sym} 20 170 0 0 {name=p19 lab=vdd}
-C {lab_pin.sym} 20 200 0 0 {name=p20 lab=vdd}
-T {a quarter of the inverter current} 40 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 200 0 0 {name=MKP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 230 0 0 {name=p21 lab=y_p}
-C {lab_pin.sym} 220 200 0 0 {name=p22 lab=y_n}
-C {lab_pin.sym} 260 170 0 0 {name=p23 lab=kp_p}
-C {lab_pin.sym} 260 200 0 0 {name=p24 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 200 0 0 {name=MKN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 170 0 0 {name=p25 lab=y_p}
-C {lab_pin.sym} 460 200 0 0 {name=p26 lab=y_n}
-C {lab_pin.sym} 500 230 0 0 {name=p27 lab=kn_p}
-C {lab_pin.sym} 500 200 0 0 {name=p28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 200 0 0 {name=MKSN1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 170 0 0 {name=p29 lab=kn_p}
-C {lab_pin.sym} 700 200 0 0 {name=p30 lab=vn}
-C {lab_pin.sym} 740 230 0 0 {name=p31 lab=vss}
-C {lab_pin.sym} 740 200 0 0 {name=p32 lab=vss}
-T {a quarter of the inverter current} 760 180 0 0 0.2 0.2 {}
-T {y_n inverter, starved} -40 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MSP2 l=2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 430 0 0 {name=p33 lab=sp_n}
-C {lab_pin.sym} -20 400 0 0 {name=p34 lab=vp}
-C {lab_pin.sym} 20 370 0 0 {name=p35 lab=vdd}
-C {lab_pin.sym} 20 400 0 0 {name=p36 lab=vdd}
-T {l as masters, so the ratio tracks} 40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 400 0 0 {name=MIP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 430 0 0 {name=p37 lab=y_n}
-C {lab_pin.sym} 220 400 0 0 {name=p38 lab=a_n}
-C {lab_pin.sym} 260 370 0 0 {name=p39 lab=sp_n}
-C {lab_pin.sym} 260 400 0 0 {name=p40 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 400 0 0 {name=MIN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 370 0 0 {name=p41 lab=y_n}
-C {lab_pin.sym} 460 400 0 0 {name=p42 lab=a_n}
-C {lab_pin.sym} 500 430 0 0 {name=p43 lab=sn_n}
-C {lab_pin.sym} 500 400 0 0 {name=p44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 400 0 0 {name=MSN2 l=2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 370 0 0 {name=p45 lab=sn_n}
-C {lab_pin.sym} 700 400 0 0 {name=p46 lab=vn}
-C {lab_pin.sym} 740 430 0 0 {name=p47 lab=vss}
-C {lab_pin.sym} 740 400 0 0 {name=p48 lab=vss}
-T {l as masters, so the ratio tracks} 760 380 0 0 0.2 0.2 {}
-T {y_n keeper, starved} -40 500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MKSP2 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=p49 lab=kp_n}
-C {lab_pin.sym} -20 600 0 0 {name=p50 lab=vp}
-C {lab_pin.sym} 20 570 0 0 {name=p51 lab=vdd}
-C {lab_pin.sym} 20 600 0 0 {name=p52 lab=vdd}
-T {a quarter of the inverter current} 40 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 600 0 0 {name=MKP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 630 0 0 {name=p53 lab=y_n}
-C {lab_pin.sym} 220 600 0 0 {name=p54 lab=y_p}
-C {lab_pin.sym} 260 570 0 0 {name=p55 lab=kp_n}
-C {lab_pin.sym} 260 600 0 0 {name=p56 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 600 0 0 {name=MKN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 570 0 0 {name=p57 lab=y_n}
-C {lab_pin.sym} 460 600 0 0 {name=p58 lab=y_p}
-C {lab_pin.sym} 500 630 0 0 {name=p59 lab=kn_n}
-C {lab_pin.sym} 500 600 0 0 {name=p60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 600 0 0 {name=MKSN2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 570 0 0 {name=p61 lab=kn_n}
-C {lab_pin.sym} 700 600 0 0 {name=p62 lab=vn}
-C {lab_pin.sym} 740 630 0 0 {name=p63 lab=vss}
-C {lab_pin.sym} 740 600 0 0 {name=p64 lab=vss}
-T {a quarter of the inverter current} 760 580 0 0 0.2 0.2 {}
-T {start force} -40 700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MF1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=p65 lab=y_n}
-C {lab_pin.sym} -20 800 0 0 {name=p66 lab=force}
-C {lab_pin.sym} 20 830 0 0 {name=p67 lab=vss}
-C {lab_pin.sym} 20 800 0 0 {name=p68 lab=vss}
-T {outruns the starved pull-up} 40 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 800 0 0 {name=MF2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 770 0 0 {name=p69 lab=vdd}
-C {lab_pin.sym} 220 800 0 0 {name=p70 lab=force}
-C {lab_pin.sym} 260 830 0 0 {name=p71 lab=y_p}
-C {lab_pin.sym} 260 800 0 0 {name=p72 lab=vss}
-T {lifts y_p, which the keeper alone cannot do against the inverter} 280 780 0 0 0.2 0.2 {}
-T {wire load} -40 900 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 970 0 0 {name=p73 lab=y_p}
-C {lab_pin.sym} 0 1030 0 0 {name=p74 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 1000 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 240 970 0 0 {name=p75 lab=y_n}
-C {lab_pin.sym} 240 1030 0 0 {name=p76 lab=vss}
-C {ipin.sym} -400 -400 0 0 {name=p77 lab=a_p}
-C {ipin.sym} -400 -380 0 0 {name=p78 lab=a_n}
-C {opin.sym} -400 -360 0 0 {name=p79 lab=y_p}
-C {opin.sym} -400 -340 0 0 {name=p80 lab=y_n}
-C {ipin.sym} -400 -320 0 0 {name=p81 lab=vp}
-C {ipin.sym} -400 -300 0 0 {name=p82 lab=vn}
-C {ipin.sym} -400 -280 0 0 {name=p83 lab=force}
-C {iopin.sym} -400 -260 0 0 {name=p84 lab=vdd}
-C {iopin.sym} -400 -240 0 0 {name=p85 lab=vss}
+T {y_p inverter, starved} 100 -50 0 0 0.3 0.3 {}
+T {y_p keeper, starved} 380 -50 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 80 0 0 {name=MSP1 l=2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 170 0 0 {name=MIP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 330 0 0 {name=MIN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 420 0 0 {name=MSN1 l=2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 160 80 160 50 {}
+N 160 420 160 450 {}
+C {lab_pin.sym} 160 170 0 1 {name=p1 lab=vdd}
+C {lab_pin.sym} 160 330 0 1 {name=p2 lab=vss}
+N 160 50 160 0 {}
+N 160 450 160 520 {}
+N 160 110 160 140 {}
+N 160 360 160 390 {}
+C {lab_wire.sym} 160 130 0 0 {name=p3 lab=sp_p}
+C {lab_wire.sym} 160 390 0 0 {name=p4 lab=sn_p}
+N 160 200 160 250 {}
+N 160 250 160 300 {}
+C {lab_pin.sym} 120 80 0 0 {name=p5 lab=vp}
+C {lab_pin.sym} 120 420 0 0 {name=p6 lab=vn}
+N 120 170 120 250 {}
+N 120 250 120 330 {}
+N 60 250 120 250 {}
+T {l as masters, so the ratio tracks} 190 12 0 0 0.2 0.2 {}
+T {l as masters, so the ratio tracks} 190 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 80 0 0 {name=MKSP1 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 170 0 0 {name=MKP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 330 0 0 {name=MKN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 420 0 0 {name=MKSN1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 440 80 440 50 {}
+N 440 420 440 450 {}
+C {lab_pin.sym} 440 170 0 1 {name=p7 lab=vdd}
+C {lab_pin.sym} 440 330 0 1 {name=p8 lab=vss}
+N 440 50 440 0 {}
+N 440 450 440 520 {}
+N 440 110 440 140 {}
+N 440 360 440 390 {}
+C {lab_wire.sym} 440 130 0 0 {name=p9 lab=kp_p}
+C {lab_wire.sym} 440 390 0 0 {name=p10 lab=kn_p}
+N 440 200 440 250 {}
+N 440 250 440 300 {}
+C {lab_pin.sym} 400 80 0 0 {name=p11 lab=vp}
+C {lab_pin.sym} 400 420 0 0 {name=p12 lab=vn}
+C {lab_pin.sym} 400 170 0 0 {name=p13 lab=y_n}
+C {lab_pin.sym} 400 330 0 0 {name=p14 lab=y_n}
+T {a quarter of the inverter current} 470 12 0 0 0.2 0.2 {}
+T {a quarter of the inverter current} 470 470 0 0 0.2 0.2 {}
+N 160 250 440 250 {}
+N 440 250 720 250 {}
+N 720 250 800 250 {}
+N 800 250 860 250 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 130 0 0 {name=MF2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 720 100 720 0 {}
+N 720 160 720 250 {}
+C {lab_pin.sym} 680 130 0 0 {name=p15 lab=force}
+C {lab_pin.sym} 720 130 0 1 {name=p16 lab=vss}
+T {start force} 640 -50 0 0 0.3 0.3 {}
+T {lifts y_p, which the keeper alone
+cannot do against the inverter} 730 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 380 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+N 800 250 800 350 {}
+N 800 410 800 520 {}
+T {y_n inverter, starved} 1100 -50 0 0 0.3 0.3 {}
+T {y_n keeper, starved} 1380 -50 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 80 0 0 {name=MSP2 l=2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 170 0 0 {name=MIP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 330 0 0 {name=MIN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 420 0 0 {name=MSN2 l=2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1160 80 1160 50 {}
+N 1160 420 1160 450 {}
+C {lab_pin.sym} 1160 170 0 1 {name=p17 lab=vdd}
+C {lab_pin.sym} 1160 330 0 1 {name=p18 lab=vss}
+N 1160 50 1160 0 {}
+N 1160 450 1160 520 {}
+N 1160 110 1160 140 {}
+N 1160 360 1160 390 {}
+C {lab_wire.sym} 1160 130 0 0 {name=p19 lab=sp_n}
+C {lab_wire.sym} 1160 390 0 0 {name=p20 lab=sn_n}
+N 1160 200 1160 250 {}
+N 1160 250 1160 300 {}
+C {lab_pin.sym} 1120 80 0 0 {name=p21 lab=vp}
+C {lab_pin.sym} 1120 420 0 0 {name=p22 lab=vn}
+N 1120 170 1120 250 {}
+N 1120 250 1120 330 {}
+N 1060 250 1120 250 {}
+T {l as masters, so the ratio tracks} 1190 12 0 0 0.2 0.2 {}
+T {l as masters, so the ratio tracks} 1190 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 80 0 0 {name=MKSP2 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 170 0 0 {name=MKP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 330 0 0 {name=MKN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 420 0 0 {name=MKSN2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1440 80 1440 50 {}
+N 1440 420 1440 450 {}
+C {lab_pin.sym} 1440 170 0 1 {name=p23 lab=vdd}
+C {lab_pin.sym} 1440 330 0 1 {name=p24 lab=vss}
+N 1440 50 1440 0 {}
+N 1440 450 1440 520 {}
+N 1440 110 1440 140 {}
+N 1440 360 1440 390 {}
+C {lab_wire.sym} 1440 130 0 0 {name=p25 lab=kp_n}
+C {lab_wire.sym} 1440 390 0 0 {name=p26 lab=kn_n}
+N 1440 200 1440 250 {}
+N 1440 250 1440 300 {}
+C {lab_pin.sym} 1400 80 0 0 {name=p27 lab=vp}
+C {lab_pin.sym} 1400 420 0 0 {name=p28 lab=vn}
+C {lab_pin.sym} 1400 170 0 0 {name=p29 lab=y_p}
+C {lab_pin.sym} 1400 330 0 0 {name=p30 lab=y_p}
+T {a quarter of the inverter current} 1470 12 0 0 0.2 0.2 {}
+T {a quarter of the inverter current} 1470 470 0 0 0.2 0.2 {}
+N 1160 250 1440 250 {}
+N 1440 250 1720 250 {}
+N 1720 250 1920 250 {}
+N 1920 250 1980 250 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 330 0 0 {name=MF1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1720 330 1720 360 {}
+N 1720 300 1720 250 {}
+N 1720 360 1720 520 {}
+C {lab_pin.sym} 1680 330 0 0 {name=p31 lab=force}
+T {start force} 1640 -50 0 0 0.3 0.3 {}
+T {outruns the starved pull-up} 1730 376 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1920 380 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+N 1920 250 1920 350 {}
+N 1920 410 1920 520 {}
+N -40 0 160 0 {}
+N 160 0 440 0 {}
+N 440 0 720 0 {}
+N 720 0 1160 0 {}
+N 1160 0 1440 0 {}
+N 1440 0 2020 0 {}
+N -40 520 160 520 {}
+N 160 520 440 520 {}
+N 440 520 800 520 {}
+N 800 520 1160 520 {}
+N 1160 520 1440 520 {}
+N 1440 520 1720 520 {}
+N 1720 520 1920 520 {}
+N 1920 520 2020 520 {}
+C {ipin.sym} 60 250 0 0 {name=p32 lab=a_p}
+C {ipin.sym} 1060 250 0 0 {name=p33 lab=a_n}
+C {opin.sym} 860 250 0 0 {name=p34 lab=y_p}
+C {opin.sym} 1980 250 0 0 {name=p35 lab=y_n}
+C {ipin.sym} -40 -160 0 0 {name=p36 lab=vp}
+C {ipin.sym} -40 -130 0 0 {name=p37 lab=vn}
+C {ipin.sym} -40 -100 0 0 {name=p38 lab=force}
+C {iopin.sym} -40 0 0 1 {name=p39 lab=vdd}
+C {iopin.sym} -40 520 0 1 {name=p40 lab=vss}
