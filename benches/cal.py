@@ -15,6 +15,7 @@ MIDDLE = 64
 
 def main():
     corner = bench.Corner()
+    trip = frontend.trip_mv(corner)
     vtune, _ = frontend.find_vtune(corner, TONE)
 
     # delay against code through the data path
@@ -29,7 +30,6 @@ def main():
     phases.update(fitted)
 
     # settled calibration-mode output against the comparator's own trip point
-    trip = frontend.trip_mv(corner)
     above = {}
 
     def above_at(code):

@@ -172,7 +172,10 @@ def trip_deck(corner, stop_s, span_v):
     text = text.replace("xcomparator cmp_p cmp_n bitclk", "xcomparator ramp_p ramp_n bitclk")
     text = text.replace("vbitclk bitclk 0 0", f"vbitclk src_bitclk 0 pulse(0 {vdd} 10n 0.3n 0.3n 12.2n 25n)\nrbitclk src_bitclk bitclk 100")
     text = text.replace(f"ven en 0 {vdd}", "ven en 0 0")
-    ramp = f"vramp_p ramp_p 0 pwl(0 0.25 {stop_s:.6e} {0.25 + span_v / 2})\nvramp_n ramp_n 0 pwl(0 0.25 {stop_s:.6e} {0.25 - span_v / 2})\n"
+    # the ramp starts span_v / 2 below zero, well outside the comparator's offset, so the
+    # first decisions are low and the last rise of dout marks the trip point
+    low, high = 0.25 - span_v / 4, 0.25 + span_v / 4
+    ramp = f"vramp_p ramp_p 0 pwl(0 {low} {stop_s:.6e} {high})\nvramp_n ramp_n 0 pwl(0 {high} {stop_s:.6e} {low})\n"
     control = f"""{ramp}.control
 set num_threads=1
 set wr_vecnames
