@@ -43,8 +43,12 @@ class Corner:
         return os.path.join(self.folder, name)
 
 
-def run_deck(corner, name, text, timeout_s=3600):
-    """Runs one deck in the bench folder and returns its log; any ngspice error fails."""
+def run_deck(corner, name, text, timeout_s=None):
+    """Runs one deck in the bench folder and returns its log; any ngspice error fails.
+
+    No wall-clock limit by default, because a loaded machine slows a deck without changing its
+    work: the sign-off tool's own limit on the bench bounds it.
+    """
     deck = corner.path(f"{name}.sp")
     log = corner.path(f"{name}.log")
     with open(deck, "w") as handle:
