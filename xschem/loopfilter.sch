@@ -10,16 +10,16 @@ C {ipin.sym} -300 -160 0 0 {name=p63 lab=en}
 C {iopin.sym} -300 -140 0 0 {name=p64 lab=vdd}
 C {iopin.sym} -300 -120 0 0 {name=p65 lab=vss}
 T {loop filter} 0 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=R1 w=0.5e-6 l=142e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {4.7 times the tuning resistor, zero near 64 kHz} 340 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=R1 w=0.5e-6 l=154e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {80 kOhm, 5.1 times a tuning unit's resistor, zero near 51 kHz} 340 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 270 0 0 {name=p1 lab=vtune}
 C {lab_pin.sym} 300 330 0 0 {name=p2 lab=zero}
-C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C1 model=cap_cmim w=150e-6 l=150e-6 m=1 spiceprefix=X}
-T {34 pF, most of the area allowed} 640 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C1 model=cap_cmim w=161e-6 l=161e-6 m=1 spiceprefix=X}
+T {38.9 pF, most of the 40 pF allowed} 640 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 270 0 0 {name=p3 lab=zero}
 C {lab_pin.sym} 600 330 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=C2 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-T {0.34 pF, pole near 6 MHz for margin at 10 MHz} 940 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=C2 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+T {54 fF, pole above 10 MHz because the bias-node poles near 3 MHz take the margin} 940 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 270 0 0 {name=p5 lab=vtune}
 C {lab_pin.sym} 900 330 0 0 {name=p6 lab=vss}
 T {knee follower, on while en is low} 0 520 0 0 0.3 0.3 {}
