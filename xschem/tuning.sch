@@ -80,7 +80,7 @@ C {lab_pin.sym} 260 630 0 0 {name=p45 lab=vss}
 C {lab_pin.sym} 260 600 0 0 {name=p46 lab=vss}
 T {0.5% sigma, stage w/l} 280 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 600 0 0 {name=MN2 l=12u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 570 0 0 {name=p47 lab=vp_li}
+C {lab_pin.sym} 500 570 0 0 {name=p47 lab=cas_i}
 C {lab_pin.sym} 460 600 0 0 {name=p48 lab=vn_li}
 C {lab_pin.sym} 500 630 0 0 {name=p49 lab=vss}
 C {lab_pin.sym} 500 600 0 0 {name=p50 lab=vss}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 260 830 0 0 {name=p61 lab=vss}
 C {lab_pin.sym} 260 800 0 0 {name=p62 lab=vss}
 T {0.5% sigma, stage w/l} 280 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 800 0 0 {name=MN4 l=12u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 770 0 0 {name=p63 lab=vp_lq}
+C {lab_pin.sym} 500 770 0 0 {name=p63 lab=cas_q}
 C {lab_pin.sym} 460 800 0 0 {name=p64 lab=vn_lq}
 C {lab_pin.sym} 500 830 0 0 {name=p65 lab=vss}
 C {lab_pin.sym} 500 800 0 0 {name=p66 lab=vss}
@@ -191,6 +191,49 @@ C {opin.sym} -400 -300 0 0 {name=p118 lab=vp_li}
 C {iopin.sym} -400 -280 0 0 {name=p119 lab=vn_li}
 C {opin.sym} -400 -260 0 0 {name=p120 lab=vp_lq}
 C {iopin.sym} -400 -240 0 0 {name=p121 lab=vn_lq}
+T {line cascodes} 2400 500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=MC2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 570 0 0 {name=p201 lab=vp_li}
+C {lab_pin.sym} 2380 600 0 0 {name=p202 lab=vcas}
+C {lab_pin.sym} 2420 630 0 0 {name=p203 lab=cas_i}
+C {lab_pin.sym} 2420 600 0 0 {name=p204 lab=vss}
+T {holds the MN2 drain near vn_li, since a long nMOS in weak inversion gains 11 to 20% between 0.2 and 0.9 V of drain} 2440 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 800 0 0 {name=MC4 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 770 0 0 {name=p205 lab=vp_lq}
+C {lab_pin.sym} 2380 800 0 0 {name=p206 lab=vcas}
+C {lab_pin.sym} 2420 830 0 0 {name=p207 lab=cas_q}
+C {lab_pin.sym} 2420 800 0 0 {name=p208 lab=vss}
+T {cascode bias} 2400 900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1000 0 0 {name=MPB l=32u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1030 0 0 {name=p209 lab=vcas}
+C {lab_pin.sym} 2380 1000 0 0 {name=p210 lab=vp_master}
+C {lab_pin.sym} 2420 970 0 0 {name=p211 lab=vdd}
+C {lab_pin.sym} 2420 1000 0 0 {name=p212 lab=vdd}
+T {a quarter of the line master, its density at mid code} 2440 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 1000 0 0 {name=MCB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 970 0 0 {name=p213 lab=vcas}
+C {lab_pin.sym} 2620 1000 0 0 {name=p214 lab=vcas}
+C {lab_pin.sym} 2660 1030 0 0 {name=p215 lab=ycas}
+C {lab_pin.sym} 2660 1000 0 0 {name=p216 lab=vss}
+T {quarter of MC2} 2680 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 1000 0 0 {name=MNB l=12u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2900 970 0 0 {name=p217 lab=ycas}
+C {lab_pin.sym} 2860 1000 0 0 {name=p218 lab=ycas}
+C {lab_pin.sym} 2900 1030 0 0 {name=p219 lab=vss}
+C {lab_pin.sym} 2900 1000 0 0 {name=p220 lab=vss}
+T {quarter of MN1, so ycas sits near vn_li} 2920 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 1300 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2400 1270 0 0 {name=p221 lab=cas_i}
+C {lab_pin.sym} 2400 1330 0 0 {name=p222 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2640 1300 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2640 1270 0 0 {name=p223 lab=cas_q}
+C {lab_pin.sym} 2640 1330 0 0 {name=p224 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2880 1300 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2880 1270 0 0 {name=p225 lab=vcas}
+C {lab_pin.sym} 2880 1330 0 0 {name=p226 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3120 1300 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3120 1270 0 0 {name=p227 lab=ycas}
+C {lab_pin.sym} 3120 1330 0 0 {name=p228 lab=vss}
 C {opin.sym} -400 -220 0 0 {name=p122 lab=vn_dac}
 C {iopin.sym} -400 -200 0 0 {name=p123 lab=icp}
 C {opin.sym} -400 -180 0 0 {name=p124 lab=knee}
