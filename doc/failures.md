@@ -60,7 +60,9 @@ Bit 6 passed 64 units through one narrow switch, so its unit drains sat lower th
 Holding only s0_n left Newton's method stuck. Benches now hold both outputs of ring stage 0 at the operating point, and the tones start away from zero so that no limiter sits balanced.
 
 ## Trim span above 90 degrees is 15.4 degrees at ff_hot
-At the 2.5 MHz tone and code 0 the line delays 105.4 degrees of the ring period at ff_hot, against 118.8 at tt and 134.1 at ss_cold. The cause is not yet found. Listed as open.
+At the 2.5 MHz tone and code 0 the line delays 105.4 degrees of the ring period at ff_hot, against 118.8 at tt and 134.1 at ss_cold. The cause is the line's nMOS-to-pMOS mirror in the tuning cell. MN2 copies the line's nMOS diode MN1 into the pMOS diode MP3, so its drain sits at vp_li (0.96 V at ff_hot) while MN1's sits at vn_li (0.17 V). A long nMOS in weak inversion gains current with drain voltage, so at the 2.5 MHz tuning point the line's pMOS starve current was 1.16 times its nMOS current at tt and 1.22 times at ff_hot, and the line ran fast. The ring has no such mirror, because its nMOS diode is fed by a pMOS (ratio 1.01). Leakage through the DAC's off switches was ruled out: at code 0 the DAC adds 0.4 nA to a line current of 272 nA at ff_hot.
+
+A cascode on MN2 and MN4, biased from a quarter-size replica of MN1 and the cascode, holds their drains near vn_li and brings the ratio to 1.02. With it, code 0 at 2.5 MHz delays 125.1 degrees at ff_hot and 126.0 at tt. The tuning cell belongs to the PLL work, so the change is not yet in it. Listed as open.
 
 ## Lock at 10 MHz too slow
 C1 must slew from the knee to about 0.55 V. The PFD's up duty falls as the ring approaches the reference, so the approach slows near the end (about 0.7 MHz/us); the ring was at 5.5 MHz 4.6 us after enable. A pump boost that drove the filter through R1 kicked Vtune by about 0.3 V and made the ring slip cycles, so it was removed; a boost must reach C1 directly. Not fixed; listed as open.
