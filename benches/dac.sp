@@ -12,17 +12,8 @@ xmbias vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 vtune tune_source 0 {vt}
 rtune tune_source vtune 10k
 
-* trim code from one count
-* The count is swept directly for the transfer. In the transient it steps once per tone period
-* at the tone's falling crossing through codes 0 and 127 and both sides of every carry of bits 3
-* to 6, where a binary DAC can reverse, so each code has 200 ns to settle before its edge.
-vcount count 0 dc 0 pwl(
-+ 0n 0 300n 0 301n 7 700n 7 701n 8 1100n 8 1101n 15 1500n 15 1501n 16 1900n 16 1901n 23 2300n 23 2301n
-+ 24 2700n 24 2701n 31 3100n 31 3101n 32 3500n 32 3501n 39 3900n 39 3901n 40 4300n 40 4301n 47 4700n
-+ 47 4701n 48 5100n 48 5101n 55 5500n 55 5501n 56 5900n 56 5901n 63 6300n 63 6301n 64 6700n 64 6701n
-+ 71 7100n 71 7101n 72 7500n 72 7501n 79 7900n 79 7901n 80 8300n 80 8301n 87 8700n 87 8701n 88 9100n
-+ 88 9101n 95 9500n 95 9501n 96 9900n 96 9901n 103 10300n 103 10301n 104 10700n 104 10701n 111 11100n
-+ 111 11101n 112 11500n 112 11501n 119 11900n 119 11901n 120 12300n 120 12301n 127)
+* trim code from one count, swept for the transfer and altered for each line delay
+vcount count 0 0
 bcode0 code0_source 0 v=v(vdd)*(floor(v(count)+0.5)-2*floor((floor(v(count)+0.5))/2))
 bcode1 code1_source 0 v=v(vdd)*(floor((floor(v(count)+0.5))/2)-2*floor((floor(v(count)+0.5))/4))
 bcode2 code2_source 0 v=v(vdd)*(floor((floor(v(count)+0.5))/4)-2*floor((floor(v(count)+0.5))/8))
@@ -171,12 +162,17 @@ foreach label 2m5 10m
   set vt_now = "$&next"
 end
 
-* line delay at the 2.5 MHz tuning, one tone period per code, ring held
+* line delay at the 2.5 MHz tuning, ring held
+* Each code starts from its own operating point, because the line bias settles over about a
+* microsecond at this current and a run stepping through the codes reads the previous code.
 alter vtune dc = $vtune_2m5
 alter rhold = 1
 alter rhold_p = 1
-tran 10n 12.8u
-wrdata dac_line.dat v(tone_p) v(tone_n) v(loi_p) v(loq_p)
+foreach code 0 7 8 15 16 23 24 31 32 39 40 47 48 55 56 63 64 71 72 79 80 87 88 95 96 103 104 111 112 119 120 127
+  alter vcount dc = $code
+  tran 1n 300n
+  wrdata dac_line_{$code}.dat v(tone_p) v(tone_n) v(loi_p) v(loq_p)
+end
 .endc
 
 .end

@@ -9,10 +9,9 @@ import numpy as np
 from qshift.measure import MeasureError, crossings, read_wrdata
 
 CODES = 128
-# the end codes and both sides of every carry of bits 3 to 6, in the order the deck steps them
+# the end codes and both sides of every carry of bits 3 to 6
 LINE_CODES = sorted({0, CODES - 1} | {carry + side for bit in range(3, 7)
                                       for carry in range(1 << bit, CODES, 1 << (bit + 1)) for side in (-1, 0)})
-TONE_PERIOD = 400e-9
 FAULT = 1000.0
 
 
@@ -35,25 +34,22 @@ def linearity(path):
     return worst_dnl, worst_inl, lsb, current[-1]
 
 
-def line_delays(path, vdd):
-    data = read_wrdata(path)
-    t = data["time"]
-    starts = crossings(t, data["v(tone_p)"] - data["v(tone_n)"], 0.0, "rise")
-    delays = {}
-    for line in ("i", "q"):
-        ends = crossings(t, data[f"v(lo{line}_p)"], vdd / 2, "rise")
-        found = np.full(len(LINE_CODES), np.nan)
-        for start in starts:
-            step = int(round((start - TONE_PERIOD / 4) / TONE_PERIOD))
-            later = ends[ends > start]
-            # an edge after the next code change belongs to no code
-            if 0 <= step < len(LINE_CODES) and later.size and later[0] < (step + 0.75) * TONE_PERIOD:
-                found[step] = later[0] - start
-        if np.any(np.isnan(found)):
-            missing = [LINE_CODES[step] for step in np.nonzero(np.isnan(found))[0]]
-            raise MeasureError("line %s: no edge at codes %s" % (line, missing))
-        delays[line] = found
-    return delays
+def line_delays(folder, vdd):
+    """Delay from the tone's first rising crossing to each line's first rising edge, per code."""
+    delays = {"i": [], "q": []}
+    for code in LINE_CODES:
+        data = read_wrdata(os.path.join(folder, f"dac_line_{code}.dat"))
+        t = data["time"]
+        starts = crossings(t, data["v(tone_p)"] - data["v(tone_n)"], 0.0, "rise")
+        if starts.size == 0:
+            raise MeasureError(f"code {code}: no tone crossing")
+        for line in ("i", "q"):
+            ends = crossings(t, data[f"v(lo{line}_p)"], vdd / 2, "rise")
+            later = ends[ends > starts[0]]
+            if later.size == 0:
+                raise MeasureError(f"line {line}: no edge at code {code}")
+            delays[line].append(later[0] - starts[0])
+    return {line: np.array(values) for line, values in delays.items()}
 
 
 def main():
@@ -75,7 +71,7 @@ def main():
 
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        delays = line_delays(os.path.join(folder, "dac_line.dat"), vdd)
+        delays = line_delays(folder, vdd)
     except (KeyError, ValueError, MeasureError) as error:
         print("dac: %s" % error, file=sys.stderr)
         print("reversals = %d" % len(LINE_CODES))

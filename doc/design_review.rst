@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked cases by hand from the kit's model files and reported the faults below, each with its failing case. A second reading of the plan later added the cases S1 to S3. Nothing in either reading was simulated. The table keeps each finding with its fix and the bench or test that covers it in this project.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked cases by hand from the kit's model files and reported the faults below, each with its failing case. A second reading of the plan later added the cases S1 to S3. Nothing in either reading was simulated. A review of the first cut later added the cases C1 to C13, of which the table keeps those acted on so far (C3, C4 and C12); the others stand open in the sign-off pending list. The table keeps each finding with its fix and the bench or test that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,18 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - The ``cal`` bench drives ``calsine`` and ``calmux`` from the ring and finds the code where the calibration-mode product, averaged over whole ring periods, crosses the comparator's own trip point. Its residual is measured through the data path at that code.
      - ``cal`` (outside CI for its run time, not yet run to the end; listed).
+   * - C3
+     - The front end's operating point fails at ss_cold, so ``prbs40`` ends before its PRBS run there.
+     - high
+     - Cause found by removing blocks from the deck: in data mode the averager's RC sections were tied only to off switches. Weak hold devices (0.15u/20u) now tie them to the mixer outputs in data mode.
+     - ``prbs40`` and ``prbs10`` at ss_cold.
+   * - C4
+     - Trim span above 90 degrees is 15.4 degrees at ff_hot.
+     - medium
+     - Cause found: the lines' nMOS-to-pMOS mirror in the tuning cell gains with drain voltage in weak inversion, so the line's pMOS current ran 16 to 22% above its nMOS current. DAC leakage was ruled out (0.4 nA of 272 nA). The mirrors are cascoded.
+     - ``span`` at every corner.
+   * - C12
+     - The loop does not settle at 10 MHz, even from its locked Vtune.
+     - high
+     - Cause found by stepping Vtune: the ring's bias node carried 3.4 pF (half of it the DAC master), a pole at 0.56 MHz that left -8 degrees of margin at 10 MHz. The line and DAC masters moved to a node of their own, the ring master is four units, and R1, C1 and C2 were reshaped for about 45 degrees at both references at tt.
+     - ``lock`` at 2.5 MHz (16.9 us, 0.62 ns at tt); a short deck from near the locked Vtune at 10 MHz, tt and ff_hot. The acquisition aid (C2) and ``lock`` at 10 MHz are still open.

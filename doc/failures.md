@@ -62,7 +62,7 @@ Holding only s0_n left Newton's method stuck. Benches now hold both outputs of r
 ## Trim span above 90 degrees is 15.4 degrees at ff_hot
 At the 2.5 MHz tone and code 0 the line delays 105.4 degrees of the ring period at ff_hot, against 118.8 at tt and 134.1 at ss_cold. The cause is the line's nMOS-to-pMOS mirror in the tuning cell. MN2 copies the line's nMOS diode MN1 into the pMOS diode MP3, so its drain sits at vp_li (0.96 V at ff_hot) while MN1's sits at vn_li (0.17 V). A long nMOS in weak inversion gains current with drain voltage, so at the 2.5 MHz tuning point the line's pMOS starve current was 1.16 times its nMOS current at tt and 1.22 times at ff_hot, and the line ran fast. The ring has no such mirror, because its nMOS diode is fed by a pMOS (ratio 1.01). Leakage through the DAC's off switches was ruled out: at code 0 the DAC adds 0.4 nA to a line current of 272 nA at ff_hot.
 
-A cascode on MN2 and MN4, biased from a quarter-size replica of MN1 and the cascode, holds their drains near vn_li and brings the ratio to 1.02. With it, code 0 at 2.5 MHz delays 125.1 degrees at ff_hot and 126.0 at tt. The tuning cell belongs to the PLL work, so the change is not yet in it. Listed as open.
+A cascode on MN2 and MN4, biased from a quarter-size replica of MN1 and the cascode, holds their drains near vn_li and brings the ratio to 1.02. With it, on a tuning cell that still had the first-cut loop, code 0 at 2.5 MHz delays 125.1 degrees at ff_hot and 126.0 at tt, and span_plus reads 35.1, 36.0 and 44.3 degrees at ff_hot, tt and ss_cold. The cascode's bias now hangs on the line masters' node (vp_master), not on the ring's.
 
 ## Lock at 10 MHz too slow
 C1 must slew from the knee to about 0.55 V. The PFD's up duty falls as the ring approaches the reference, so the approach slows near the end (about 0.7 MHz/us); the ring was at 5.5 MHz 4.6 us after enable. A pump boost that drove the filter through R1 kicked Vtune by about 0.3 V and made the ring slip cycles, so it was removed; a boost must reach C1 directly. Not fixed; listed as open.
@@ -78,3 +78,15 @@ With the tones starting at zero, a limiter sat balanced at the operating point a
 
 ## Line-delay deck's operating point fails at ss_cold
 In the prbs40 bench at ss_cold (tuning voltage 0.634 V), every operating-point method failed and the transient operating point stopped with timestep too small at xcore.vp_ring, so the bench ended before its PRBS run. Removing blocks one at a time from the deck at ss_cold found the cause: with the averager and comparator removed the operating point converged, with the comparator alone removed it still failed. In data mode the averager's input and output switches are both off, so its two RC sections (ap, m1p, m2p and their n sides) were tied to nothing but off-device leakage, which at -20 C on slow devices leaves the matrix nearly singular. Each input now has a weak hold device (0.15u/20u, about 1 MOhm) that is on in data mode, and the same deck converges at ss_cold.
+
+## Loop unstable at a 10 MHz reference
+The loop never settled at 10 MHz, even from its locked tuning voltage: PFD pulses of 13 to 27 ns every cycle and Vtune swinging 0.46 to 0.65 V. A 5 mV step of Vtune on the tuning cell and ring at tt showed the cause. The ring's bias node vp_ring carried about 3.4 pF (half of it the DAC master's 4.8u/40u gate, the rest the line masters and the 48 starve gates) on about 12 uS, a pole at 0.56 MHz at the 10 MHz point and 0.34 MHz at 2.5 MHz. With it the margin was -8 degrees at 10 MHz and 8 degrees at 2.5 MHz. The line and DAC masters now hang on their own node, driven by a replica of one tuning unit, and the ring master is four tuning units into four diodes, so its bias poles sit near 3 MHz. Icp is now I_ring/4 plus the floor, a 10 kOhm gate resistor keeps the tuning gates from acting as C2, and R1, C1 and C2 are 80 kOhm, 38.9 pF and 54 fF. The margin computed from the measured poles, Kvco and Icp is 45.6 and 45.3 degrees at 10 and 2.5 MHz at tt and 37 to 41 degrees at ff_hot. Started near its locked Vtune at 10 MHz, the loop now settles within 2.5 us at tt with pulses under 2 ns. The 2.5 MHz lock from the knee takes 16.9 us at tt, against 12.1 us before.
+
+## dac bench ran past its time limit
+The first dac bench measured line delay at all 128 codes in one 51.2 us transient, which could not finish within the bench's hour. It now steps only through the end codes and both sides of every carry of bits 3 to 6 (32 codes, 12.8 us), as the plan asks.
+
+## Comparator trip point read the first clock edge
+The trip deck's ramp started at zero, so the comparator decided high on the first clock and the measurement gave that edge rather than the trip point. When the comparator's initial state was high the bench found no rise at all and stopped. The ramp now starts 10 mV below zero.
+
+## prbs10 stopped by a wall-clock limit
+Both prbs10 runs at tt were stopped after one hour by the bench's own per-deck time-out while the machine ran 12 or more simulations on 8 cores, at about 30 of the roughly 100 CPU-minutes a run needs. The per-deck time-out is gone, because the sign-off tool already bounds each bench, and the prbs10 bench now has three hours.
