@@ -28,35 +28,40 @@ whose sign is the bit at any carrier phase. A clocked comparator slices it on th
 
 ## Results
 
-Figures come from `signoff sim` runs of the project's benches on 2026-12-20, named under the table. "Schematic" means the xschem and SPICE netlists with estimated wire loads, simulated in ngspice 45 on the PDK's models. No figure below comes from the model, which is not built yet.
+Figures come from runs of the project's benches, named under the table. "Schematic" means the xschem and SPICE netlists with estimated wire loads, simulated in ngspice 45 on the PDK's models. No figure below comes from the model, which is not built yet. Until it is, the prbs benches take the line code from a delay-against-code fit at their own corner and start the loop from the tuning voltage at which the ring runs at the tone frequency, both found by the bench itself.
 
 ### Sign-off rows
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Run |
 |---|---|---|---|---|---|---|
-| prbs40 errors, phase 0 / 45 (`main_tt`, `prbs40`) | 0 | 0 / 0 | bench stops at an operating point | not finished in this session | schematic | R1 |
-| prbs40 bits compared | at least 127 | 127 / 127 | none | not finished | schematic | R1 |
-| power at 40 Mb/s | at most 450 uW | 164 / 169 uW | | | schematic | R1 |
-| smallest decision margin at 40 Mb/s, phase 0 / 45 (printed) | | 107.7 / 241.9 mV | | | schematic | R1 |
-| trim span below / above 90 degrees | at least 20 / 20 | 27.7 / 28.8 | 20.9 / 44.1 | 29.3 / 15.4 (missed) | schematic | R2 |
-| ring tuning, lowest steady / highest | at most 2 / at least 12 MHz | 0 / 41.9 | 0 / 21.3 | aborted | schematic | R3 |
-| Kvco at the 2.5 and 10 MHz points (printed) | | 27 / 59 MHz/V | 30 / 59 MHz/V | | schematic | R3 |
-| charge-pump buffer phase margin | at least 45 deg | 89.6 | 89.3 | 90.2 | schematic | R4 |
-| mixer common-mode loop phase margin | at least 45 deg | 75.7 | 80.0 | 72.9 | schematic | R4 |
-| bias start-up: settling after a 10 us ramp / current | at most 10 us / at least 0.1 uA | 0 / 0.999 | 0 / 0.674 | 0 / 1.507 | schematic | R4 |
-| lock at 2.5 MHz: time / phase error | at most 20 us / 2 ns | 12.1 / 0.51 | not run | not run | schematic | R5 |
-| lock at 10 MHz | at most 20 us / 2 ns | no lock by 13 us | no lock by 17 us | not run | schematic | R5 |
-| prbs10, residual, DAC DNL and monotonicity | | not run in CI | | | | `benches/long.toml` |
+| prbs40 errors, phase 0 / 45 (`main_tt`, `prbs40`) | 0 | 0 / 0 | 68 (missed) / 0 | 0 / 0 | schematic | C1 |
+| prbs40 bits compared | at least 127 | 127 / 127 | 127 / 127 | 127 / 127 | schematic | C1 |
+| power at 40 Mb/s, phase 0 / 45 | at most 450 uW | 166.9 / 171.0 uW | | | schematic | C1 |
+| smallest decision margin at 40 Mb/s, phase 0 / 45 (printed) | | 103.0 / 236.5 mV | 0 / 228.3 mV | 100.2 / 224.0 mV | schematic | C1 |
+| line code and tuning voltage found by the prbs40 bench (printed) | | 59, 0.542 V | 70, 0.633 V | 60, 0.508 V | schematic | C1 |
+| trim span below / above 90 degrees | at least 20 / 20 | 27.0 / 36.1 | 20.9 / 44.5 | 27.1 / 35.2 | schematic | C1 |
+| ring tuning, lowest steady / highest | at most 2 / at least 12 MHz | bench stops at node en | 0 / 21.35 | bench stops at node en | schematic | C1 |
+| Kvco at the 2.5 and 10 MHz points (printed) | | | 30.1 / 59.3 MHz/V | | schematic | C1 |
+| charge-pump buffer phase margin | at least 45 deg | 89.6 | 89.3 | 90.2 | schematic | C1 |
+| mixer common-mode loop phase margin | at least 45 deg | 75.1 | 79.2 | 72.5 | schematic | C1 |
+| bias start-up: settling after a 10 us ramp / current | at most 10 us / at least 0.1 uA | 0 / 0.999 | 0 / 0.674 | 0 / 1.507 | schematic | C1 |
+| lock at 2.5 MHz: time / phase error | at most 20 us / 2 ns | 16.9 / 0.62 | not run | not run | schematic | L1 |
+| lock at 10 MHz | at most 20 us / 2 ns | not run on the mended loop | | | | |
+| DAC DNL, two seeds | at most 0.5 LSB | 0.14 / 0.17 | | | schematic | D1 |
+| DAC reversals, two seeds | 0 | 2 / 2 (bench artefact, see below) | | | schematic | D1 |
+| prbs10, residual | | no run has finished | | | | |
 | model code, jitter, logic bench, flow | | not built | | | | |
 
+At ss_cold and carrier phase 0 both lines' quad drives sat at 0 V for the whole run, so both lines were latched with equal outputs in every stage. Phase 45 at the same corner ran normally. The cause of the latch is not yet found, and it stands in `signoff/pending`. The DAC reversals of run D1 fall at codes 0, 7 and 8, where the bench stepped codes 400 ns apart, faster than the line bias settles at the 2.5 MHz current. The bench now starts each code from its own operating point and has not finished a run that way.
+
 Runs:
-- R1: `signoff sim signoff/qshift.toml prbs40`, all corners, on the committed netlists (line code 57 and tuning voltage 0.542 V at tt). At ss_cold the bench stopped when its line-delay deck's operating point failed; the ff_hot runs had not finished when the session ended. The line code comes from a delay-against-code fit at the bench's own corner and the loop starts from the tuning voltage at which the ring runs at the tone frequency, both found by the bench itself because the model does not exist yet.
-- R2: `signoff sim signoff/qshift.toml span`, all corners.
-- R3: `signoff sim` of the ring bench at tt and ss_cold on a working copy of this bench; at ff_hot the run on the committed bench (`signoff sim signoff/qshift.toml ring --corner ff_hot`) aborted with timestep too small on node `en`.
-- R4: `signoff sim` of the stability and startup benches at each corner on the committed blocks.
-- R5: `signoff sim` of the lock bench on the committed blocks (tt at 2.5 MHz; tt and ss_cold at 10 MHz, each stopped by hand when the limit had passed).
+- C1: `make check` in a clean clone of commit 73140e6 on 2026-12-21, which ran `signoff run signoff/qshift.toml` at all three corners (72.6 minutes of wall time, 381 CPU-minutes, on a machine that also ran three other simulations). Its verdict was SIGNOFF FAIL only because the bias fault's patch no longer applied to the redrawn bias schematic; every failed row was listed.
+- L1: `signoff sim benches/long.toml lock --corner tt --at fref_mhz=2.5` on the mended loop without the line cascodes, which do not touch the loop.
+- D1: `signoff sim benches/long.toml dac --corner tt --samples 2` on commit e0ed180, before the loop and cascode changes.
 
 ### Block benches outside sign-off
+
+These were run on 2026-12-20, before the averager's hold devices and the loop and tuning changes.
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -66,11 +71,11 @@ Runs:
 
 ### Whole sequence
 
-`make system` (enable, lock at 10 MHz, search by `qshift_sar` in Verilator through d_cosim, exit, 127 PRBS7 bits at 40 Mb/s counted from `done`) was started once at tt. It did not finish: after 67 minutes it had reached 6.9 us of about 42 us of circuit time, at about 9.7 CPU-minutes per us, so it reports no errors, searched code or lock time yet. The lock at 10 MHz, which it needs, fails in the lock bench anyway.
+`make system` (enable, lock at 10 MHz, search by `qshift_sar` in Verilator through d_cosim, exit, 127 PRBS7 bits at 40 Mb/s counted from `done`) was first started at tt on 2026-12-20 at gear with reltol=1e-4 and stopped unfinished after 67 minutes, at 6.9 us of about 42 us. A second run at tt was started on 2026-12-21 from commit 360109f (the first-cut loop, which does not settle at 10 MHz) with `OPTIONS="method=trap reltol=1e-3"`, which ran the core deck 2.4 times faster than gear at 1e-4 with a ring period 0.5% longer. It had used 155 CPU-minutes and not finished when this table was written, so it reports no errors, searched code or lock time.
 
 ### CI time
 
-CI's wall time on the final configuration has not been measured in this session. The one full run was stopped after 12 minutes, when it showed a bench script error that every prbs40 run hit. From the per-run CPU times in `doc/budgets.md`, CI takes about 60 to 80 minutes on 8 cores, two to three times the 30-minute aim, because a whole-circuit PRBS run costs about 50 CPU-minutes. `.ci/run` prints its wall time as its last line.
+A clean clone's CI took 3254 s (54 minutes) on the landing of 2026-12-20, and `make check` in a clean clone took 72.6 minutes on 2026-12-21 (run C1) on a machine that was running three other simulations. Both are over the 30-minute aim because a whole-circuit PRBS run costs about 45 CPU-minutes and `prbs40` runs six of them. `.ci/run` prints its wall time as its last line.
 
 ## Using it
 
@@ -84,7 +89,7 @@ Two commands set up and run everything on a fresh machine of this kind (Debian w
 | `make sim CORNER=tt RATE=40` | PRBS through the whole demodulator at one corner and rate (both carrier phases), errors, power, smallest decision margin, and an eye diagram in `doc/eye_prbs40_tt.png` |
 | `make check` | builds the netlists, runs the tests, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` |
 | `make test` | the measurement tests (pytest) and the search logic's testbench (Icarus) |
-| `make system` | the whole sequence on transistors with the search logic co-simulated through d_cosim and Verilator |
+| `make system` | the whole sequence on transistors with the search logic co-simulated through d_cosim and Verilator; `OPTIONS="method=trap reltol=1e-3"` sets the run's integration |
 | `make cal CORNER=ss_cold` | the calibration bench at one corner |
 
 `make cal`, `make layout`, `make pex`, `make model` and `make datasheet` of the specification are partly or not yet built; `signoff/pending` lists what is missing.
@@ -106,4 +111,4 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `doc/` | design review table, failure log, budgets |
 
-The leaf schematics connect devices by net labels rather than wires, so they netlist exactly from text. They were first placed by throwaway scripts and are edited as sources.
+The leaf schematics of bias, delaycell, gilbert, cmfb, averager, comparator, calsine and calmux are drawn with wires between their devices. Those of tuning, chargepump, loopfilter, pfd and dac still join their devices by net labels, which is listed as open.
