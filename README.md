@@ -47,17 +47,19 @@ Figures come from runs of the project's benches, named under the table. "Schemat
 | bias start-up: settling after a 10 us ramp / current | at most 10 us / at least 0.1 uA | 0 / 0.999 | 0 / 0.674 | 0 / 1.507 | schematic | C1 |
 | lock at 2.5 MHz: time / phase error | at most 20 us / 2 ns | 16.9 / 0.62 | not run | not run | schematic | L1 |
 | lock at 10 MHz | at most 20 us / 2 ns | not run on the mended loop | | | | |
-| DAC DNL, two seeds | at most 0.5 LSB | 0.14 / 0.17 | | | schematic | D1 |
-| DAC reversals, two seeds | 0 | 2 / 2 (bench artefact, see below) | | | schematic | D1 |
+| DAC DNL | at most 0.5 LSB | 0.18 (seed 1); 0.14 / 0.17 before the loop changes | | | schematic | D2; D1 |
+| DAC reversals | 0 | 0 (seed 1); 2 / 2 from the earlier bench, see below | | | schematic | D2; D1 |
+| line delay at code 0 / 127, 2.5 MHz current, line I / Q (printed) | | 139.4 / 59.1, 130.1 / 54.9 ns (seed 1) | | | schematic | D2 |
 | prbs10, residual | | no run has finished | | | | |
 | model code, jitter, logic bench, flow | | not built | | | | |
 
-At ss_cold and carrier phase 0 both lines' quad drives sat at 0 V for the whole run, so both lines were latched with equal outputs in every stage. Phase 45 at the same corner ran normally. The cause of the latch is not yet found, and it stands in `signoff/pending`. The DAC reversals of run D1 fall at codes 0, 7 and 8, where the bench stepped codes 400 ns apart, faster than the line bias settles at the 2.5 MHz current. The bench now starts each code from its own operating point and has not finished a run that way.
+At ss_cold and carrier phase 0 both lines' quad drives sat at 0 V for the whole run, so both lines were latched with equal outputs in every stage. Phase 45 at the same corner ran normally. The cause of the latch is not yet found, and it stands in `signoff/pending`. The DAC reversals of run D1 fall at codes 0, 7 and 8, where the bench stepped codes 400 ns apart, faster than the line bias settles at the 2.5 MHz current. The bench now starts each code from its own operating point, and run D2 finds no reversal on seed 1. The same seed shows line I 9.3 ns slower than line Q at code 0, about 8 degrees of the 2.5 MHz tone, which is listed until the residual rows bound it.
 
 Runs:
 - C1: `make check` in a clean clone of commit 73140e6 on 2026-12-21, which ran `signoff run signoff/qshift.toml` at all three corners (72.6 minutes of wall time, 381 CPU-minutes, on a machine that also ran three other simulations). Its verdict was SIGNOFF FAIL only because the bias fault's patch no longer applied to the redrawn bias schematic; every failed row was listed.
 - L1: `signoff sim benches/long.toml lock --corner tt --at fref_mhz=2.5` on the mended loop without the line cascodes, which do not touch the loop.
 - D1: `signoff sim benches/long.toml dac --corner tt --samples 2` on commit e0ed180, before the loop and cascode changes.
+- D2: `signoff sim benches/long.toml dac --corner tt --samples 2 -j 1` on commit e35fb21. Seed 1 finished and seed 2 was stopped to free a core for CI. The post script was run by hand on seed 1's data (`SIGNOFF_DIR=... python3 benches/dac_post.py`), because the sign-off tool was stopped with seed 2.
 
 ### Block benches outside sign-off
 
@@ -71,7 +73,7 @@ These were run on 2026-12-20, before the averager's hold devices and the loop an
 
 ### Whole sequence
 
-`make system` (enable, lock at 10 MHz, search by `qshift_sar` in Verilator through d_cosim, exit, 127 PRBS7 bits at 40 Mb/s counted from `done`) was first started at tt on 2026-12-20 at gear with reltol=1e-4 and stopped unfinished after 67 minutes, at 6.9 us of about 42 us. A second run at tt was started on 2026-12-21 from commit 360109f (the first-cut loop, which does not settle at 10 MHz) with `OPTIONS="method=trap reltol=1e-3"`, which ran the core deck 2.4 times faster than gear at 1e-4 with a ring period 0.5% longer. It had used 155 CPU-minutes and not finished when this table was written, so it reports no errors, searched code or lock time.
+`make system` (enable, lock at 10 MHz, search by `qshift_sar` in Verilator through d_cosim, exit, 127 PRBS7 bits at 40 Mb/s counted from `done`) was first started at tt on 2026-12-20 at gear with reltol=1e-4 and stopped unfinished after 67 minutes, at 6.9 us of about 42 us. A second run at tt on 2026-12-21, on the netlists of commit 360109f (the first-cut loop, which does not settle at 10 MHz), used `OPTIONS="method=trap reltol=1e-3"`, which ran the core deck 2.4 times faster than gear at 1e-4 with a ring period 0.5% longer. It was stopped at 35.4 us of about 42 us, after 176 CPU-minutes (about 5 CPU-minutes per us), to free a core for CI, and ngspice wrote no waveform, so it reports no errors, searched code or lock time.
 
 ### CI time
 

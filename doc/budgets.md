@@ -29,3 +29,18 @@ The ring and lines switch somewhere in almost every 0.15 ns, so the step count i
 | `system` | outside sign-off | about 7 hours (estimated from the rate above) | no, `make system` |
 
 CI runs about 400 CPU-minutes of benches on 8 workers, so it exceeds the 30-minute aim. The reason is the simulation rate above. The benches outside CI would add about 1,700 CPU-minutes, and with them CI would pass its 120-minute limit. Their rows stand in `signoff/pending` until they are made cheaper or the model carries them.
+
+## Integration settings
+
+The core deck of the line-delay bench (tuning forced at 0.55 V, lines held, 600 ns at tt, one core) was run under several settings on 2026-12-21. The ring period is the mean of three periods after 170 ns.
+
+| Setting | Ring period | Against gear at 1e-4 | Analysis time |
+|---|---|---|---|
+| gear, reltol=3e-5 | 94.62 ns | -0.37% | 141.8 s |
+| gear, reltol=1e-4 | 94.97 ns | | 91.3 s |
+| trap, reltol=1e-4 | 95.36 ns | +0.41% | 58.4 s |
+| trap, reltol=2e-4 | 95.52 ns | +0.58% | 51.2 s |
+| trap, reltol=3e-4 | 95.59 ns | +0.64% | 45.8 s |
+| trap, reltol=1e-3 | 95.44 ns | +0.50% | 38.6 s |
+
+No trap setting comes within 0.2% of gear at 1e-4, and gear at 1e-4 itself differs from gear at 3e-5 by 0.37%, so the benches stay at gear with reltol=1e-4. A plain five-stage inverter ring on the same models takes about 4 Newton iterations a time point, the core deck 7 to 8, so the stages converge about twice as slowly as plain logic. The whole circuit with the search logic ran at about 5 CPU-minutes per us at trap with reltol=1e-3 (`make system`, 35.4 us in 176 minutes), against 9.7 at gear with 1e-4.
