@@ -77,7 +77,7 @@ These were run on 2026-12-20, before the averager's hold devices and the loop an
 
 ### CI time
 
-A clean clone's CI took 3254 s (54 minutes) on the landing of 2026-12-20, and `make check` in a clean clone took 72.6 minutes on 2026-12-21 (run C1) on a machine that was running three other simulations. Both are over the 30-minute aim because a whole-circuit PRBS run costs about 45 CPU-minutes and `prbs40` runs six of them. `.ci/run` prints its wall time as its last line.
+`.ci/run` in a clean clone of commit 1175eb5 with an empty HOME took 4086 s (68 minutes, 435 CPU-minutes) on 2026-12-21 and ended SIGNOFF OPEN, with every failed row listed. A second simulation ran beside it at lower priority for its first 35 minutes. The landing of 2026-12-20 took 3254 s. Both are over the 30-minute aim because a whole-circuit PRBS run costs 40 to 50 CPU-minutes and `prbs40` runs six of them, so its wall time is set by one such run. `.ci/run` prints its wall time as its last line.
 
 ## Using it
 
