@@ -24,7 +24,7 @@ C {lab_pin.sym} 500 -30 0 0 {name=p9 lab=tsw}
 C {lab_pin.sym} 460 0 0 0 {name=p10 lab=en}
 C {lab_pin.sym} 500 30 0 0 {name=p11 lab=vss}
 C {lab_pin.sym} 500 0 0 0 {name=p12 lab=vss}
-T {one MENK per unit} 520 -20 0 0 0.2 0.2 {}
+T {four MENK widths, one per unit} 520 -20 0 0 0.2 0.2 {}
 T {ring master} -40 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MP0[3:0] l=8u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=p13 lab=vp_ring}
