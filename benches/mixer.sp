@@ -9,14 +9,10 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* bias references until the bias block is in
-ibp vbp vss 1u
-xbp vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
-ibn vdd vbn 1u
-xbn vbn vbn vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1
-* wire load on the bias lines, which also avoids a timestep failure at ff_hot
-xcbp vbp vdd cparasitic C=200f
-xcbn vbn vss cparasitic C=200f
+* bias block with the top level's decoupling
+xbias vbp vbn vdd vss bias
+xdecap_p vbp vdd cap_cmim w=12e-6 l=12e-6 m=1
+xdecap_n vbn vss cap_cmim w=12e-6 l=12e-6 m=1
 
 * msk phase in quarter turns, one step of +1 or -1 a bit
 vq q 0 pwl({0*tb} 0 {1*tb} 1 {2*tb} 0 {3*tb} 1 {4*tb} 2 {5*tb} 1 {6*tb} 0 {7*tb} 1 {8*tb} 0 {9*tb} 1
@@ -73,19 +69,20 @@ xcmp cp cn clk dout vbp vbn vdd vss comparator
 set num_threads=1
 save outp outn cp cn dout
 compose bits values 1 0 1 1 0 0 1 0 1 1 1 0 0 0 1 0 0 1 1 0 1 0 0 1 1 1 1 0 1 0 0 0
-let phases = vector(4)
-let phases[1] = 45
-let phases[2] = 13
-let phases[3] = -13
-compose lates values 0 0 5 5
+* carrier phase over a quarter turn in 15 degree steps and at +/-13 degrees, with the quads on time and 5 degrees late
+compose phases values 0 15 30 45 60 75 90 13 -13 0 15 30 45 60 75 90 13 -13
+compose lates values 0 0 0 0 0 0 0 0 0 5 5 5 5 5 5 5 5 5
+let cases = length(phases)
 let tbv = 25e-9
 let step = 50e-12
 let first = 3
 let nbits = 32
 let errors_all = 0
 let margin_all = 1
+let worst_phase = 0
+let worst_late = 0
 let ncase = 0
-while ncase < 4
+while ncase < cases
   let ph = phases[ncase]
   let lt = lates[ncase]
   alterparam phase = $&ph
@@ -116,13 +113,17 @@ while ncase < 4
   let errors_all = errors_all + errors
   if margin < margin_all
     let margin_all = margin
+    let worst_phase = ph
+    let worst_late = lt
   end
   let ncase = ncase + 1
 end
-let bits_compared = 4 * (nbits - first)
+let bits_compared = cases * (nbits - first)
 let margin_mv = margin_all * 1000
 echo "bits = $&bits_compared"
 echo "errors = $&errors_all"
 echo "margin_mv = $&margin_mv"
+echo "worst_phase_deg = $&worst_phase"
+echo "worst_late_deg = $&worst_late"
 .endc
 .end

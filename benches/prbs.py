@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import numpy as np
 
 from qshift import bench, frontend
-from qshift.measure import MeasureError, crossings, read_wrdata
+from qshift.measure import MeasureError, crossings, longest_high, read_wrdata
 
 LEAD_BITS = 16
 SAMPLE_AT = 0.9
@@ -34,7 +34,7 @@ def stimulus(bits, bit_time, phase0_deg, amplitude=0.15, common=0.35):
     return "\n".join(lines)
 
 
-def deck(corner, bits, bit_time, phase0_deg, vtune, code, loop_nodes):
+def deck(corner, bits, bit_time, phase0_deg, vtune, code, loop_nodes, ref_delay):
     vdd = corner.vdd
     tone_period = 4 * bit_time
     stop = (len(bits) - SHIFT) * bit_time
@@ -50,7 +50,7 @@ vcal cal 0 0
 vclear clear 0 0
 {frontend.code_sources(code, vdd)}
 {stimulus(bits, bit_time, phase0_deg)}
-vref src_ref 0 pulse(0 {vdd} 0 0.3n 0.3n {tone_period / 2 - 0.3e-9:.6e} {tone_period:.6e})
+vref src_ref 0 pulse(0 {vdd} {ref_delay:.6e} 0.3n 0.3n {tone_period / 2 - 0.3e-9:.6e} {tone_period:.6e})
 rref src_ref ref 100
 vbitclk src_bitclk 0 pulse(0 {vdd} {(SAMPLE_AT - SHIFT) * bit_time:.6e} 0.3n 0.3n {bit_time / 2 - 0.3e-9:.6e} {bit_time:.6e})
 rbitclk src_bitclk bitclk 100
@@ -60,11 +60,11 @@ rbitclk src_bitclk bitclk 100
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(dout) v(bitclk) v(x1.cmp_p) v(x1.cmp_n) v(x1.vtune) i(vdd)
+save v(dout) v(bitclk) v(x1.cmp_p) v(x1.cmp_n) v(x1.vtune) v(x1.up) v(x1.dn) i(vdd)
 tran 0.1n {stop:.6e} 0 0.5n
 let margin = v(x1.cmp_p) - v(x1.cmp_n)
 let supply = -i(vdd)
-wrdata prbs.txt v(dout) v(bitclk) margin v(x1.vtune) supply
+wrdata prbs.txt v(dout) v(bitclk) margin v(x1.vtune) v(x1.up) v(x1.dn) supply
 .endc
 .end
 """
@@ -99,11 +99,18 @@ def judge(corner, bits, bit_time, count):
         margins.append(sign * np.interp(near[0], t, vectors["margin"]))
     window = t >= (first - SHIFT) * bit_time
     power = vdd * np.mean(np.interp(np.linspace(t[window][0], t[-1], 20001), t, vectors["supply"]))
+
+    # loop state over the counted bits
+    start = (first - SHIFT) * bit_time
+    pulse = max(longest_high(t, vectors[name], vdd / 2, start, t[-1]) for name in ("v(x1.up)", "v(x1.dn)"))
+    vtune = vectors["v(x1.vtune)"][window]
     return {
         "errors": errors,
         "bits": compared,
         "power_uw": power * 1e6,
         "margin_mv": min(margins) * 1e3,
+        "pfd_pulse_ns": pulse * 1e9,
+        "vtune_swing_mv": (vtune.max() - vtune.min()) * 1e3,
     }
 
 
@@ -122,13 +129,15 @@ def main():
 
     # locked tuning voltage and line code of this corner, until the model searches
     vtune, readings = frontend.find_vtune(corner, tone)
+    # the reference's first edge on the ring's, so the loop starts locked in phase
+    ring_edge = frontend.first_ring_edge(corner)
     code, phases = frontend.fit_code(corner, vtune, tone)
     with open(corner.path("setup.json"), "w") as handle:
-        json.dump({"vtune": vtune, "ring": readings, "code": code,
+        json.dump({"vtune": vtune, "ring": readings, "code": code, "ring_edge_s": ring_edge,
                    "phases": {str(k): v for k, v in phases.items()}}, handle, indent=1)
 
     bench.run_deck(corner, "prbs", deck(corner, bits, bit_time, args.phase, vtune, code,
-                                        frontend.LOOP_NODES))
+                                        frontend.LOOP_NODES, max(ring_edge - 0.15e-9, 0.0)))
     result = judge(corner, bits, bit_time, count)
     result.update({"vtune_v": vtune, "code": code})
     for name, value in result.items():

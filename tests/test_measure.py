@@ -7,8 +7,8 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
 
-from qshift.measure import (MeasureError, crossings, delay, lag_deg, period, phase_deg,
-                            read_wrdata, sign_change, worst, wrap_deg)
+from qshift.measure import (MeasureError, crossings, delay, lag_deg, longest_high, pair_edges, pair_lag_deg,
+                            period, phase_deg, read_wrdata, sign_change, worst, wrap_deg)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -147,3 +147,70 @@ def test_flat_waveform_has_no_period():
     t = np.linspace(0.0, 1e-6, 101)
     with pytest.raises(MeasureError):
         period(t, np.zeros_like(t), 0.5)
+
+
+# pfd pulses
+
+def pulses(widths, gap=100e-9, points_per_ns=100):
+    stop = gap * (len(widths) + 1)
+    t = np.linspace(0.0, stop, int(stop * 1e9 * points_per_ns) + 1)
+    v = np.zeros_like(t)
+    for index, width in enumerate(widths):
+        begin = gap * (index + 1)
+        v[(t >= begin) & (t < begin + width)] = 1.2
+    return t, v
+
+
+def test_longest_pulse_is_found():
+    t, v = pulses([0.5e-9, 3.0e-9, 1.0e-9])
+    assert longest_high(t, v, 0.6, 0.0, t[-1]) == pytest.approx(3.0e-9, abs=0.02e-9)
+
+
+def test_pulse_outside_window_is_ignored():
+    t, v = pulses([0.5e-9, 3.0e-9, 1.0e-9])
+    assert longest_high(t, v, 0.6, 250e-9, t[-1]) == pytest.approx(1.0e-9, abs=0.02e-9)
+
+
+def test_pulse_cut_by_the_window_counts_to_its_edge():
+    t, v = pulses([20e-9])
+    assert longest_high(t, v, 0.6, 110e-9, t[-1]) == pytest.approx(10e-9, abs=0.02e-9)
+
+
+def test_signal_high_throughout_counts_the_window():
+    t = np.linspace(0.0, 1e-6, 1001)
+    assert longest_high(t, np.full_like(t, 1.2), 0.6, 0.2e-6, 0.7e-6) == pytest.approx(0.5e-6)
+
+
+def test_window_outside_waveform_fails():
+    t, v = pulses([1e-9])
+    with pytest.raises(MeasureError):
+        longest_high(t, v, 0.6, 0.0, 2 * t[-1])
+
+
+# skewed pseudo-differential pairs
+
+def square(t, frequency, shift_s, vdd=1.2):
+    return np.where(np.sin(2 * math.pi * frequency * (t - shift_s)) >= 0.0, vdd, 0.0)
+
+
+def test_pair_edge_is_the_midpoint_of_both_sides():
+    t = np.linspace(0.0, 1e-6, 200001)
+    p = square(t, 10e6, 25.0e-9)
+    n = 1.2 - square(t, 10e6, 26.4e-9)
+    edges = pair_edges(t, p, n, 0.6, "rise")
+    assert edges[0] == pytest.approx(25.7e-9, abs=0.02e-9)
+
+
+def test_pair_lag_ignores_the_overlap():
+    # both sides high for 1.4 ns: their difference is zero there, the midpoint is not moved
+    t = np.linspace(0.0, 1e-6, 200001)
+    tone = np.sin(2 * math.pi * 10e6 * t)
+    p = square(t, 10e6, 25.0e-9)
+    n = 1.2 - square(t, 10e6, 26.4e-9)
+    assert pair_lag_deg(t, tone, p, n, 100e-9, 0.0, 0.6) == pytest.approx(92.52, abs=0.05)
+
+
+def test_pair_with_a_dead_side_fails():
+    t = np.linspace(0.0, 1e-6, 20001)
+    with pytest.raises(MeasureError):
+        pair_edges(t, square(t, 10e6, 0.0), np.zeros_like(t), 0.6)

@@ -51,6 +51,55 @@ def crossings(t, v, level, edge="rise"):
     return t[index] + (t[index + 1] - t[index]) * (-v0) / (v1 - v0)
 
 
+def longest_high(t, v, level, start, stop):
+    """Longest time v spends above level between start and stop; a pulse cut by either end counts to it."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not start < stop or start < t[0] or stop > t[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    edges = sorted([(time, 1) for time in rises if start < time < stop]
+                   + [(time, -1) for time in falls if start < time < stop])
+    high_since = start if np.interp(start, t, v) > level else None
+    longest = 0.0
+    for time, direction in edges:
+        if direction > 0:
+            high_since = time
+        elif high_since is not None:
+            longest = max(longest, time - high_since)
+            high_since = None
+    if high_since is not None:
+        longest = max(longest, stop - high_since)
+    return longest
+
+
+def pair_edges(t, p, n, level, edge="rise"):
+    """Edges of a pseudo-differential pair: the midpoint of each edge of p and the opposite edge of n.
+
+    Where the two sides are skewed, both sit at the same rail for a while and their difference
+    crosses zero at a time set by noise, so each side is timed on its own.
+    """
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge {edge!r}")
+    first = crossings(t, p, level, edge)
+    second = crossings(t, n, level, "fall" if edge == "rise" else "rise")
+    if first.size == 0 or second.size == 0:
+        raise MeasureError("a side of the pair has no edge")
+    if first.size > 1:
+        limit = 0.25 * float(np.min(np.diff(first)))
+    else:
+        limit = float(t[-1] - t[0])
+    edges = []
+    for time in first:
+        partner = second[np.argmin(np.abs(second - time))]
+        if abs(partner - time) < limit:
+            edges.append(0.5 * (time + partner))
+    if not edges:
+        raise MeasureError("no edge of one side has a partner on the other")
+    return np.array(edges)
+
+
 def period(t, v, level, edge="rise", after=0.0):
     """Mean period over the whole cycles after a given time."""
     times = crossings(t, v, level, edge)
@@ -60,10 +109,11 @@ def period(t, v, level, edge="rise", after=0.0):
     return (times[-1] - times[0]) / (times.size - 1)
 
 
-def delay(t, a, b, level_a, level_b, edge="rise", edge_b=None, after=0.0):
-    """Mean delay from each edge of a to the next edge of b."""
+def delay(t, a, b, level_a, level_b, edge="rise", edge_b=None, after=0.0, ends=None):
+    """Mean delay from each edge of a to the next edge of b, or to the next of the edge times given."""
     starts = crossings(t, a, level_a, edge)
-    ends = crossings(t, b, level_b, edge_b or edge)
+    if ends is None:
+        ends = crossings(t, b, level_b, edge_b or edge)
     starts = starts[starts >= after]
     if starts.size == 0 or ends.size == 0:
         raise MeasureError("no edge to measure a delay from or to")
@@ -107,6 +157,12 @@ def wrap_deg(phase):
 def lag_deg(t, a, b, period_s, level_a=0.0, level_b=0.0, after=0.0):
     """Phase by which b lags a, from rising crossings, folded into (-180, 180]."""
     return wrap_deg(phase_deg(delay(t, a, b, level_a, level_b, "rise", after=after), period_s))
+
+
+def pair_lag_deg(t, a, p, n, period_s, level_a, level_pair, after=0.0):
+    """Phase by which a pseudo-differential pair lags a, from a's rising crossings."""
+    ends = pair_edges(t, p, n, level_pair, "rise")
+    return wrap_deg(phase_deg(delay(t, a, None, level_a, None, "rise", after=after, ends=ends), period_s))
 
 
 def sign_change(codes, values):
