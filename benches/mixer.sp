@@ -70,8 +70,11 @@ set num_threads=1
 save outp outn cp cn dout
 compose bits values 1 0 1 1 0 0 1 0 1 1 1 0 0 0 1 0 0 1 1 0 1 0 0 1 1 1 1 0 1 0 0 0
 * carrier phase over a quarter turn in 15 degree steps and at +/-13 degrees, with the quads on time and 5 degrees late
-compose phases values 0 15 30 45 60 75 90 13 -13 0 15 30 45 60 75 90 13 -13
+compose phases values 0 15 30 45 60 75 90 13 13 0 15 30 45 60 75 90 13 13
 compose lates values 0 0 0 0 0 0 0 0 0 5 5 5 5 5 5 5 5 5
+* a space before a minus sign reads as a subtraction in compose
+let phases[8] = -13
+let phases[17] = -13
 let cases = length(phases)
 let tbv = 25e-9
 let step = 50e-12

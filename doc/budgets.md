@@ -32,15 +32,21 @@ CI runs about 400 CPU-minutes of benches on 8 workers, so it exceeds the 30-minu
 
 ## Integration settings
 
-The core deck of the line-delay bench (tuning forced at 0.55 V, lines held, 600 ns at tt, one core) was run under several settings on 2026-12-21. The ring period is the mean of three periods after 170 ns.
+The front-end deck of the line-delay bench (whole front end with the tuning voltage forced at 0.5416 V, code 96, 10 MHz tones, 520 ns at tt, one core) was run under several settings on 2026-12-21, on the netlists of commit d1a2bd8. The ring period is the mean over the periods after 200 ns, and each line's phase is timed from both sides of its quad drive (see below).
 
-| Setting | Ring period | Against gear at 1e-4 | Analysis time |
-|---|---|---|---|
-| gear, reltol=3e-5 | 94.62 ns | -0.37% | 141.8 s |
-| gear, reltol=1e-4 | 94.97 ns | | 91.3 s |
-| trap, reltol=1e-4 | 95.36 ns | +0.41% | 58.4 s |
-| trap, reltol=2e-4 | 95.52 ns | +0.58% | 51.2 s |
-| trap, reltol=3e-4 | 95.59 ns | +0.64% | 45.8 s |
-| trap, reltol=1e-3 | 95.44 ns | +0.50% | 38.6 s |
+| Setting | Ring period | Against gear at 1e-4 | Line Q phase | Against gear at 1e-4 | Time points | Analysis time |
+|---|---|---|---|---|---|---|
+| gear, reltol=1e-5 | 99.457 ns | -0.39% | 75.441 deg | +0.13 | 7,223 | 345 s |
+| trap, reltol=1e-5 | 99.403 ns | -0.45% | 75.454 deg | +0.14 | 5,128 | 274 s |
+| gear, reltol=1e-4 | 99.849 ns | | 75.313 deg | | 2,797 | 191 s |
+| trap, reltol=1e-4 | 100.050 ns | +0.20% (0.2013) | 75.305 deg | -0.01 | 1,710 | 122 s |
+| trap, reltol=3e-4 | 100.196 ns | +0.35% | 76.195 deg | +0.88 | 1,019 | 79 s |
+| trap, reltol=1e-3 | 100.171 ns | +0.32% | 75.386 deg | +0.07 | 663 | 74 s |
 
-No trap setting comes within 0.2% of gear at 1e-4, and gear at 1e-4 itself differs from gear at 3e-5 by 0.37%, so the benches stay at gear with reltol=1e-4. A plain five-stage inverter ring on the same models takes about 4 Newton iterations a time point, the core deck 7 to 8, so the stages converge about twice as slowly as plain logic. The whole circuit with the search logic ran at about 5 CPU-minutes per us at trap with reltol=1e-3 (`make system`, 35.4 us in 176 minutes), against 9.7 at gear with 1e-4.
+Both methods converge on a ring period near 99.43 ns at reltol=1e-5, so gear at 1e-4 itself reads the period 0.4% long. Against gear at 1e-4, trap at 1e-4 misses the 0.2% bound by 0.0013%, and the looser settings miss it by more, so every bench stays at gear with reltol=1e-4. The line phase, a ratio of two delays of the same run, moves far less than the period. At trap with 3e-4 the line delay was still drifting by 0.35 ns over the last four periods. An earlier comparison on the core deck with the lines held (600 ns, three periods after 170 ns) gave the same picture, with trap 0.4 to 0.6% long. A plain five-stage inverter ring on the same models takes about 4 Newton iterations a time point, the core deck 7 to 8.
+
+The first comparison timed the lines from the zero crossings of lo_p - lo_n, and the phase then moved by 2.9 degrees between gear at 1e-4 and at 1e-5. The two sides of a line's output are 1.45 ns apart at tt, so both stay high for that time and their difference crosses zero several times within it, wherever the integration error puts it. Timing each side at vdd/2 and taking the midpoint removed that.
+
+## Stimulus breakpoints
+
+The prbs decks first drove the tones with PWL sources of 40 points a bit. Each point is a breakpoint, and the step after a breakpoint is cut, so at 40 Mb/s the run was forced through a breakpoint every 0.625 ns. The same prbs40 deck at tt (400 ns, gear at 1e-4) took 6,246 time points and 315 s of transient analysis with PWL tones, and 3,034 points and 158 s with the tones computed from a carrier phase that bends only at bit boundaries. The prbs benches now use the latter. In that run the operating point needed 11,287 iterations (about 180 s) through gmin and source stepping, which both failed, before the transient operating point converged, where the PWL deck converged in 426 iterations of gmin stepping. So the operating point is still on a knife edge.
