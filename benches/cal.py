@@ -53,8 +53,8 @@ def main():
             if above_at(code - 1) > 0.0:
                 code -= 1
                 break
-            slope = above_at(code) - above_at(code - 1)
-            step = math.ceil(above_at(code - 1) / -slope) if slope < 0.0 else 1
+            rise = above_at(code - 1) - above_at(code)
+            step = math.ceil(-above_at(code - 1) / rise) if rise > 0.0 else 1
             code = max(code - max(1, min(8, step)), 0)
     else:
         raise bench.BenchError(f"no change of the calibration decision found: {above}")

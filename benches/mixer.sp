@@ -87,9 +87,9 @@ let worst_late = 0
 let ncase = 0
 while ncase < cases
   let ph = phases[ncase]
-  let lt = lates[ncase]
+  let lateness = lates[ncase]
   alterparam phase = $&ph
-  alterparam late = $&lt
+  alterparam late = $&lateness
   reset
   tran 50p 825n
   linearize outp outn dout
@@ -112,12 +112,12 @@ while ncase < cases
     let k = k + 1
   end
   let margin_mv = margin * 1000
-  echo "case phase $&ph late $&lt errors $&errors margin_mv $&margin_mv"
+  echo "case phase $&ph late $&lateness errors $&errors margin_mv $&margin_mv"
   let errors_all = errors_all + errors
   if margin < margin_all
     let margin_all = margin
     let worst_phase = ph
-    let worst_late = lt
+    let worst_late = lateness
   end
   let ncase = ncase + 1
 end
