@@ -58,6 +58,8 @@ rbitclk src_bitclk bitclk 100
 {frontend.ring_start(vdd, "x1.")}
 .control
 set num_threads=1
+* the transient fallback, which drops the .ic values, is off, so a failed operating point stops the run
+optran 1 1 1 0 10u 0
 set wr_vecnames
 set wr_singlescale
 save v(dout) v(bitclk) v(x1.cmp_p) v(x1.cmp_n) v(x1.vtune) i(vdd)

@@ -95,7 +95,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - C3
      - The front end's operating point fails at ss_cold, so ``prbs40`` ends before its PRBS run there.
      - high
-     - Cause found by removing blocks from the deck: in data mode the averager's RC sections were tied only to off switches. Weak hold devices (0.15u/20u) now tie them to the mixer outputs in data mode.
+     - Cause found by removing blocks from the deck: in data mode the averager's RC sections were tied only to off switches. Weak hold devices (0.15u/20u) now tie them to the mixer outputs in data mode. A second cause was found with ngspice's transient fallback switched off: the loop filter's knee follower, unbiased while ``en`` is high, left its tail and output to leakage. Two nMOS clamps tie them to vss while ``en`` is high, and the prbs deck no longer falls back to a transient operating point.
      - ``prbs40`` and ``prbs10`` at ss_cold.
    * - C4
      - Trim span above 90 degrees is 15.4 degrees at ff_hot.

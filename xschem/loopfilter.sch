@@ -82,6 +82,17 @@ C {lab_pin.sym} 1220 870 0 0 {name=p47 lab=en_b}
 C {lab_pin.sym} 1180 900 0 0 {name=p48 lab=en}
 C {lab_pin.sym} 1220 930 0 0 {name=p49 lab=vss}
 C {lab_pin.sym} 1220 900 0 0 {name=p50 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=MQE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {idle follower clamps: with its bias off, the tail and output are held only by leakage} 1540 940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 870 0 0 {name=p71 lab=follower_tail}
+C {lab_pin.sym} 1480 900 0 0 {name=p72 lab=en}
+C {lab_pin.sym} 1520 930 0 0 {name=p73 lab=vss}
+C {lab_pin.sym} 1520 900 0 0 {name=p74 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=MQF l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 870 0 0 {name=p75 lab=follower}
+C {lab_pin.sym} 1780 900 0 0 {name=p76 lab=en}
+C {lab_pin.sym} 1820 930 0 0 {name=p77 lab=vss}
+C {lab_pin.sym} 1820 900 0 0 {name=p78 lab=vss}
 T {wire load} 0 1120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 300 1200 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 300 1170 0 0 {name=p51 lab=zero}
