@@ -83,7 +83,7 @@ C {lab_pin.sym} 1180 900 0 0 {name=p48 lab=en}
 C {lab_pin.sym} 1220 930 0 0 {name=p49 lab=vss}
 C {lab_pin.sym} 1220 900 0 0 {name=p50 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=MQE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {idle follower clamps: with its bias off, the tail and output are held only by leakage} 1540 940 0 0 0.2 0.2 {}
+T {clamps for the idle follower, whose tail and output would otherwise float on leakage} 1540 940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 870 0 0 {name=p71 lab=follower_tail}
 C {lab_pin.sym} 1480 900 0 0 {name=p72 lab=en}
 C {lab_pin.sym} 1520 930 0 0 {name=p73 lab=vss}

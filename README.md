@@ -34,10 +34,10 @@ Figures come from runs of the project's benches, named under the table. "Schemat
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Run |
 |---|---|---|---|---|---|---|
-| prbs40 errors, phase 0 / 45 (`main_tt`, `prbs40`) | 0 | 0 / 0 | 68 (missed) / 0 | 0 / 0 | schematic | C1 |
-| prbs40 bits compared | at least 127 | 127 / 127 | 127 / 127 | 127 / 127 | schematic | C1 |
-| power at 40 Mb/s, phase 0 / 45 | at most 450 uW | 166.9 / 171.0 uW | | | schematic | C1 |
-| smallest decision margin at 40 Mb/s, phase 0 / 45 (printed) | | 103.0 / 236.5 mV | 0 / 228.3 mV | 100.2 / 224.0 mV | schematic | C1 |
+| prbs40 errors, phase 0 / 45 (`main_tt`, `prbs40`) | 0 | 0 / 0 | 0 / 0 (P1); 68 / 0 in C1 | 0 / 0 | schematic | C1; P1 |
+| prbs40 bits compared | at least 127 | 127 / 127 | 127 / 127 | 127 / 127 | schematic | C1; P1 |
+| power at 40 Mb/s, phase 0 / 45 | at most 450 uW | 166.9 / 171.0 uW | 126.0 / 128.2 uW (P1) | | schematic | C1; P1 |
+| smallest decision margin at 40 Mb/s, phase 0 / 45 (printed) | | 103.0 / 236.5 mV | 95.8 / 228.3 mV (P1); 0 / 228.3 mV in C1 | 100.2 / 224.0 mV | schematic | C1; P1 |
 | line code and tuning voltage found by the prbs40 bench (printed) | | 59, 0.542 V | 70, 0.633 V | 60, 0.508 V | schematic | C1 |
 | trim span below / above 90 degrees | at least 20 / 20 | 27.0 / 36.1 | 20.9 / 44.5 | 27.1 / 35.2 | schematic | C1 |
 | ring tuning, lowest steady / highest | at most 2 / at least 12 MHz | bench stops at node en | 0 / 21.35 | bench stops at node en | schematic | C1 |
@@ -53,10 +53,11 @@ Figures come from runs of the project's benches, named under the table. "Schemat
 | prbs10, residual | | no run has finished | | | | |
 | model code, jitter, logic bench, flow | | not built | | | | |
 
-At ss_cold and carrier phase 0 both lines' quad drives sat at 0 V for the whole run, so both lines were latched with equal outputs in every stage. Phase 45 at the same corner ran normally. The cause of the latch is not yet found, and it stands in `signoff/pending`. The DAC reversals of run D1 fall at codes 0, 7 and 8, where the bench stepped codes 400 ns apart, faster than the line bias settles at the 2.5 MHz current. The bench now starts each code from its own operating point, and run D2 finds no reversal on seed 1. The same seed shows line I 9.3 ns slower than line Q at code 0, about 8 degrees of the 2.5 MHz tone, which is listed until the residual rows bound it.
+In run C1 at ss_cold and carrier phase 0 the operating point failed, and ngspice fell back to a transient one that dropped the initial tuning voltage. The ring and both lines then ran without current, and both lines' quad drives sat at 0 V for the whole run. The cause was the loop filter's knee follower, whose tail and output were held only by leakage while en is high. They are now clamped, the prbs deck stops on a failed operating point instead of falling back, and run P1 gives 0 errors at both phases. The DAC reversals of run D1 fall at codes 0, 7 and 8, where the bench stepped codes 400 ns apart, faster than the line bias settles at the 2.5 MHz current. The bench now starts each code from its own operating point, and run D2 finds no reversal on seed 1. The same seed shows line I 9.3 ns slower than line Q at code 0, about 8 degrees of the 2.5 MHz tone, which is listed until the residual rows bound it.
 
 Runs:
 - C1: `make check` in a clean clone of commit 73140e6 on 2026-12-21, which ran `signoff run signoff/qshift.toml` at all three corners (72.6 minutes of wall time, 381 CPU-minutes, on a machine that also ran three other simulations). Its verdict was SIGNOFF FAIL only because the bias fault's patch no longer applied to the redrawn bias schematic; every failed row was listed.
+- P1: `signoff sim signoff/qshift.toml prbs40 --corner ss_cold --out build/runs/prbs40_ss -j 2` on commit e7f3113 on 2026-12-21, with the follower clamps. tt and ff_hot have not been rerun since the clamps were added.
 - L1: `signoff sim benches/long.toml lock --corner tt --at fref_mhz=2.5` on the mended loop without the line cascodes, which do not touch the loop.
 - D1: `signoff sim benches/long.toml dac --corner tt --samples 2` on commit e0ed180, before the loop and cascode changes.
 - D2: `signoff sim benches/long.toml dac --corner tt --samples 2 -j 1` on commit e35fb21. Seed 1 finished and seed 2 was stopped to free a core for CI. The post script was run by hand on seed 1's data (`SIGNOFF_DIR=... python3 benches/dac_post.py`), because the sign-off tool was stopped with seed 2.

@@ -92,4 +92,4 @@ The trip deck's ramp started at zero, so the comparator decided high on the firs
 Both prbs10 runs at tt were stopped after one hour by the bench's own per-deck time-out while the machine ran 12 or more simulations on 8 cores, at about 30 of the roughly 100 CPU-minutes a run needs. The per-deck time-out is gone, because the sign-off tool already bounds each bench, and the prbs10 bench now has three hours.
 
 ## prbs operating point fell back to a transient one at ss_cold
-At ss_cold and carrier phase 0, every operating-point method failed in the prbs40 deck, and ngspice took a transient operating point without a word. That one drops the .ic values, so Vtune started near 0 V instead of 0.634 V, the ring and both lines ran without current, and both lines' quad drives sat at 0 V for the whole run (68 errors). With the transient fallback switched off, the dump after the last gmin step marked two nodes as not converged, follower_tail and follower of the loop filter's knee follower. While en is high the follower's bias is off, and these nodes were held only by the leakage of off devices, a few femtoamperes at -20 C. Two minimum nMOS devices, on while en is high, now tie them to vss. The operating point then converges without the fallback at ss_cold, tt and ff_hot at both carrier phases, and the prbs deck keeps the fallback off so that a failed operating point stops the bench.
+At ss_cold and carrier phase 0, every operating-point method failed in the prbs40 deck, and ngspice took a transient operating point without a word. That one drops the .ic values, so Vtune started near 0 V instead of 0.634 V, the ring and both lines ran without current, and both lines' quad drives sat at 0 V for the whole run (68 errors). With the transient fallback switched off, the dump after the last gmin step marked two nodes as not converged, follower_tail and follower of the loop filter's knee follower. While en is high the follower's bias is off, and these nodes were held only by the leakage of off devices, a few femtoamperes at -20 C. Two minimum nMOS devices, on while en is high, now tie them to vss. With Vtune held at 0.6 V, they raise the filter's leakage from 0.24 to 0.52 nA at ff_hot and from 4.1 to 6.4 pA at tt, far below the pump current. The operating point then converges without the fallback at ss_cold, tt and ff_hot at both carrier phases, and the prbs deck keeps the fallback off so that a failed operating point stops the bench.
