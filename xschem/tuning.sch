@@ -4,238 +4,315 @@ K {}
 V {}
 S {}
 E {}
-T {voltage to current} -40 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RG w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -230 0 0 {name=p1 lab=vtune}
-C {lab_pin.sym} 0 -170 0 0 {name=p2 lab=gate}
-T {10 kOhm, keeps the 0.7 pF of tuning gates off the filter node} 40 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MT[3:0] l=16u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=p3 lab=vp_ring}
-C {lab_pin.sym} -20 0 0 0 {name=p4 lab=gate}
-C {lab_pin.sym} 20 30 0 0 {name=p5 lab=tsrc[3:0]}
-C {lab_pin.sym} 20 0 0 0 {name=p6 lab=vss}
-T {long and narrow for a high knee, so ff_hot still stalls at 0.25 V} 40 -20 0 0 0.2 0.2 {}
-T {four units carry four stage currents into the ring master} 40 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 240 0 0 0 {name=RT[3:0] w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 240 -30 0 0 {name=p7 lab=tsrc[3:0]}
-C {lab_pin.sym} 240 30 0 0 {name=p8 lab=tsw}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MEN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 0 {name=p9 lab=tsw}
-C {lab_pin.sym} 460 0 0 0 {name=p10 lab=en}
-C {lab_pin.sym} 500 30 0 0 {name=p11 lab=vss}
-C {lab_pin.sym} 500 0 0 0 {name=p12 lab=vss}
-T {four MENK widths, one per unit} 520 -20 0 0 0.2 0.2 {}
-T {ring master} -40 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MP0[3:0] l=8u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=p13 lab=vp_ring}
-C {lab_pin.sym} -20 200 0 0 {name=p14 lab=vp_ring}
-C {lab_pin.sym} 20 170 0 0 {name=p15 lab=vdd}
-C {lab_pin.sym} 20 200 0 0 {name=p16 lab=vdd}
-T {four units as MP3, four times the stage current} 40 180 0 0 0.2 0.2 {}
-T {so vp_ring settles in about 50 ns at 10 MHz} 40 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 200 0 0 {name=MP1 l=8u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 230 0 0 {name=p17 lab=vn_ring}
-C {lab_pin.sym} 220 200 0 0 {name=p18 lab=vp_ring}
-C {lab_pin.sym} 260 170 0 0 {name=p19 lab=vdd}
-C {lab_pin.sym} 260 200 0 0 {name=p20 lab=vdd}
-T {one stage current, as MP3} 280 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 200 0 0 {name=MN0 l=12u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 170 0 0 {name=p21 lab=vn_ring}
-C {lab_pin.sym} 460 200 0 0 {name=p22 lab=vn_ring}
-C {lab_pin.sym} 500 230 0 0 {name=p23 lab=vss}
-C {lab_pin.sym} 500 200 0 0 {name=p24 lab=vss}
-T {as MN1, stage w/l} 520 180 0 0 0.2 0.2 {}
-T {line and dac reference} -40 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MTR l=16u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=p25 lab=vp_master}
-C {lab_pin.sym} -20 400 0 0 {name=p26 lab=gate}
-C {lab_pin.sym} 20 430 0 0 {name=p27 lab=rsrc}
-C {lab_pin.sym} 20 400 0 0 {name=p28 lab=vss}
-T {one tuning unit, so line and dac masters load vp_master, not vp_ring} 40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 240 400 0 0 {name=RR w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 240 370 0 0 {name=p29 lab=rsrc}
-C {lab_pin.sym} 240 430 0 0 {name=p30 lab=rsw}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 400 0 0 {name=MENR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 370 0 0 {name=p31 lab=rsw}
-C {lab_pin.sym} 460 400 0 0 {name=p32 lab=en}
-C {lab_pin.sym} 500 430 0 0 {name=p33 lab=vss}
-C {lab_pin.sym} 500 400 0 0 {name=p34 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 400 0 0 {name=MP7 l=8u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 430 0 0 {name=p35 lab=vp_master}
-C {lab_pin.sym} 700 400 0 0 {name=p36 lab=vp_master}
-C {lab_pin.sym} 740 370 0 0 {name=p37 lab=vdd}
-C {lab_pin.sym} 740 400 0 0 {name=p38 lab=vdd}
-T {as one MP0 unit} 760 380 0 0 0.2 0.2 {}
-T {line I master} -40 500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP2 l=8u w=3.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=p39 lab=vn_li}
-C {lab_pin.sym} -20 600 0 0 {name=p40 lab=vp_master}
-C {lab_pin.sym} 20 570 0 0 {name=p41 lab=vdd}
-C {lab_pin.sym} 20 600 0 0 {name=p42 lab=vdd}
-T {0.70 of the ring} 40 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 600 0 0 {name=MN1 l=12u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 570 0 0 {name=p43 lab=vn_li}
-C {lab_pin.sym} 220 600 0 0 {name=p44 lab=vn_li}
-C {lab_pin.sym} 260 630 0 0 {name=p45 lab=vss}
-C {lab_pin.sym} 260 600 0 0 {name=p46 lab=vss}
-T {0.5% sigma, stage w/l} 280 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 600 0 0 {name=MN2 l=12u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 570 0 0 {name=p47 lab=cas_i}
-C {lab_pin.sym} 460 600 0 0 {name=p48 lab=vn_li}
-C {lab_pin.sym} 500 630 0 0 {name=p49 lab=vss}
-C {lab_pin.sym} 500 600 0 0 {name=p50 lab=vss}
-T {0.5% sigma} 520 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 600 0 0 {name=MP3 l=8u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 630 0 0 {name=p51 lab=vp_li}
-C {lab_pin.sym} 700 600 0 0 {name=p52 lab=vp_li}
-C {lab_pin.sym} 740 570 0 0 {name=p53 lab=vdd}
-C {lab_pin.sym} 740 600 0 0 {name=p54 lab=vdd}
-T {0.5% sigma, stage w/l} 760 580 0 0 0.2 0.2 {}
-T {line Q master} -40 700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MP4 l=8u w=3.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 830 0 0 {name=p55 lab=vn_lq}
-C {lab_pin.sym} -20 800 0 0 {name=p56 lab=vp_master}
-C {lab_pin.sym} 20 770 0 0 {name=p57 lab=vdd}
-C {lab_pin.sym} 20 800 0 0 {name=p58 lab=vdd}
-T {0.70 of the ring} 40 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 800 0 0 {name=MN3 l=12u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 770 0 0 {name=p59 lab=vn_lq}
-C {lab_pin.sym} 220 800 0 0 {name=p60 lab=vn_lq}
-C {lab_pin.sym} 260 830 0 0 {name=p61 lab=vss}
-C {lab_pin.sym} 260 800 0 0 {name=p62 lab=vss}
-T {0.5% sigma, stage w/l} 280 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 800 0 0 {name=MN4 l=12u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 770 0 0 {name=p63 lab=cas_q}
-C {lab_pin.sym} 460 800 0 0 {name=p64 lab=vn_lq}
-C {lab_pin.sym} 500 830 0 0 {name=p65 lab=vss}
-C {lab_pin.sym} 500 800 0 0 {name=p66 lab=vss}
-T {0.5% sigma} 520 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 800 0 0 {name=MP5 l=8u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 830 0 0 {name=p67 lab=vp_lq}
-C {lab_pin.sym} 700 800 0 0 {name=p68 lab=vp_lq}
-C {lab_pin.sym} 740 770 0 0 {name=p69 lab=vdd}
-C {lab_pin.sym} 740 800 0 0 {name=p70 lab=vdd}
-T {0.5% sigma, stage w/l} 760 780 0 0 0.2 0.2 {}
-T {pump reference} -40 900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MN5 l=12u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 0 {name=p71 lab=icp}
-C {lab_pin.sym} -20 1000 0 0 {name=p72 lab=vn_ring}
-C {lab_pin.sym} 20 1030 0 0 {name=p73 lab=vss}
-C {lab_pin.sym} 20 1000 0 0 {name=p74 lab=vss}
-T {icp = I_ring / 4, plus the pump floor} 40 980 0 0 0.2 0.2 {}
-T {dac unit bias} -40 1100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MP6 l=40u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 0 {name=p75 lab=vn_dac}
-C {lab_pin.sym} -20 1200 0 0 {name=p76 lab=vp_master}
-C {lab_pin.sym} 20 1170 0 0 {name=p77 lab=vdd}
-C {lab_pin.sym} 20 1200 0 0 {name=p78 lab=vdd}
-T {0.20 of the ring, w as MP0 because a narrow pMOS runs hot in weak inversion} 40 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1200 0 0 {name=MN6[15:0] l=60u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 1170 0 0 {name=p79 lab=vn_dac}
-C {lab_pin.sym} 220 1200 0 0 {name=p80 lab=vn_dac}
-C {lab_pin.sym} 260 1230 0 0 {name=p81 lab=vss}
-C {lab_pin.sym} 260 1200 0 0 {name=p82 lab=vss}
-T {16 dac units, so the diode matches the sinks} 280 1180 0 0 0.2 0.2 {}
-T {knee replica} -40 1300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPK l=2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1430 0 0 {name=p83 lab=knee}
-C {lab_pin.sym} -20 1400 0 0 {name=p84 lab=vbp}
-C {lab_pin.sym} 20 1370 0 0 {name=p85 lab=vdd}
-C {lab_pin.sym} 20 1400 0 0 {name=p86 lab=vdd}
-T {0.3 uA, where the ring just runs} 40 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1400 0 0 {name=MTK l=16u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 1370 0 0 {name=p87 lab=knee}
-C {lab_pin.sym} 220 1400 0 0 {name=p88 lab=knee}
-C {lab_pin.sym} 260 1430 0 0 {name=p89 lab=ksrc}
-C {lab_pin.sym} 260 1400 0 0 {name=p90 lab=vss}
-C {sg13g2_pr/rppd.sym} 480 1400 0 0 {name=RK w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 480 1370 0 0 {name=p91 lab=ksrc}
-C {lab_pin.sym} 480 1430 0 0 {name=p92 lab=ksw}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1400 0 0 {name=MENK l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 1370 0 0 {name=p93 lab=ksw}
-C {lab_pin.sym} 700 1400 0 0 {name=p94 lab=vdd}
-C {lab_pin.sym} 740 1430 0 0 {name=p95 lab=vss}
-C {lab_pin.sym} 740 1400 0 0 {name=p96 lab=vss}
-T {matches MENR} 760 1380 0 0 0.2 0.2 {}
-T {wire load} -40 1500 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 1570 0 0 {name=p97 lab=vp_ring}
-C {lab_pin.sym} 0 1630 0 0 {name=p98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 1600 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 240 1570 0 0 {name=p99 lab=vn_ring}
-C {lab_pin.sym} 240 1630 0 0 {name=p100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 1600 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 480 1570 0 0 {name=p101 lab=vp_li}
-C {lab_pin.sym} 480 1630 0 0 {name=p102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 1600 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 720 1570 0 0 {name=p103 lab=vn_li}
-C {lab_pin.sym} 720 1630 0 0 {name=p104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 1600 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 960 1570 0 0 {name=p105 lab=vp_lq}
-C {lab_pin.sym} 960 1630 0 0 {name=p106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 1600 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 1570 0 0 {name=p107 lab=vn_lq}
-C {lab_pin.sym} 1200 1630 0 0 {name=p108 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1440 1600 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1440 1570 0 0 {name=p109 lab=vp_master}
-C {lab_pin.sym} 1440 1630 0 0 {name=p110 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1680 1600 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1680 1570 0 0 {name=p111 lab=gate}
-C {lab_pin.sym} 1680 1630 0 0 {name=p112 lab=vss}
-C {ipin.sym} -400 -400 0 0 {name=p113 lab=vtune}
-C {ipin.sym} -400 -380 0 0 {name=p114 lab=en}
-C {ipin.sym} -400 -360 0 0 {name=p115 lab=vbp}
-C {opin.sym} -400 -340 0 0 {name=p116 lab=vp_ring}
-C {opin.sym} -400 -320 0 0 {name=p117 lab=vn_ring}
-C {opin.sym} -400 -300 0 0 {name=p118 lab=vp_li}
-C {iopin.sym} -400 -280 0 0 {name=p119 lab=vn_li}
-C {opin.sym} -400 -260 0 0 {name=p120 lab=vp_lq}
-C {iopin.sym} -400 -240 0 0 {name=p121 lab=vn_lq}
-T {line cascodes} 2400 500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=MC2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 570 0 0 {name=p201 lab=vp_li}
-C {lab_pin.sym} 2380 600 0 0 {name=p202 lab=vcas}
-C {lab_pin.sym} 2420 630 0 0 {name=p203 lab=cas_i}
-C {lab_pin.sym} 2420 600 0 0 {name=p204 lab=vss}
-T {holds the MN2 drain near vn_li, since a long nMOS in weak inversion gains 11 to 20% between 0.2 and 0.9 V of drain} 2440 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 800 0 0 {name=MC4 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 770 0 0 {name=p205 lab=vp_lq}
-C {lab_pin.sym} 2380 800 0 0 {name=p206 lab=vcas}
-C {lab_pin.sym} 2420 830 0 0 {name=p207 lab=cas_q}
-C {lab_pin.sym} 2420 800 0 0 {name=p208 lab=vss}
-T {cascode bias} 2400 900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1000 0 0 {name=MPB l=32u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 1030 0 0 {name=p209 lab=vcas}
-C {lab_pin.sym} 2380 1000 0 0 {name=p210 lab=vp_master}
-C {lab_pin.sym} 2420 970 0 0 {name=p211 lab=vdd}
-C {lab_pin.sym} 2420 1000 0 0 {name=p212 lab=vdd}
-T {a quarter of the line master, its density at mid code} 2440 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 1000 0 0 {name=MCB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2660 970 0 0 {name=p213 lab=vcas}
-C {lab_pin.sym} 2620 1000 0 0 {name=p214 lab=vcas}
-C {lab_pin.sym} 2660 1030 0 0 {name=p215 lab=ycas}
-C {lab_pin.sym} 2660 1000 0 0 {name=p216 lab=vss}
-T {quarter of MC2} 2680 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 1000 0 0 {name=MNB l=12u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2900 970 0 0 {name=p217 lab=ycas}
-C {lab_pin.sym} 2860 1000 0 0 {name=p218 lab=ycas}
-C {lab_pin.sym} 2900 1030 0 0 {name=p219 lab=vss}
-C {lab_pin.sym} 2900 1000 0 0 {name=p220 lab=vss}
-T {quarter of MN1, so ycas sits near vn_li} 2920 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 1300 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2400 1270 0 0 {name=p221 lab=cas_i}
-C {lab_pin.sym} 2400 1330 0 0 {name=p222 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2640 1300 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2640 1270 0 0 {name=p223 lab=cas_q}
-C {lab_pin.sym} 2640 1330 0 0 {name=p224 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2880 1300 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2880 1270 0 0 {name=p225 lab=vcas}
-C {lab_pin.sym} 2880 1330 0 0 {name=p226 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3120 1300 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3120 1270 0 0 {name=p227 lab=ycas}
-C {lab_pin.sym} 3120 1330 0 0 {name=p228 lab=vss}
-C {opin.sym} -400 -220 0 0 {name=p122 lab=vn_dac}
-C {iopin.sym} -400 -200 0 0 {name=p123 lab=icp}
-C {opin.sym} -400 -180 0 0 {name=p124 lab=knee}
-C {iopin.sym} -400 -160 0 0 {name=p125 lab=vdd}
-C {iopin.sym} -400 -140 0 0 {name=p126 lab=vss}
+C {sg13g2_pr/rppd.sym} 60 170 0 0 {name=RG w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 300 0 0 {name=MT[3:0] l=16u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 300 420 0 0 {name=RT[3:0] w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 560 0 0 {name=MEN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 100 0 1 {name=MP0[3:0] l=8u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 100 0 0 {name=MP1 l=8u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 560 0 1 {name=MN0 l=12u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 300 0 0 {name=MTR l=16u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1200 420 0 0 {name=RR w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 560 0 0 {name=MENR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 100 0 1 {name=MP7 l=8u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 100 0 0 {name=MP2 l=8u w=3.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 560 0 1 {name=MN1 l=12u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 560 0 0 {name=MN2 l=12u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 100 0 0 {name=MP3 l=8u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 100 0 0 {name=MP4 l=8u w=3.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 560 0 1 {name=MN3 l=12u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 560 0 0 {name=MN4 l=12u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 100 0 0 {name=MP5 l=8u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 560 0 0 {name=MN5 l=12u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 100 0 0 {name=MP6 l=40u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 560 0 0 {name=MN6[15:0] l=60u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 100 0 0 {name=MPK l=2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 300 0 0 {name=MTK l=16u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3720 420 0 0 {name=RK w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 560 0 0 {name=MENK l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4200 260 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4380 260 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4560 260 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4740 260 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4920 260 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 5100 260 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4290 560 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4470 560 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 300 0 0 {name=MC2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MC4 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 100 0 0 {name=MPB l=32u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 300 0 0 {name=MCB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 560 0 0 {name=MNB l=12u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4650 560 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4830 560 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 5010 560 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 5190 560 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
+T {voltage to current} -40 -80 0 0 0.3 0.3 {}
+T {10 kOhm, keeps the 0.7 pF of tuning
+gates off the filter node} -30 320 0 0 0.2 0.2 {}
+C {lab_wire.sym} 180 300 0 0 {name=p1 lab=gate}
+C {lab_pin.sym} 300 300 0 1 {name=p2 lab=vss}
+C {lab_wire.sym} 300 360 0 1 {name=p3 lab=tsrc[3:0]}
+T {four units as MP3, four times the stage current
+so vp_ring settles in about 50 ns at 10 MHz} 400 20 0 0 0.2 0.2 {}
+T {long and narrow for a high knee,
+so ff_hot still stalls at 0.25 V
+four units carry four stage
+currents into the ring master} 410 270 0 0 0.2 0.2 {}
+T {four MENK widths, one per unit} 410 545 0 0 0.2 0.2 {}
+T {ring master} 240 -80 0 0 0.3 0.3 {}
+T {one stage current, as MP3} 720 150 0 0 0.2 0.2 {}
+T {as MN1, stage w/l} 690 615 0 1 0.2 0.2 {}
+T {pump reference} 840 -80 0 0 0.3 0.3 {}
+T {icp = I_ring / 4,
+plus the pump floor} 920 610 0 0 0.2 0.2 {}
+T {line and dac reference} 1100 -80 0 0 0.3 0.3 {}
+C {lab_wire.sym} 1200 240 0 1 {name=p4 lab=vp_master}
+C {lab_pin.sym} 1160 300 0 0 {name=p5 lab=gate}
+C {lab_pin.sym} 1200 300 0 1 {name=p6 lab=vss}
+C {lab_pin.sym} 1160 560 0 0 {name=p7 lab=en}
+T {as one MP0 unit} 1190 150 0 1 0.2 0.2 {}
+T {one tuning unit, so line and dac
+masters load vp_master, not vp_ring} 1140 330 0 1 0.2 0.2 {}
+T {line I master} 1400 -80 0 0 0.3 0.3 {}
+C {lab_pin.sym} 1620 300 0 0 {name=p8 lab=vcas}
+C {lab_pin.sym} 1660 300 0 1 {name=p9 lab=vss}
+C {lab_wire.sym} 1660 430 0 1 {name=p10 lab=cas_i}
+T {0.70 of the ring} 1480 150 0 0 0.2 0.2 {}
+T {0.5% sigma, stage w/l} 1450 615 0 1 0.2 0.2 {}
+T {0.5% sigma} 1680 615 0 0 0.2 0.2 {}
+T {0.5% sigma, stage w/l} 1680 150 0 0 0.2 0.2 {}
+T {holds the MN2 drain near vn_li, since
+a long nMOS in weak inversion gains
+11 to 20% between 0.2 and 0.9 V of drain} 1760 280 0 0 0.2 0.2 {}
+T {line Q master} 2160 -80 0 0 0.3 0.3 {}
+C {lab_pin.sym} 2180 100 0 0 {name=p11 lab=vp_master}
+C {lab_pin.sym} 2380 300 0 0 {name=p12 lab=vcas}
+C {lab_pin.sym} 2420 300 0 1 {name=p13 lab=vss}
+C {lab_wire.sym} 2420 430 0 1 {name=p14 lab=cas_q}
+T {0.70 of the ring} 2240 150 0 0 0.2 0.2 {}
+T {0.5% sigma, stage w/l} 2210 615 0 1 0.2 0.2 {}
+T {0.5% sigma} 2440 615 0 0 0.2 0.2 {}
+T {0.5% sigma, stage w/l} 2440 150 0 0 0.2 0.2 {}
+T {cascode bias} 2800 -80 0 0 0.3 0.3 {}
+C {lab_pin.sym} 2820 100 0 0 {name=p15 lab=vp_master}
+C {lab_pin.sym} 2860 300 0 1 {name=p16 lab=vss}
+C {lab_wire.sym} 2860 250 0 1 {name=p17 lab=vcas}
+C {lab_wire.sym} 2860 420 0 1 {name=p18 lab=ycas}
+T {a quarter of the line master,
+its density at mid code} 2880 150 0 0 0.2 0.2 {}
+T {quarter of MC2} 2880 350 0 0 0.2 0.2 {}
+T {quarter of MN1, so
+ycas sits near vn_li} 2880 610 0 0 0.2 0.2 {}
+T {dac unit bias} 3160 -80 0 0 0.3 0.3 {}
+C {lab_pin.sym} 3180 100 0 0 {name=p19 lab=vp_master}
+T {0.20 of the ring, w as MP0 because
+a narrow pMOS runs hot in weak inversion} 3240 150 0 0 0.2 0.2 {}
+T {16 dac units, so the
+diode matches the sinks} 3240 610 0 0 0.2 0.2 {}
+T {knee replica} 3660 -80 0 0 0.3 0.3 {}
+C {lab_pin.sym} 3720 300 0 1 {name=p20 lab=vss}
+C {lab_pin.sym} 3680 560 0 0 {name=p21 lab=vdd}
+T {0.3 uA, where the ring just runs} 3740 145 0 0 0.2 0.2 {}
+T {matches MENR} 3740 610 0 0 0.2 0.2 {}
+T {wire load} 4140 -80 0 0 0.3 0.3 {}
+C {lab_pin.sym} 4200 230 0 0 {name=p22 lab=vp_ring}
+C {lab_pin.sym} 4380 230 0 0 {name=p23 lab=vn_ring}
+C {lab_pin.sym} 4560 230 0 0 {name=p24 lab=vp_li}
+C {lab_pin.sym} 4740 230 0 0 {name=p25 lab=vn_li}
+C {lab_pin.sym} 4920 230 0 0 {name=p26 lab=vp_lq}
+C {lab_pin.sym} 5100 230 0 0 {name=p27 lab=vn_lq}
+C {lab_pin.sym} 4290 530 0 0 {name=p28 lab=vp_master}
+C {lab_pin.sym} 4470 530 0 0 {name=p29 lab=gate}
+C {lab_pin.sym} 4650 530 0 0 {name=p30 lab=cas_i}
+C {lab_pin.sym} 4830 530 0 0 {name=p31 lab=cas_q}
+C {lab_pin.sym} 5010 530 0 0 {name=p32 lab=vcas}
+C {lab_pin.sym} 5190 530 0 0 {name=p33 lab=ycas}
+N -40 110 60 110 {}
+N 60 110 60 140 {}
+N 300 0 300 70 {}
+N 300 70 300 100 {}
+N 60 200 60 300 {}
+N 60 300 260 300 {}
+N 300 330 300 390 {}
+N 300 450 300 530 {}
+N 300 560 300 590 {}
+N 300 590 300 760 {}
+N -40 560 260 560 {}
+N 700 0 700 70 {}
+N 700 70 700 100 {}
+N 340 100 380 100 {}
+N 380 100 660 100 {}
+N 380 100 380 170 {}
+N 300 170 380 170 {}
+N 300 130 300 170 {}
+N 300 170 300 270 {}
+N 380 170 520 170 {}
+N 700 560 700 590 {}
+N 700 590 700 760 {}
+N 700 130 700 250 {}
+N 700 250 700 480 {}
+N 700 480 700 530 {}
+N 700 250 800 250 {}
+N 900 560 900 590 {}
+N 900 590 900 760 {}
+N 740 560 780 560 {}
+N 780 560 860 560 {}
+N 780 480 780 560 {}
+N 700 480 780 480 {}
+N 900 400 900 530 {}
+N 900 400 960 400 {}
+N 1200 0 1200 70 {}
+N 1200 70 1200 100 {}
+N 1200 130 1200 170 {}
+N 1200 170 1200 270 {}
+N 1200 330 1200 390 {}
+N 1200 450 1200 530 {}
+N 1200 560 1200 590 {}
+N 1200 590 1200 760 {}
+N 1460 0 1460 70 {}
+N 1460 70 1460 100 {}
+N 1460 560 1460 590 {}
+N 1460 590 1460 760 {}
+N 1460 130 1460 250 {}
+N 1460 250 1460 480 {}
+N 1460 480 1460 530 {}
+N 1460 250 1560 250 {}
+N 1660 560 1660 590 {}
+N 1660 590 1660 760 {}
+N 1500 560 1540 560 {}
+N 1540 560 1620 560 {}
+N 1540 480 1540 560 {}
+N 1460 480 1540 480 {}
+N 1660 330 1660 530 {}
+N 1660 0 1660 70 {}
+N 1660 70 1660 100 {}
+N 1620 100 1620 170 {}
+N 1620 170 1660 170 {}
+N 1660 130 1660 170 {}
+N 1660 170 1660 200 {}
+N 1660 200 1660 270 {}
+N 1660 200 1760 200 {}
+N 1240 100 1280 100 {}
+N 1280 100 1420 100 {}
+N 1280 100 1280 170 {}
+N 1200 170 1280 170 {}
+N 2220 0 2220 70 {}
+N 2220 70 2220 100 {}
+N 2220 560 2220 590 {}
+N 2220 590 2220 760 {}
+N 2220 130 2220 250 {}
+N 2220 250 2220 480 {}
+N 2220 480 2220 530 {}
+N 2220 250 2320 250 {}
+N 2420 560 2420 590 {}
+N 2420 590 2420 760 {}
+N 2260 560 2300 560 {}
+N 2300 560 2380 560 {}
+N 2300 480 2300 560 {}
+N 2220 480 2300 480 {}
+N 2420 330 2420 530 {}
+N 2420 0 2420 70 {}
+N 2420 70 2420 100 {}
+N 2380 100 2380 170 {}
+N 2380 170 2420 170 {}
+N 2420 130 2420 170 {}
+N 2420 170 2420 200 {}
+N 2420 200 2420 270 {}
+N 2420 200 2520 200 {}
+N 2860 0 2860 70 {}
+N 2860 70 2860 100 {}
+N 2860 130 2860 220 {}
+N 2860 220 2860 270 {}
+N 2820 220 2820 300 {}
+N 2820 220 2860 220 {}
+N 2860 560 2860 590 {}
+N 2860 590 2860 760 {}
+N 2860 330 2860 480 {}
+N 2860 480 2860 530 {}
+N 2820 480 2820 560 {}
+N 2820 480 2860 480 {}
+N 3220 0 3220 70 {}
+N 3220 70 3220 100 {}
+N 3220 560 3220 590 {}
+N 3220 590 3220 760 {}
+N 3220 130 3220 300 {}
+N 3220 300 3220 480 {}
+N 3220 480 3220 530 {}
+N 3180 480 3180 560 {}
+N 3180 480 3220 480 {}
+N 3220 300 3320 300 {}
+N 3720 0 3720 70 {}
+N 3720 70 3720 100 {}
+N 3620 100 3680 100 {}
+N 3720 130 3720 190 {}
+N 3720 190 3720 220 {}
+N 3720 220 3720 270 {}
+N 3680 220 3680 300 {}
+N 3680 220 3720 220 {}
+N 3720 190 3820 190 {}
+N 3720 330 3720 390 {}
+N 3720 450 3720 530 {}
+N 3720 560 3720 590 {}
+N 3720 590 3720 760 {}
+N 4200 290 4200 760 {}
+N 4380 290 4380 760 {}
+N 4560 290 4560 760 {}
+N 4740 290 4740 760 {}
+N 4920 290 4920 760 {}
+N 5100 290 5100 760 {}
+N 4290 590 4290 760 {}
+N 4470 590 4470 760 {}
+N 4650 590 4650 760 {}
+N 4830 590 4830 760 {}
+N 5010 590 5010 760 {}
+N 5190 590 5190 760 {}
+N -40 0 300 0 {}
+N 300 0 700 0 {}
+N 700 0 1200 0 {}
+N 1200 0 1460 0 {}
+N 1460 0 1660 0 {}
+N 1660 0 2220 0 {}
+N 2220 0 2420 0 {}
+N 2420 0 2860 0 {}
+N 2860 0 3220 0 {}
+N 3220 0 3720 0 {}
+N 3720 0 5320 0 {}
+N -40 760 300 760 {}
+N 300 760 700 760 {}
+N 700 760 900 760 {}
+N 900 760 1200 760 {}
+N 1200 760 1460 760 {}
+N 1460 760 1660 760 {}
+N 1660 760 2220 760 {}
+N 2220 760 2420 760 {}
+N 2420 760 2860 760 {}
+N 2860 760 3220 760 {}
+N 3220 760 3720 760 {}
+N 3720 760 4200 760 {}
+N 4200 760 4290 760 {}
+N 4290 760 4380 760 {}
+N 4380 760 4470 760 {}
+N 4470 760 4560 760 {}
+N 4560 760 4650 760 {}
+N 4650 760 4740 760 {}
+N 4740 760 4830 760 {}
+N 4830 760 4920 760 {}
+N 4920 760 5010 760 {}
+N 5010 760 5100 760 {}
+N 5100 760 5190 760 {}
+N 5190 760 5320 760 {}
+C {ipin.sym} -40 110 0 0 {name=p34 lab=vtune}
+C {ipin.sym} -40 560 0 0 {name=p35 lab=en}
+C {ipin.sym} 3620 100 0 0 {name=p36 lab=vbp}
+C {opin.sym} 520 170 0 0 {name=p37 lab=vp_ring}
+C {opin.sym} 800 250 0 0 {name=p38 lab=vn_ring}
+C {opin.sym} 1760 200 0 0 {name=p39 lab=vp_li}
+C {iopin.sym} 1560 250 0 0 {name=p40 lab=vn_li}
+C {opin.sym} 2520 200 0 0 {name=p41 lab=vp_lq}
+C {iopin.sym} 2320 250 0 0 {name=p42 lab=vn_lq}
+C {opin.sym} 3320 300 0 0 {name=p43 lab=vn_dac}
+C {iopin.sym} 960 400 0 0 {name=p44 lab=icp}
+C {opin.sym} 3820 190 0 0 {name=p45 lab=knee}
+C {iopin.sym} -40 0 0 1 {name=p46 lab=vdd}
+C {iopin.sym} -40 760 0 1 {name=p47 lab=vss}
