@@ -93,3 +93,16 @@ Both prbs10 runs at tt were stopped after one hour by the bench's own per-deck t
 
 ## prbs operating point fell back to a transient one at ss_cold
 At ss_cold and carrier phase 0, every operating-point method failed in the prbs40 deck, and ngspice took a transient operating point without a word. That one drops the .ic values, so Vtune started near 0 V instead of 0.634 V, the ring and both lines ran without current, and both lines' quad drives sat at 0 V for the whole run (68 errors). With the transient fallback switched off, the dump after the last gmin step marked two nodes as not converged, follower_tail and follower of the loop filter's knee follower. While en is high the follower's bias is off, and these nodes were held only by the leakage of off devices, a few femtoamperes at -20 C. Two minimum nMOS devices, on while en is high, now tie them to vss. With Vtune held at 0.6 V, they raise the filter's leakage from 0.24 to 0.52 nA at ff_hot and from 4.1 to 6.4 pA at tt, far below the pump current. The operating point then converges without the fallback at ss_cold, tt and ff_hot at both carrier phases, and the prbs deck keeps the fallback off so that a failed operating point stops the bench.
+
+## Ring bench stops with timestep too small on node en
+The ring bench stops in the 0.35 V step at tt and in the 0.25 and 0.30 V steps at ff_hot. The node named is not the cause. ngspice names the first node in matrix order that failed its convergence test, and en is the first node of the deck that no source holds: driven straight from its source, en dropped out and the same step stopped 0.14 ns later on vtune, and with zero-current probes placed ahead of the core the report followed whichever probe came first. Every stop came as a ring stage flipped while the ring ran near the knee (1 to 2.3 MHz), with the step control at 2 to 5 ns. The Newton iteration limit plays no part (itl4=100 gave an identical run). rshunt=1e12 lets the step complete, which points to a nearly floating node, but a 20 nA floor drawn from the ring's bias node vp_ring only moved the stop from 743.8 ns to 1207 ns. A 1 ns step limit lets the tt run complete but not the ff_hot run, and was not kept, because it steps round the fault. Not fixed; listed as open.
+
+## Line phase read where both sides of a line are high
+The front-end decks timed each line from the zero crossings of lo_p - lo_n. At every edge the rising side of a line crosses vdd/2 about 1.45 ns before the falling side at tt, so both sides sit high for that time and their difference crosses zero several times within it, at times set by integration error. The same deck read line Q at 73.8 degrees at gear with reltol=1e-4 and at 76.6 at 1e-5. Each side is now timed at vdd/2 and the line edge is their midpoint, and the two settings then agree within 0.13 degrees. The skew itself is still in the circuit: both quad devices of a pair are off for 1.45 ns at every edge. A larger driver nMOS (2.5u) cut it only to 1.28 ns and a cross-coupled pair on the outputs to 0.96 ns, because about 0.75 ns comes from the stages, whose rising output leads the falling one. Listed as open.
+
+## cal search stepped the wrong way below the trip point
+When the settled calibration output was below the comparator's trip point, the search computed its step from the wrong sign and moved one code at a time, so at tt it ended after ten codes (59 down to 49) with the output still 9 mV below the trip point and reported no crossing. The step now comes from the measured rise per code.
+
+## Mixer bench read -13 degrees as a subtraction
+ngspice's compose read "13 -13" as 13 minus 13, so the phase list lost an entry and the lateness list ran one case ahead of it. The two negative entries are now set one at a time. The bench also named a vector lt, which ngspice reads as the less-than operator.
+
