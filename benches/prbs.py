@@ -15,19 +15,23 @@ LEAD_BITS = 16
 SAMPLE_AT = 0.9
 # bits start a quarter bit before zero, so that neither tone sits at zero at the operating point
 SHIFT = 0.25
+# each PWL point is a breakpoint that cuts the time step; ten a bit keep the tone within 0.3% of
+# its amplitude, where forty doubled the run time of the whole circuit
+STEPS_PER_BIT = 10
 
 
 def stimulus(bits, bit_time, phase0_deg, amplitude=0.15, common=0.35):
-    """MSK tones as functions of a carrier phase that bends only at bit boundaries.
-
-    A PWL source of the tones themselves puts a breakpoint in every fortieth of a bit, and
-    each breakpoint cuts the time step, which doubled the run time of the whole circuit.
-    """
-    times = [0.0] + [(index - SHIFT) * bit_time for index in range(1, len(bits) + 1)]
-    phase = [bench.msk_phase(bits, bit_time, phase0_deg, t + SHIFT * bit_time) for t in times]
-    lines = [f"vphase phase 0 pwl({bench.pwl(times, phase)})"]
-    for pin, sign, wave in (("ip", "+", "cos"), ("in", "-", "cos"), ("qp", "+", "sin"), ("qn", "-", "sin")):
-        lines.append(f"b{pin} src_{pin} 0 v={common}{sign}{amplitude}*{wave}(v(phase))")
+    times = np.arange(len(bits) * STEPS_PER_BIT + 1) * bit_time / STEPS_PER_BIT
+    phase = np.array([bench.msk_phase(bits, bit_time, phase0_deg, t + SHIFT * bit_time) for t in times])
+    waves = {
+        "ip": common + amplitude * np.cos(phase),
+        "in": common - amplitude * np.cos(phase),
+        "qp": common + amplitude * np.sin(phase),
+        "qn": common - amplitude * np.sin(phase),
+    }
+    lines = []
+    for pin, values in waves.items():
+        lines.append(f"v{pin} src_{pin} 0 pwl({bench.pwl(times, values)})")
         lines.append(f"r{pin} src_{pin} {pin} 1k")
     return "\n".join(lines)
 

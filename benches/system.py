@@ -57,12 +57,14 @@ def deck(corner, bits, library, start_data, stop=None):
     bit_time = 1e-6 / RATE
     tone_period = 1e-6 / REF_MHZ
     stop = stop or start_data + len(bits) * bit_time
-    # tones from a carrier phase that bends only at bit boundaries, which keeps breakpoints few
-    times = [0.0] + [start_data + index * bit_time for index in range(len(bits) + 1)]
-    phase = [bench.msk_phase(bits, bit_time, 0.0, max(t - start_data, 0.0)) for t in times]
-    sources = [f"vphase phase 0 pwl({bench.pwl(times, phase)})"]
-    for pin, sign, wave in (("ip", "+", "cos"), ("in", "-", "cos"), ("qp", "+", "sin"), ("qn", "-", "sin")):
-        sources.append(f"b{pin} src_{pin} 0 v=0.35{sign}0.15*{wave}(v(phase))")
+    # ten PWL points a bit, because each point is a breakpoint that cuts the time step
+    times = start_data + np.arange(len(bits) * 10 + 1) * bit_time / 10
+    phase = np.array([bench.msk_phase(bits, bit_time, 0.0, t - start_data) for t in times])
+    sources = []
+    for pin, wave in (("ip", np.cos(phase)), ("in", -np.cos(phase)), ("qp", np.sin(phase)), ("qn", -np.sin(phase))):
+        values = 0.35 + 0.15 * wave
+        points = [(0.0, 0.35 + 0.15 * wave[0])] + list(zip(times, values))
+        sources.append(f"v{pin} src_{pin} 0 pwl({bench.pwl(*zip(*points))})")
         sources.append(f"r{pin} src_{pin} {pin} 1k")
     sources = "\n".join(sources)
     return corner.preamble("whole sequence: enable, lock, search, data") + f"""
