@@ -73,7 +73,7 @@ The loop filter now holds an acquisition aid that charges C1 directly. While UP 
 - A threshold of about 25 ns at lock, with the boost still weak, left the aid's hand-over with a phase error of that size and C1 some 10 mV short. The loop then removed it with the slow tail of its 51 kHz zero, about 3 us for each factor of e. At 13 ns and six pump currents the phase error was under 2 ns 3.9 us after enable.
 - With six pump currents the ring peaked at 12.4 MHz. The aid kept charging C1 while the phase error, not the frequency error, was still large, and the UP current through R1 lifts Vtune about 50 mV above C1 while UP is held high. With four pump currents the peak is 11.6 MHz and lock takes 7.7 us, most of it the zero's tail from a hand-over phase error of about 15 ns.
 
-At 2.5 MHz and tt the same deck locks in 9.7 us with a peak of 3.1 MHz, and the DN side fired four times after the ring overshot. Lock on the lock bench, and at ss_cold and ff_hot, has not been run with the aid, so the rows stay listed.
+At 2.5 MHz and tt the same deck locks in 9.7 us with a peak of 3.1 MHz, and the DN side fired four times after the ring overshot. At ss_cold and 10 MHz the deck had not locked 10 us after enable: the ring was at 10.8 MHz with the phase error at 4.5 ns and falling, and it peaked at 11.4 MHz. There C1 sits at 0.27 V when en rises, 0.1 V under the knee, so the ring stands still for the first 4 us. The lock bench and ff_hot have not been run with the aid, so the rows stay listed.
 
 ## A loop zero near the crossover rang for 18 us
 With R1 cut to 50 kOhm to put the crossover at f_ref/12, the loop rang at about 250 kHz at the 2.5 MHz reference. R1 went back to 74 kOhm.
