@@ -49,4 +49,4 @@ The first comparison timed the lines from the zero crossings of lo_p - lo_n, and
 
 ## Stimulus breakpoints
 
-The prbs decks first drove the tones with PWL sources of 40 points a bit. Each point is a breakpoint, and the step after a breakpoint is cut, so at 40 Mb/s the run was forced through a breakpoint every 0.625 ns. The same prbs40 deck at tt (400 ns, gear at 1e-4) took 6,246 time points and 315 s of transient analysis with PWL tones, and 3,034 points and 158 s with the tones computed from a carrier phase that bends only at bit boundaries. The prbs benches now use the latter. In that run the operating point needed 11,287 iterations (about 180 s) through gmin and source stepping, which both failed, before the transient operating point converged, where the PWL deck converged in 426 iterations of gmin stepping. So the operating point is still on a knife edge.
+The prbs decks drive the tones with PWL sources, and each point is a breakpoint after which the time step is cut. The prbs40 deck at tt (400 ns, gear at reltol=1e-4, netlists of commit d1a2bd8) took 6,246 time points and 315 s of transient analysis with 40 points a bit, and 5,033 points and 271 s with 10, which keep the tone within 0.3% of its amplitude. The benches now use 10. A run with the tones computed by B sources from a carrier phase that bends only at bit boundaries took 3,034 points, but its operating point failed and the transient fallback dropped the initial tuning voltage, so the ring did not run as in the other two and the figure is no comparison. With the fallback off, the same B-source tones made the operating point fail at tt where the PWL tones converge, so they were not kept.
