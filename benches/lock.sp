@@ -19,7 +19,7 @@ rref ref_source ref 1k
 xbias vbp vbn vdd 0 bias
 xpfd ref ring_p en up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb icp vbn vtune vdd 0 chargepump
-xfilter vtune knee en upb dnb icp vdd 0 loopfilter
+xfilter vtune knee en vdd 0 loopfilter
 xcore vtune en vbp li_p li_n lq_p lq_n loi_p loi_n loq_p loq_n ring_p ring_n dac_i dac_q vn_dac icp_core knee vdd 0 core
 
 * pump current probes, the ring current and a copy of the pump floor device
@@ -55,7 +55,7 @@ xrn_n 0 ring_n 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(ref) v(ring_p) v(vtune) v(en) v(up) v(dn) i(vicp) i(vfloor)
+save v(ref) v(ring_p) v(vtune) v(en) i(vicp) i(vfloor)
 
 * The run is cut into 1 us pieces and stops once the last feedback edge has stayed within 1 ns of
 * the reference for three pieces, plus eight reference cycles for the post script.
@@ -100,6 +100,6 @@ while t_next < t_stop
   stop when time > $&t_next
   resume
 end
-wrdata lock.dat v(ref) v(ring_p) v(vtune) v(en) v(up) v(dn) i(vicp) i(vfloor)
+wrdata lock.dat v(ref) v(ring_p) v(vtune) v(en) i(vicp) i(vfloor)
 .endc
 .end

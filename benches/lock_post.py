@@ -48,24 +48,12 @@ def lock_figures(data):
         raise MeasureError("phase error never stays under %g ns" % LOCK_NS)
     lock_time = refs[first_locked] - start
 
-    # longest pump pulse once locked, so that a chattering aid or a dead zone shows
-    pulse = 0.0
-    for name in ("v(up)", "v(dn)"):
-        if name not in data:
-            continue
-        rises = crossings(t, data[name], vdd / 2, "rise")
-        falls = crossings(t, data[name], vdd / 2, "fall")
-        for rise in rises[rises >= refs[-LAST_CYCLES] - reference_period / 2]:
-            later = falls[falls > rise]
-            pulse = max(pulse, (later[0] if later.size else t[-1]) - rise)
-
     vtune = data["v(vtune)"]
     final = float(np.mean(vtune[t >= refs[-LAST_CYCLES]]))
     peak = float(np.max(vtune[t >= start]))
     return {
         "time_us": lock_time * 1e6,
         "phase_error_ns": float(np.max(errors[-LAST_CYCLES:])),
-        "pulse_ns": pulse * 1e9,
         "overshoot_mv": max(peak - final, 0.0) * 1e3,
         "vtune_mv": final * 1e3,
         "reference_period": reference_period,
@@ -149,12 +137,10 @@ def main():
         lock = lock_figures(data)
     except MeasureError as error:
         print("lock: %s" % error, file=sys.stderr)
-        data, lock = None, {"time_us": 1000.0, "phase_error_ns": 1000.0, "overshoot_mv": 1000.0,
-                       "pulse_ns": 1000.0}
+        data, lock = None, {"time_us": 1000.0, "phase_error_ns": 1000.0, "overshoot_mv": 1000.0}
     print("time_us = %.4g" % lock["time_us"])
     print("phase_error_ns = %.4g" % lock["phase_error_ns"])
     print("overshoot_mv = %.4g" % lock["overshoot_mv"])
-    print("pulse_ns = %.4g" % lock["pulse_ns"])
     if data is None:
         return
     print("vtune_mv = %.4g" % lock["vtune_mv"])

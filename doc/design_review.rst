@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked cases by hand from the kit's model files and reported the faults below, each with its failing case. A second reading of the plan later added the cases S1 to S3. Nothing in either reading was simulated. A review of the first cut later added the cases C1 to C13, of which the table keeps those acted on so far (C2, C3, C4 and C12); the others stand open in the sign-off pending list. The table keeps each finding with its fix and the bench or test that covers it in this project.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked cases by hand from the kit's model files and reported the faults below, each with its failing case. A second reading of the plan later added the cases S1 to S3. Nothing in either reading was simulated. A review of the first cut later added the cases C1 to C13, of which the table keeps those acted on so far (C3, C4 and C12); the others stand open in the sign-off pending list. The table keeps each finding with its fix and the bench or test that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -92,11 +92,6 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - The ``cal`` bench drives ``calsine`` and ``calmux`` from the ring and finds the code where the calibration-mode product, averaged over whole ring periods, crosses the comparator's own trip point. Its residual is measured through the data path at that code.
      - ``cal`` (outside CI for its run time, not yet run to the end; listed).
-   * - C2
-     - Lock at 10 MHz from the knee takes longer than 20 us: near the knee the pump carries little more than its floor, and the PFD's average output falls as the ring nears the reference.
-     - high
-     - An acquisition aid in the loop filter charges C1 directly, four pump currents into or out of C1, for the part of an UP or DN pulse beyond a threshold. The threshold is timed by a capacitor charged with one tuning unit's current plus one pump current, about 13 ns at 10 MHz at tt, so the aid is off near lock.
-     - Short decks of the ring and loop from a supply ramp at tt (see the failure log); ``lock`` with the aid and the other corners are not yet run.
    * - C3
      - The front end's operating point fails at ss_cold, so ``prbs40`` ends before its PRBS run there.
      - high
@@ -111,4 +106,4 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The loop does not settle at 10 MHz, even from its locked Vtune.
      - high
      - Cause found by stepping Vtune: the ring's bias node carried 3.4 pF (half of it the DAC master), a pole at 0.56 MHz that left -8 degrees of margin at 10 MHz. The line and DAC masters moved to a node of their own, the ring master is four units, and R1, C1 and C2 were reshaped for about 45 degrees at both references at tt.
-     - ``lock`` at 2.5 MHz (16.9 us, 0.62 ns at tt); a short deck from near the locked Vtune at 10 MHz, tt and ff_hot. ``lock`` at 10 MHz has not been run.
+     - ``lock`` at 2.5 MHz (16.9 us, 0.62 ns at tt); a short deck from near the locked Vtune at 10 MHz, tt and ff_hot. The acquisition aid (C2) and ``lock`` at 10 MHz are still open.

@@ -114,4 +114,4 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `doc/` | design review table, failure log, budgets |
 
-The leaf schematics of bias, delaycell, loopfilter, gilbert, cmfb, averager, comparator, calsine and calmux are drawn with wires between their devices. Those of tuning, chargepump, pfd and dac still join their devices by net labels, which is listed as open.
+The leaf schematics of bias, delaycell, gilbert, cmfb, averager, comparator, calsine and calmux are drawn with wires between their devices. Those of tuning, chargepump, loopfilter, pfd and dac still join their devices by net labels, which is listed as open.

@@ -65,15 +65,7 @@ At the 2.5 MHz tone and code 0 the line delays 105.4 degrees of the ring period 
 A cascode on MN2 and MN4, biased from a quarter-size replica of MN1 and the cascode, holds their drains near vn_li and brings the ratio to 1.02. With it, on a tuning cell that still had the first-cut loop, code 0 at 2.5 MHz delays 125.1 degrees at ff_hot and 126.0 at tt, and span_plus reads 35.1, 36.0 and 44.3 degrees at ff_hot, tt and ss_cold. The cascode's bias now hangs on the line masters' node (vp_master), not on the ring's.
 
 ## Lock at 10 MHz too slow
-C1 must slew from the knee to about 0.55 V. The PFD's up duty falls as the ring approaches the reference, so the approach slows near the end (about 0.7 MHz/us); the ring was at 5.5 MHz 4.6 us after enable. A pump boost that drove the filter through R1 kicked Vtune by about 0.3 V and made the ring slip cycles, so it was removed; a boost must reach C1 directly.
-
-The loop filter now holds an acquisition aid that charges C1 directly. While UP is high, a timer capacitor ramps on one tuning unit's current, copied from a replica whose gate sits on C1, plus one pump current. Once the ramp trips an inverter, four pump currents flow into C1 for the rest of the pulse. The DN side is the same and draws charge from C1. The threshold is about 13 ns at 10 MHz and tt, against PFD pulses of about 1.5 ns once settled, so the aid is off there (a mean of 7 pA over the last 2 us of the 10 MHz deck). Three things were learned on the way, all on short decks of the ring and loop alone from a supply ramp:
-
-- In the first version the timer ran on the tuning unit alone, and the boost was one 48u pMOS finger. The threshold grew to some 200 ns while the ring ran at 3 to 4 MHz, and the finger carried about 1 uA where 8 uA was meant, so the ring took 8.5 us to reach 10 MHz. The pump current added to the timer keeps the threshold short while the ring is slow, and the boost devices are now split into fingers of the pump reference's width, as in the entry on wide single-finger devices above.
-- A threshold of about 25 ns at lock, with the boost still weak, left the aid's hand-over with a phase error of that size and C1 some 10 mV short. The loop then removed it with the slow tail of its 51 kHz zero, about 3 us for each factor of e. At 13 ns and six pump currents the phase error was under 2 ns 3.9 us after enable.
-- With six pump currents the ring peaked at 12.4 MHz. The aid kept charging C1 while the phase error, not the frequency error, was still large, and the UP current through R1 lifts Vtune about 50 mV above C1 while UP is held high. With four pump currents the peak is 11.6 MHz and lock takes 7.7 us, most of it the zero's tail from a hand-over phase error of about 15 ns.
-
-At 2.5 MHz and tt the same deck locks in 9.7 us with a peak of 3.1 MHz, and the DN side fired four times after the ring overshot. At ss_cold and 10 MHz the deck had not locked 10 us after enable: the ring was at 10.8 MHz with the phase error at 4.5 ns and falling, and it peaked at 11.4 MHz. There C1 sits at 0.27 V when en rises, 0.1 V under the knee, so the ring stands still for the first 4 us. The lock bench and ff_hot have not been run with the aid, so the rows stay listed.
+C1 must slew from the knee to about 0.55 V. The PFD's up duty falls as the ring approaches the reference, so the approach slows near the end (about 0.7 MHz/us); the ring was at 5.5 MHz 4.6 us after enable. A pump boost that drove the filter through R1 kicked Vtune by about 0.3 V and made the ring slip cycles, so it was removed; a boost must reach C1 directly. Not fixed; listed as open.
 
 ## A loop zero near the crossover rang for 18 us
 With R1 cut to 50 kOhm to put the crossover at f_ref/12, the loop rang at about 250 kHz at the 2.5 MHz reference. R1 went back to 74 kOhm.
