@@ -45,6 +45,8 @@ rbitclk src_bitclk bitclk 100
 {frontend.ring_start(vdd, "x1.")}
 .control
 set num_threads=1
+* a failed operating point stops the run rather than fall back to a transient one without the .ic values
+optran 1 1 1 0 10u 0
 set wr_vecnames
 set wr_singlescale
 save v(dout) v(bitclk) v(x1.ring_p) v(x1.mix_p) v(x1.mix_n)

@@ -3,7 +3,7 @@ import math
 from . import bench
 import numpy as np
 
-from .measure import MeasureError, crossings, pair_lag_deg, period, read_wrdata
+from .measure import MeasureError, crossings, lag_deg, period, read_wrdata
 
 # every block of the top level except the loop, with the tuning voltage forced
 FRONTEND = """\
@@ -87,8 +87,10 @@ save v(src_ip) v(src_in) v(src_qp) v(src_qn) v(loi_p) v(loi_n) v(loq_p) v(loq_n)
 tran 0.2n {stop_s:.6e} 0 1n
 let tone_i = v(src_ip) - v(src_in)
 let tone_q = v(src_qp) - v(src_qn)
+let line_i = v(loi_p) - v(loi_n)
+let line_q = v(loq_p) - v(loq_n)
 let mixer = v(mix_p) - v(mix_n)
-wrdata frontend.txt tone_i tone_q v(loi_p) v(loi_n) v(loq_p) v(loq_n) v(ring_p) mixer v(dout) v(bitclk)
+wrdata frontend.txt tone_i tone_q line_i line_q v(ring_p) mixer v(dout) v(bitclk)
 .endc
 .end
 """
@@ -143,8 +145,7 @@ def measure(corner, vtune, code, frequency, name="frontend"):
     ring = period(t, vectors["v(ring_p)"], corner.vdd / 2, after=settle)
     result = {"ring_mhz": 1e-6 / ring}
     for line in ("i", "q"):
-        phase = pair_lag_deg(t, vectors[f"tone_{line}"], vectors[f"v(lo{line}_p)"], vectors[f"v(lo{line}_n)"],
-                             ring, 0.0, corner.vdd / 2, after=settle)
+        phase = lag_deg(t, vectors[f"tone_{line}"], vectors[f"line_{line}"], ring, after=settle)
         result[f"phase_{line}"] = phase if phase > -45.0 else phase + 360.0
     return result
 

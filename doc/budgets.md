@@ -45,7 +45,7 @@ The front-end deck of the line-delay bench (whole front end with the tuning volt
 
 Both methods converge on a ring period near 99.43 ns at reltol=1e-5, so gear at 1e-4 itself reads the period 0.4% long. Against gear at 1e-4, trap at 1e-4 misses the 0.2% bound by 0.0013%, and the looser settings miss it by more, so every bench stays at gear with reltol=1e-4. The line phase, a ratio of two delays of the same run, moves far less than the period. At trap with 3e-4 the line delay was still drifting by 0.35 ns over the last four periods. An earlier comparison on the core deck with the lines held (600 ns, three periods after 170 ns) gave the same picture, with trap 0.4 to 0.6% long. A plain five-stage inverter ring on the same models takes about 4 Newton iterations a time point, the core deck 7 to 8.
 
-The first comparison timed the lines from the zero crossings of lo_p - lo_n, and the phase then moved by 2.9 degrees between gear at 1e-4 and at 1e-5. The two sides of a line's output are 1.45 ns apart at tt, so both stay high for that time and their difference crosses zero several times within it, wherever the integration error puts it. Timing each side at vdd/2 and taking the midpoint removed that.
+The first comparison timed the lines from the zero crossings of lo_p - lo_n, and the phase then moved by 2.9 degrees between gear at 1e-4 and at 1e-5. The two sides of a line's output are 1.45 ns apart at tt, so both stay high for that time and their difference crosses zero several times within it, wherever the integration error puts it. Timing each side at vdd/2 and taking the midpoint removed that. The benches' own front-end decks still time the lines from the difference, which is listed as open.
 
 ## Stimulus breakpoints
 

@@ -98,11 +98,17 @@ At ss_cold and carrier phase 0, every operating-point method failed in the prbs4
 The ring bench stops in the 0.35 V step at tt and in the 0.25 and 0.30 V steps at ff_hot. The node named is not the cause. ngspice names the first node in matrix order that failed its convergence test, and en is the first node of the deck that no source holds: driven straight from its source, en dropped out and the same step stopped 0.14 ns later on vtune, and with zero-current probes placed ahead of the core the report followed whichever probe came first. Every stop came as a ring stage flipped while the ring ran near the knee (1 to 2.3 MHz), with the step control at 2 to 5 ns. The Newton iteration limit plays no part (itl4=100 gave an identical run). rshunt=1e12 lets the step complete, which points to a nearly floating node, but a 20 nA floor drawn from the ring's bias node vp_ring only moved the stop from 743.8 ns to 1207 ns. A 1 ns step limit lets the tt run complete but not the ff_hot run, and was not kept, because it steps round the fault. Not fixed; listed as open.
 
 ## Line phase read where both sides of a line are high
-The front-end decks timed each line from the zero crossings of lo_p - lo_n. At every edge the rising side of a line crosses vdd/2 about 1.45 ns before the falling side at tt, so both sides sit high for that time and their difference crosses zero several times within it, at times set by integration error. The same deck read line Q at 73.8 degrees at gear with reltol=1e-4 and at 76.6 at 1e-5. Each side is now timed at vdd/2 and the line edge is their midpoint, and the two settings then agree within 0.13 degrees. The skew itself is still in the circuit: both quad devices of a pair are off for 1.45 ns at every edge. A larger driver nMOS (2.5u) cut it only to 1.28 ns and a cross-coupled pair on the outputs to 0.96 ns, because about 0.75 ns comes from the stages, whose rising output leads the falling one. Listed as open.
+The front-end decks timed each line from the zero crossings of lo_p - lo_n. At every edge the rising side of a line crosses vdd/2 about 1.45 ns before the falling side at tt, so both sides sit high for that time and their difference crosses zero several times within it, at times set by integration error. The same deck read line Q at 73.8 degrees at gear with reltol=1e-4 and at 76.6 at 1e-5. Timing each side at vdd/2 and taking the midpoint makes the two settings agree within 0.13 degrees. The measurement code has it (pair_edges), but the front-end decks still use the difference, because with the midpoint the fitted code at tt moved from 59 to 63 and the prbs40 deck's operating point then failed at phase 45 (see below). The skew itself is still in the circuit: both quad devices of a pair are off for 1.45 ns at every edge. A larger driver nMOS (2.5u) cut it only to 1.28 ns and a cross-coupled pair on the outputs to 0.96 ns, because about 0.75 ns comes from the stages, whose rising output leads the falling one. Listed as open.
 
 ## cal search stepped the wrong way below the trip point
 When the settled calibration output was below the comparator's trip point, the search computed its step from the wrong sign and moved one code at a time, so at tt it ended after ten codes (59 down to 49) with the output still 9 mV below the trip point and reported no crossing. The step now comes from the measured rise per code.
 
 ## Mixer bench read -13 degrees as a subtraction
 ngspice's compose read "13 -13" as 13 minus 13, so the phase list lost an entry and the lateness list ran one case ahead of it. The two negative entries are now set one at a time. The bench also named a vector lt, which ngspice reads as the less-than operator.
+
+## Whole-circuit operating point flips with small changes
+With the transient fallback switched off, the prbs40 deck at tt failed its operating point in some versions and not in others: code 59 without the acquisition aid converged at both carrier phases, code 63 failed at phase 45, the aid with code 63 failed at phase 0, and a .nodeset on the PFD's outputs moved the failure from one phase to the other. Each failure ends in NaN node voltages after every rppd has reported voltages past its vmax, so the Newton steps run away before gmin or source stepping can hold them. Finer gmin and source steps (100 each) did not help. The cause is not yet found. This version keeps the combination that converges at all six corner and phase cases (code 59 at tt, no aid), and the acquisition aid is held back until the operating point is robust. Listed as open.
+
+## Acquisition aid held back
+An aid in the loop filter (a timer on each PFD pulse, its current scaled from a replica tuning unit and the pump current, and a boost of four pump currents into C1 while a pulse outlasts 13 ns at 10 MHz or 25 ns at 2.5 MHz) locked short decks of the ring and loop at tt in 7.7 us at 10 MHz, peaking at 11.6 MHz, and in 9.7 us at 2.5 MHz. A boost of six pump currents locked in 3.9 us but peaked at 12.4 MHz, because the UP current through R1 also steps Vtune. At ss_cold and 10 MHz it had not locked 10 us after enable, because C1 starts 0.1 V under that corner's knee. It also made the prbs40 deck's operating point fail at tt and phase 0. It is not in this version.
 
