@@ -50,7 +50,11 @@ Figures come from runs of the project's benches, named under the table. "Schemat
 | DAC DNL | at most 0.5 LSB | 0.18 (seed 1); 0.14 / 0.17 before the loop changes | | | schematic | D2; D1 |
 | DAC reversals | 0 | 0 (seed 1); 2 / 2 from the earlier bench, see below | | | schematic | D2; D1 |
 | line delay at code 0 / 127, 2.5 MHz current, line I / Q (printed) | | 139.4 / 59.1, 130.1 / 54.9 ns (seed 1) | | | schematic | D2 |
-| prbs10, residual | | no run has finished | | | | |
+| prbs10 errors, phase 0 / 45 (`prbs10`) | 0 | 0 / 0 | not run | not run | schematic | T1 |
+| prbs10 bits / power / smallest margin, phase 0 / 45 | at least 63 / stretch at most 200 uW | 63 / 63, 123.4 / 125.4 uW, 129.7 / 243.0 mV | | | schematic | T1 |
+| residual phase of line I / Q after the search at 10 MHz (`residual_i`, `residual_q`) | within 5 deg | 14.32 / 14.31 (missed) | not run | not run | schematic | K1 |
+| searched code / best code by the delay fit / error before trim at code 64 (printed) | | 40 / 63 / -0.80 deg | | | schematic | K1 |
+| mixer bench: errors / smallest margin over carrier phases 0 to 90 in 15 degree steps and +/-13, quads on time and 5 degrees late | 0 / at least 10 mV (own rows) | 0 / 52.8 mV at +/-13 degrees, 5 late | | | schematic | M1 |
 | model code, jitter, logic bench, flow | | not built | | | | |
 
 In run C1 at ss_cold and carrier phase 0 the operating point failed, and ngspice fell back to a transient one that dropped the initial tuning voltage. The ring and both lines then ran without current, and both lines' quad drives sat at 0 V for the whole run. The cause was the loop filter's knee follower, whose tail and output were held only by leakage while en is high. They are now clamped, the prbs deck stops on a failed operating point instead of falling back, and run P1 gives 0 errors at both phases. The DAC reversals of run D1 fall at codes 0, 7 and 8, where the bench stepped codes 400 ns apart, faster than the line bias settles at the 2.5 MHz current. The bench now starts each code from its own operating point, and run D2 finds no reversal on seed 1. The same seed shows line I 9.3 ns slower than line Q at code 0, about 8 degrees of the 2.5 MHz tone, which is listed until the residual rows bound it.
@@ -58,17 +62,19 @@ In run C1 at ss_cold and carrier phase 0 the operating point failed, and ngspice
 Runs:
 - C1: `make check` in a clean clone of commit 73140e6 on 2026-12-21, which ran `signoff run signoff/qshift.toml` at all three corners (72.6 minutes of wall time, 381 CPU-minutes, on a machine that also ran three other simulations). Its verdict was SIGNOFF FAIL only because the bias fault's patch no longer applied to the redrawn bias schematic; every failed row was listed.
 - P1: `signoff sim signoff/qshift.toml prbs40 --corner ss_cold --out build/runs/prbs40_ss -j 2` on commit e7f3113 on 2026-12-21, with the follower clamps. tt and ff_hot have not been rerun since the clamps were added.
+- T1: `signoff sim benches/long.toml prbs10 --corner tt -j 2` on commit d1a2bd8 on 2026-12-21, about 57 CPU-minutes a phase (20 for the tuning and code search, 37 for the PRBS deck).
+- K1: `signoff sim benches/long.toml cal --corner tt --samples 0 -j 1` on 2026-12-21, with the circuits of commit d1a2bd8 and the bench of commit 4e85159, which timed each line from both sides of its output (the benches now time it from the difference again, see `signoff/pending`). About 70 minutes on one core. An earlier run on d1a2bd8 stopped with no crossing found, because the search stepped the wrong way below the trip point.
+- M1: `signoff sim signoff/qshift.toml mixer --corner tt` on 2026-12-21, the first version of the phase sweep; its printed worst lateness was wrong (a variable named lt), the margins and errors were not affected.
 - L1: `signoff sim benches/long.toml lock --corner tt --at fref_mhz=2.5` on the mended loop without the line cascodes, which do not touch the loop.
 - D1: `signoff sim benches/long.toml dac --corner tt --samples 2` on commit e0ed180, before the loop and cascode changes.
 - D2: `signoff sim benches/long.toml dac --corner tt --samples 2 -j 1` on commit e35fb21. Seed 1 finished and seed 2 was stopped to free a core for CI. The post script was run by hand on seed 1's data (`SIGNOFF_DIR=... python3 benches/dac_post.py`), because the sign-off tool was stopped with seed 2.
 
 ### Block benches outside sign-off
 
-These were run on 2026-12-20, before the averager's hold devices and the loop and tuning changes.
+These were run on 2026-12-20, before the averager's hold devices and the loop and tuning changes. The mixer bench, then at four carrier cases (0 / 54.0, 0 / 58.3 and 0 / 47.9 mV at tt, ss_cold and ff_hot), now sweeps the carrier phase and runs in sign-off.
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `benches/mixer.sp` (calmux, mixer, averager, comparator; ideal quad drives with real edges; carrier phases 0, 45 and +/-13 degrees with the quads 5 degrees late) | bit errors / smallest margin | 0 / 54.0 mV | 0 / 58.3 mV | 0 / 47.9 mV |
 | comparator alone (scratch deck) | resolve time for 10 mV | 0.56 ns | 0.86 ns | 0.43 ns |
 | comparator, 10 mismatch samples at tt (scratch deck) | offset sigma | 1.6 mV | | |
 
