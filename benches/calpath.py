@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import json
+import math
 import os
 import sys
 
@@ -100,16 +101,24 @@ def main():
             outputs[code] = frontend.calibrate_at(corner, vtune, code, TONE)
         return outputs[code]
 
+    # highest code still above zero, stepping by the measured slope
     code = guess
-    for _ in range(8):
+    for _ in range(12):
         if output_at(code) > 0.0:
             if code == 127 or output_at(code + 1) <= 0.0:
                 break
-            code += 1
+            fall = output_at(code) - output_at(code + 1)
+            step = math.ceil(output_at(code + 1) / fall) if fall > 0.0 else 1
+            code = min(code + max(1, min(8, step)), 127)
         else:
             if code == 0:
                 break
-            code -= 1
+            if output_at(code - 1) > 0.0:
+                code -= 1
+                break
+            rise = output_at(code - 1) - output_at(code)
+            step = math.ceil(-output_at(code - 1) / rise) if rise > 0.0 else 1
+            code = max(code - max(1, min(8, step)), 0)
     else:
         raise bench.BenchError(f"calibration output does not change sign near code {guess}: {outputs}")
 
