@@ -112,3 +112,6 @@ With the transient fallback switched off, the prbs40 deck at tt failed its opera
 ## Acquisition aid held back
 An aid in the loop filter (a timer on each PFD pulse, its current scaled from a replica tuning unit and the pump current, and a boost of four pump currents into C1 while a pulse outlasts 13 ns at 10 MHz or 25 ns at 2.5 MHz) locked short decks of the ring and loop at tt in 7.7 us at 10 MHz, peaking at 11.6 MHz, and in 9.7 us at 2.5 MHz. A boost of six pump currents locked in 3.9 us but peaked at 12.4 MHz, because the UP current through R1 also steps Vtune. At ss_cold and 10 MHz it had not locked 10 us after enable, because C1 starts 0.1 V under that corner's knee. It also made the prbs40 deck's operating point fail at tt and phase 0. It is not in this version.
 
+## calpath stopped in its search
+The first calpath run at tt looked for the calibration output's sign change one code at a time from the fitted code (63), gave up after eight codes with the output still 16 mV below zero, and never reached its step decks. The crossing lies near code 40 (see the residual rows). The search now steps by the measured slope, as the cal bench does. Not yet rerun.
+
