@@ -107,3 +107,28 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - Cause found by stepping Vtune: the ring's bias node carried 3.4 pF (half of it the DAC master), a pole at 0.56 MHz that left -8 degrees of margin at 10 MHz. The line and DAC masters moved to a node of their own, the ring master is four units, and R1, C1 and C2 were reshaped for about 45 degrees at both references at tt.
      - ``lock`` at 2.5 MHz (16.9 us, 0.62 ns at tt); a short deck from near the locked Vtune at 10 MHz, tt and ff_hot. The acquisition aid (C2) and ``lock`` at 10 MHz are still open.
+   * - C1
+     - The whole circuit runs at about 11 CPU-minutes per us, and decks need gear at reltol=1e-4 to pass time-step collapses.
+     - high
+     - Not mended. Trap at reltol=1e-4 misses the 0.2% ring-period bound against gear at 1e-4 by 0.0013%, and looser settings by more, so the benches stay at gear with 1e-4. Ten PWL points a bit in place of forty save about 14% of a prbs run. The ring bench's stop named at node en is a matrix-order artefact of a fault near the knee that is not yet found.
+     - ``doc/budgets.md`` (the integration comparison and the stimulus comparison); ``ring`` at every corner.
+   * - C2
+     - No lock at a 10 MHz reference from the knee.
+     - high
+     - An aid that charges C1 while a PFD pulse outlasts a threshold was designed and locked short decks at tt at both references, but not at ss_cold, and it made the prbs40 operating point fail at tt, so it is not in this version.
+     - ``lock`` (outside CI); listed.
+   * - C8
+     - ``calpath`` as first planned passes a path of the wrong polarity.
+     - high
+     - ``benches/calpath.py`` steps the whole circuit through one calibration step two codes either side of the crossing and requires the sign order the search assumes and the two opposite decisions from ``dout``.
+     - ``calpath`` in ``benches/long.toml``; its first run at tt stopped in its search (listed).
+   * - C10
+     - The prbs benches start the loop out of phase.
+     - medium
+     - The reference's first edge is placed on the ring's first edge, taken from the ring deck that starts from the same state, and the bench prints the longest PFD pulse and the Vtune swing over the counted bits.
+     - ``prbs40`` and ``prbs10`` print ``pfd_pulse_ns``; no row bounds it yet (listed).
+   * - C13
+     - The decision margin is known at two carrier phases only.
+     - medium
+     - The mixer bench sweeps the carrier phase over 0 to 90 degrees in 15 degree steps and +/-13 degrees, with the quads on time and 5 degrees late, and prints the smallest margin and where it falls.
+     - ``mixer`` rows ``mixer_errors`` and ``mixer_margin`` in ``signoff/qshift.toml``.
