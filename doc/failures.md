@@ -110,7 +110,7 @@ ngspice's compose read "13 -13" as 13 minus 13, so the phase list lost an entry 
 With the transient fallback switched off, the prbs40 deck at tt failed its operating point in some versions and not in others: code 59 without the acquisition aid converged at both carrier phases, code 63 failed at phase 45, the aid with code 63 failed at phase 0, and a .nodeset on the PFD's outputs moved the failure from one phase to the other. Each failure ends in NaN node voltages after every rppd has reported voltages past its vmax, so the Newton steps run away before gmin or source stepping can hold them. Finer gmin and source steps (100 each) did not help. The cause is not yet found. This version keeps the combination that converges at all six corner and phase cases (code 59 at tt, no aid), and the acquisition aid is held back until the operating point is robust. Listed as open.
 
 ## Acquisition aid held back
-An aid in the loop filter (a timer on each PFD pulse, its current scaled from a replica tuning unit and the pump current, and a boost of four pump currents into C1 while a pulse outlasts 13 ns at 10 MHz or 25 ns at 2.5 MHz) locked short decks of the ring and loop at tt in 7.7 us at 10 MHz, peaking at 11.6 MHz, and in 9.7 us at 2.5 MHz. A boost of six pump currents locked in 3.9 us but peaked at 12.4 MHz, because the UP current through R1 also steps Vtune. At ss_cold and 10 MHz it had not locked 10 us after enable, because C1 starts 0.1 V under that corner's knee. It also made the prbs40 deck's operating point fail at tt and phase 0. It is not in this version.
+An aid in the loop filter (a timer on each PFD pulse, its current scaled from a replica tuning unit and the pump current, and a boost of four pump currents into C1 while a pulse outlasts 13 ns at 10 MHz or 25 ns at 2.5 MHz) locked short decks of the ring and loop at tt in 7.7 us at 10 MHz, peaking at 11.6 MHz, and in 9.7 us at 2.5 MHz. A boost of six pump currents locked in 3.9 us but peaked at 12.4 MHz, because the UP current through R1 also steps Vtune. At ss_cold and 10 MHz it had not locked 10 us after enable, because C1 started 0.135 V under that corner's knee. The knee follower was too slow: 5.9 uA of tail slews the 38.9 pF of C1 at 0.15 V/us, and only the 0.5u nMOS half of the hold switch conducts at the knee (about 12 kOhm). Four times the follower's tail and a 2u hold switch brought C1 to within 4 mV of the knee at enable. With both, the loop at ss_cold frequency-locked 6.6 us after enable but was 2.45 ns out at 10 us, and at ff_hot it locked in 2.3 us but peaked at 12.39 MHz. The faster follower raises the filter's leakage at ff_hot from 0.77 to 2.75 nA. It also made the prbs40 deck's operating point fail at tt and phase 0. It is not in this version.
 
 ## calpath stopped in its search
 The first calpath run at tt looked for the calibration output's sign change one code at a time from the fitted code (63), gave up after eight codes with the output still 16 mV below zero, and never reached its step decks. The crossing lies near code 40 (see the residual rows). The search now steps by the measured slope, as the cal bench does. Not yet rerun.
