@@ -120,11 +120,16 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--stop-us", type=float, help="end early, for a short check of the deck")
     parser.add_argument("--options", default=bench.INTEGRATION, help="integration settings of the run")
+    parser.add_argument("--post-only", action="store_true", help="judge the waveform of the last run again")
     args = parser.parse_args()
     folder = os.path.abspath(f"build/system/{args.corner}")
-    shutil.rmtree(folder, ignore_errors=True)
-    os.makedirs(folder)
-    head, netlist, vdd = header(args.corner, folder)
+    if not args.post_only:
+        shutil.rmtree(folder, ignore_errors=True)
+        os.makedirs(folder)
+    if args.post_only:
+        head, netlist, vdd = os.path.join(folder, "header.spice"), os.path.join(folder, "cells.spice"), CORNERS[args.corner][3]
+    else:
+        head, netlist, vdd = header(args.corner, folder)
 
     # the kit's init loads its compiled device models; it reads PDK_ROOT and PDK
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
@@ -134,6 +139,34 @@ def main():
                            "SIGNOFF_VDD": str(vdd), "SIGNOFF_CORNER": args.corner},
                           options=args.options)
 
+    bit_time = 1e-6 / RATE
+    search_end = START_AT + (7 * 32 + 8 + 4) / (REF_MHZ * 1e6)
+    start_data = search_end + 4 * bit_time
+    bits = bench.prbs(7, LEAD_BITS + 127 + 2)
+    began = time.time()
+    if args.post_only:
+        cpu = analysis_seconds(corner.path("system.log"))
+    else:
+        cpu = simulate(args, corner, folder, bits, start_data)
+        if cpu is None:
+            return
+
+    # best code from the delay-against-code bench at this corner
+    vtune, _ = frontend.find_vtune(corner, REF_MHZ * 1e6)
+    best, _ = frontend.find_code(corner, vtune, REF_MHZ * 1e6)
+    judge(args, corner, folder, bits, start_data, best, cpu, began)
+
+
+def analysis_seconds(log):
+    """Analysis time of a finished run, from its rusage lines."""
+    with open(log) as handle:
+        for line in handle:
+            if line.startswith("Total analysis time"):
+                return float(line.split("=")[1])
+    raise MeasureError(f"{log} has no analysis time")
+
+
+def simulate(args, corner, folder, bits, start_data):
     # the search logic as a shared library
     subprocess.run(["ngspice", "vlnggen", "--", "--top-module", "qshift_sar_cosim",
                     os.path.abspath("rtl/qshift_sar_cosim.sv"), os.path.abspath("rtl/qshift_sar.sv")],
@@ -141,22 +174,17 @@ def main():
     library = os.path.join(folder, "qshift_sar_cosim.so")
     os.replace(os.path.join(folder, ".so"), library)
 
-    bit_time = 1e-6 / RATE
-    search_end = START_AT + (7 * 32 + 8 + 4) / (REF_MHZ * 1e6)
-    start_data = search_end + 4 * bit_time
-    bits = bench.prbs(7, LEAD_BITS + 127 + 2)
-    began = time.time()
     stop = args.stop_us * 1e-6 if args.stop_us else None
     bench.run_deck(corner, "system", deck(corner, bits, library, start_data, stop), timeout_s=6 * 3600)
     if stop:
         print(f"stopped early at {args.stop_us} us")
-        return
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        return None
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    # best code from the delay-against-code bench at this corner
-    vtune, _ = frontend.find_vtune(corner, REF_MHZ * 1e6)
-    best, _ = frontend.find_code(corner, vtune, REF_MHZ * 1e6)
 
+def judge(args, corner, folder, bits, start_data, best, cpu, began):
+    vdd = corner.vdd
+    bit_time = 1e-6 / RATE
     vectors = read_wrdata(corner.path("system.txt"))
     t = vectors["time"]
     done_edges = crossings(t, vectors["v(done)"], vdd / 2, "rise")
@@ -189,9 +217,9 @@ def main():
             break
         compared += 1
         decided = np.interp(read, t, vectors["v(dout)"]) > vdd / 2
-        errors += decided != bool(bits[index])
-    result = {"errors": errors, "bits": compared, "searched_code": int(code), "best_code": best,
-              "locked": int(locked), "lock_us": lock_us, "cpu_s": cpu, "wall_s": time.time() - began}
+        errors += int(decided != bool(bits[index]))
+    result = {"errors": errors, "bits": compared, "searched_code": int(code), "best_code": int(best),
+              "locked": int(locked), "lock_us": float(lock_us), "cpu_s": float(cpu), "wall_s": time.time() - began}
     with open(os.path.join(folder, "result.json"), "w") as handle:
         json.dump(result, handle, indent=1)
     for name, value in result.items():
