@@ -80,7 +80,17 @@ These were run on 2026-12-20, before the averager's hold devices and the loop an
 
 ### Whole sequence
 
-`make system` (enable, lock at 10 MHz, search by `qshift_sar` in Verilator through d_cosim, exit, 127 PRBS7 bits at 40 Mb/s counted from `done`) was first started at tt on 2026-12-20 at gear with reltol=1e-4 and stopped unfinished after 67 minutes, at 6.9 us of about 42 us. A second run at tt on 2026-12-21, on the netlists of commit 360109f (the first-cut loop, which does not settle at 10 MHz), used `OPTIONS="method=trap reltol=1e-3"`, which ran the core deck 2.4 times faster than gear at 1e-4 with a ring period 0.5% longer. It was stopped at 35.4 us of about 42 us, after 176 CPU-minutes (about 5 CPU-minutes per us), to free a core for CI, and ngspice wrote no waveform, so it reports no errors, searched code or lock time.
+`make system` (enable, lock at 10 MHz, search by `qshift_sar` in Verilator through d_cosim, exit, 127 PRBS7 bits at 40 Mb/s counted from `done`) ran to the end at tt as run S1: `make system CORNER=tt OPTIONS="method=trap reltol=1e-3"` on the netlists of commit d1a2bd8, started 2026-12-21. Its result script then stopped on a numpy integer it could not write, and the same code judged the waveform again with `python3 benches/system.py --corner tt --options "method=trap reltol=1e-3" --post-only` after the fix.
+
+| Figure | S1 |
+|---|---|
+| bit errors / bits counted from `done` | 0 / 127 |
+| searched code / best code from the delay fit at tt | 126 / 61 |
+| locked before the search started (15 us) | no: C1 stood at 0.18 V 1 us after enable, and the ring ran at 2.2 MHz when the search began; it reached 10.0 MHz about 29 us after enable, during the search |
+| railed | no |
+| CPU time | 13,615 s (227 minutes) for 42.1 us, 5.4 CPU-minutes per us |
+
+The loop did not lock within 20 us, because the acquisition aid is not in this version and the knee follower leaves C1 under the knee at enable (see `signoff/pending`). The search therefore ran on a ring that was still slewing and ended at code 126, 65 codes from the best code, and the 127 bits still came out without error once the ring had locked. Earlier runs on 2026-12-20 (gear, reltol=1e-4) and 2026-12-21 (first-cut loop) were stopped unfinished.
 
 ### CI time
 
