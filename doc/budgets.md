@@ -7,7 +7,7 @@ The plan estimated about 0.5 us of whole-circuit time a CPU-minute. The measured
 | Circuit | Rate | Run |
 |---|---|---|
 | Whole circuit (`qshift`), PRBS at 40 Mb/s | about 11 CPU-minutes per us (3.6 us in about 41 CPU-minutes, read from the process table) | `prbs40` main deck at tt, both carrier phases, the first whole-circuit run |
-| Whole circuit with the search logic co-simulated | about 9.7 minutes per us (6.9 us in 67 minutes), not finished | `make system` at tt, stopped at 6.9 us of about 42 us |
+| Whole circuit with the search logic co-simulated | about 9.7 minutes per us at gear, reltol=1e-4 (6.9 us in 67 minutes, not finished); 5.4 CPU-minutes per us at trap, reltol=1e-3 (42.1 us in 13,615 s) | `make system` at tt; the second is run S1 of the README |
 | Front end (core, DAC, switches, mixer, averager, comparator; tuning forced) | about 3.5 CPU-minutes per us at a 10 MHz ring | the line-delay deck of `prbs40` and `cal` |
 | Core alone, lines still | about 1 CPU-minute per us | the tuning search of `prbs40` |
 | Operating point of the whole core | 20 to 30 s, with gmin stepping | `dac` |
@@ -23,10 +23,11 @@ The ring and lines switch somewhere in almost every 0.15 ns, so the step count i
 | `ring` | 3 | 11 to 13 minutes | yes |
 | `span` | 3 | about 14 minutes | yes |
 | `stability`, `startup` | 3 each | under 1 minute | yes |
-| `prbs10` | 6 | about an hour (estimated from the rates above) | no, `benches/long.toml` |
-| `cal` | 23 (three corners and 20 seeds) | about 20 minutes (estimated) | no, `benches/long.toml` |
+| `prbs10` | 6 | about 57 minutes at tt: 20 for the tuning and code search, 37 for the PRBS deck (run T1) | no, `benches/long.toml` |
+| `cal` | 23 (three corners and 20 seeds) | about 70 minutes at tt (run K1) | no, `benches/long.toml` |
 | `dac` | 23 | 30 minutes or more | no, `benches/long.toml` |
-| `system` | outside sign-off | about 7 hours (estimated from the rate above) | no, `make system` |
+| `system` | outside sign-off | 227 minutes at trap, reltol=1e-3 (run S1) | no, `make system` |
+| `mixer` | 3 | about 36 minutes at tt (18 carrier cases of 825 ns) | yes |
 
 CI runs about 400 CPU-minutes of benches on 8 workers, so it exceeds the 30-minute aim. The reason is the simulation rate above. The benches outside CI would add about 1,700 CPU-minutes, and with them CI would pass its 120-minute limit. Their rows stand in `signoff/pending` until they are made cheaper or the model carries them.
 
