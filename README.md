@@ -34,17 +34,18 @@ Figures come from runs of the project's benches, named under the table. "Schemat
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Run |
 |---|---|---|---|---|---|---|
-| prbs40 errors, phase 0 / 45 (`main_tt`, `prbs40`) | 0 | 0 / 0 | 0 / 0 (P1); 68 / 0 in C1 | 0 / 0 | schematic | C1; P1 |
-| prbs40 bits compared | at least 127 | 127 / 127 | 127 / 127 | 127 / 127 | schematic | C1; P1 |
-| power at 40 Mb/s, phase 0 / 45 | at most 450 uW | 166.9 / 171.0 uW | 126.0 / 128.2 uW (P1) | | schematic | C1; P1 |
-| smallest decision margin at 40 Mb/s, phase 0 / 45 (printed) | | 103.0 / 236.5 mV | 95.8 / 228.3 mV (P1); 0 / 228.3 mV in C1 | 100.2 / 224.0 mV | schematic | C1; P1 |
+| prbs40 errors, phase 0 / 45 (`main_tt`, `prbs40`) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | C2 |
+| prbs40 bits compared | at least 127 | 127 / 127 | 127 / 127 | 127 / 127 | schematic | C2 |
+| power at 40 Mb/s, phase 0 / 45 | at most 450 uW | 166.5 / 170.6 uW | 125.7 / 127.8 uW | 258.0 / 266.8 uW | schematic | C2 |
+| smallest decision margin at 40 Mb/s, phase 0 / 45 (printed) | | 102.9 / 236.1 mV | 95.7 / 227.8 mV | 100.1 / 221.7 mV | schematic | C2 |
+| longest PFD pulse / Vtune swing over the counted bits, phase 0 / 45 (printed) | | 2.40 / 2.51 ns, 10.5 / 10.9 mV | 3.35 / 16.9 ns, 8.8 / 32.0 mV | 26.2 / 26.2 ns, 67.6 / 67.6 mV | schematic | C2 |
 | line code and tuning voltage found by the prbs40 bench (printed) | | 59, 0.542 V | 70, 0.633 V | 60, 0.508 V | schematic | C1 |
-| trim span below / above 90 degrees | at least 20 / 20 | 27.0 / 36.1 | 20.9 / 44.5 | 27.1 / 35.2 | schematic | C1 |
-| ring tuning, lowest steady / highest | at most 2 / at least 12 MHz | bench stops at node en | 0 / 21.35 | bench stops at node en | schematic | C1 |
-| Kvco at the 2.5 and 10 MHz points (printed) | | | 30.1 / 59.3 MHz/V | | schematic | C1 |
-| charge-pump buffer phase margin | at least 45 deg | 89.6 | 89.3 | 90.2 | schematic | C1 |
-| mixer common-mode loop phase margin | at least 45 deg | 75.1 | 79.2 | 72.5 | schematic | C1 |
-| bias start-up: settling after a 10 us ramp / current | at most 10 us / at least 0.1 uA | 0 / 0.999 | 0 / 0.674 | 0 / 1.507 | schematic | C1 |
+| trim span below / above 90 degrees | at least 20 / 20 | 27.0 / 36.1 | 20.9 / 44.5 | 27.1 / 35.2 | schematic | C2 |
+| ring tuning, lowest steady / highest | at most 2 / at least 12 MHz | bench stops (timestep too small) | 0 / 21.35 | bench stops (timestep too small) | schematic | C2 |
+| Kvco at the 2.5 and 10 MHz points (printed) | | | 30.1 / 59.3 MHz/V | | schematic | C2 |
+| charge-pump buffer phase margin | at least 45 deg | 89.6 | 89.3 | 90.2 | schematic | C2 |
+| mixer common-mode loop phase margin | at least 45 deg | 75.1 | 79.2 | 72.5 | schematic | C2 |
+| bias start-up: settling after a 10 us ramp / current | at most 10 us / at least 0.1 uA | 0 / 0.999 | 0 / 0.674 | 0 / 1.507 | schematic | C2 |
 | lock at 2.5 MHz: time / phase error | at most 20 us / 2 ns | 16.9 / 0.62 | not run | not run | schematic | L1 |
 | lock at 10 MHz | at most 20 us / 2 ns | not run on the mended loop | | | | |
 | DAC DNL | at most 0.5 LSB | 0.18 (seed 1); 0.14 / 0.17 before the loop changes | | | schematic | D2; D1 |
@@ -54,14 +55,15 @@ Figures come from runs of the project's benches, named under the table. "Schemat
 | prbs10 bits / power / smallest margin, phase 0 / 45 | at least 63 / stretch at most 200 uW | 63 / 63, 123.4 / 125.4 uW, 129.7 / 243.0 mV | | | schematic | T1 |
 | residual phase of line I / Q after the search at 10 MHz (`residual_i`, `residual_q`) | within 5 deg | 14.32 / 14.31 (missed) | not run | not run | schematic | K1 |
 | searched code / best code by the delay fit / error before trim at code 64 (printed) | | 40 / 63 / -0.80 deg | | | schematic | K1 |
-| mixer bench: errors / smallest margin over carrier phases 0 to 90 in 15 degree steps and +/-13, quads on time and 5 degrees late | 0 / at least 10 mV (own rows) | 0 / 52.8 mV at +/-13 degrees, 5 late | | | schematic | M1 |
+| mixer bench: errors / smallest margin over carrier phases 0 to 90 in 15 degree steps and +/-13, quads on time and 5 degrees late | 0 / at least 10 mV (own rows) | 0 / 52.8 mV | 0 / 48.6 mV | 0 / 50.5 mV | schematic | C2 |
 | model code, jitter, logic bench, flow | | not built | | | | |
 
-In run C1 at ss_cold and carrier phase 0 the operating point failed, and ngspice fell back to a transient one that dropped the initial tuning voltage. The ring and both lines then ran without current, and both lines' quad drives sat at 0 V for the whole run. The cause was the loop filter's knee follower, whose tail and output were held only by leakage while en is high. They are now clamped, the prbs deck stops on a failed operating point instead of falling back, and run P1 gives 0 errors at both phases. The DAC reversals of run D1 fall at codes 0, 7 and 8, where the bench stepped codes 400 ns apart, faster than the line bias settles at the 2.5 MHz current. The bench now starts each code from its own operating point, and run D2 finds no reversal on seed 1. The same seed shows line I 9.3 ns slower than line Q at code 0, about 8 degrees of the 2.5 MHz tone, which is listed until the residual rows bound it.
+In run C1 at ss_cold and carrier phase 0 the operating point failed, and ngspice fell back to a transient one that dropped the initial tuning voltage. The ring and both lines then ran without current, and both lines' quad drives sat at 0 V for the whole run. The cause was the loop filter's knee follower, whose tail and output were held only by leakage while en is high. They are now clamped, the prbs deck stops on a failed operating point instead of falling back, and run C2 gives 0 errors at every corner and phase. The prbs benches now start the reference on the ring's first edge and print the longest PFD pulse over the counted bits: it stays near 2.5 ns at tt but reaches 17 ns at ss_cold and 26 ns at ff_hot, where Vtune swings by 68 mV, so the loop is not yet quiet there (listed). The DAC reversals of run D1 fall at codes 0, 7 and 8, where the bench stepped codes 400 ns apart, faster than the line bias settles at the 2.5 MHz current. The bench now starts each code from its own operating point, and run D2 finds no reversal on seed 1. The same seed shows line I 9.3 ns slower than line Q at code 0, about 8 degrees of the 2.5 MHz tone, which is listed until the residual rows bound it.
 
 Runs:
+- C2: `.ci/run` (`make check`) in a clean clone of commit df1024b on 2026-12-21 with an empty HOME, which ran `signoff run signoff/qshift.toml` at all three corners and ended SIGNOFF OPEN with every failed row listed.
 - C1: `make check` in a clean clone of commit 73140e6 on 2026-12-21, which ran `signoff run signoff/qshift.toml` at all three corners (72.6 minutes of wall time, 381 CPU-minutes, on a machine that also ran three other simulations). Its verdict was SIGNOFF FAIL only because the bias fault's patch no longer applied to the redrawn bias schematic; every failed row was listed.
-- P1: `signoff sim signoff/qshift.toml prbs40 --corner ss_cold --out build/runs/prbs40_ss -j 2` on commit e7f3113 on 2026-12-21, with the follower clamps. tt and ff_hot have not been rerun since the clamps were added.
+- P1: `signoff sim signoff/qshift.toml prbs40 --corner ss_cold --out build/runs/prbs40_ss -j 2` on commit e7f3113 on 2026-12-21, the first run with the follower clamps.
 - T1: `signoff sim benches/long.toml prbs10 --corner tt -j 2` on commit d1a2bd8 on 2026-12-21, about 57 CPU-minutes a phase (20 for the tuning and code search, 37 for the PRBS deck).
 - K1: `signoff sim benches/long.toml cal --corner tt --samples 0 -j 1` on 2026-12-21, with the circuits of commit d1a2bd8 and the bench of commit 4e85159, which timed each line from both sides of its output (the benches now time it from the difference again, see `signoff/pending`). About 70 minutes on one core. An earlier run on d1a2bd8 stopped with no crossing found, because the search stepped the wrong way below the trip point.
 - M1: `signoff sim signoff/qshift.toml mixer --corner tt` on 2026-12-21, the first version of the phase sweep; its printed worst lateness was wrong (a variable named lt), the margins and errors were not affected.
@@ -94,7 +96,7 @@ The loop did not lock within 20 us, because the acquisition aid is not in this v
 
 ### CI time
 
-`.ci/run` in a clean clone of commit 1175eb5 with an empty HOME took 4086 s (68 minutes, 435 CPU-minutes) on 2026-12-21 and ended SIGNOFF OPEN, with every failed row listed. A second simulation ran beside it at lower priority for its first 35 minutes. The landing of 2026-12-20 took 3254 s. Both are over the 30-minute aim because a whole-circuit PRBS run costs 40 to 50 CPU-minutes and `prbs40` runs six of them, so its wall time is set by one such run. `.ci/run` prints its wall time as its last line.
+`.ci/run` in a clean clone of commit df1024b with an empty HOME took 4835 s (81 minutes) on 2026-12-21 and ended SIGNOFF OPEN, with every failed row listed (run C2). For its first hour the machine also ran the end of the whole-sequence run, a second prbs40 run at tt and one short deck, so up to eleven simulations shared the 8 cores. The run before it, on commit 1175eb5, took 4086 s. Both are over the 30-minute aim because a whole-circuit PRBS run costs 30 to 45 CPU-minutes and `prbs40` runs six of them, and the mixer bench, now 18 carrier cases a corner, adds about 36 minutes a corner after them. `.ci/run` prints its wall time as its last line.
 
 ## Using it
 
