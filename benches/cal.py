@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import json
-import math
 import os
 import sys
 
@@ -39,25 +38,10 @@ def main():
 
     # the search keeps a bit while the output is above the trip point, so it ends on the
     # highest code still above it
-    code = guess
-    for _ in range(10):
-        if above_at(code) > 0.0:
-            if code == 127 or above_at(code + 1) <= 0.0:
-                break
-            slope = above_at(code + 1) - above_at(code)
-            step = math.ceil(-above_at(code + 1) / slope) if slope < 0.0 else 1
-            code = min(code + max(1, min(8, step)), 127)
-        else:
-            if code == 0:
-                break
-            if above_at(code - 1) > 0.0:
-                code -= 1
-                break
-            rise = above_at(code - 1) - above_at(code)
-            step = math.ceil(-above_at(code - 1) / rise) if rise > 0.0 else 1
-            code = max(code - max(1, min(8, step)), 0)
-    else:
-        raise bench.BenchError(f"no change of the calibration decision found: {above}")
+    try:
+        code = frontend.highest_above(above_at, guess, tries=10)
+    except bench.BenchError as error:
+        raise bench.BenchError(f"no change of the calibration decision found: {above}") from error
     searched = code
     crossing = sign_change(list(above), list(above.values())) if len(above) > 1 else float(code)
 

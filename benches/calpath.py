@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import json
-import math
 import os
 import sys
 
@@ -101,26 +100,10 @@ def main():
             outputs[code] = frontend.calibrate_at(corner, vtune, code, TONE)
         return outputs[code]
 
-    # highest code still above zero, stepping by the measured slope
-    code = guess
-    for _ in range(12):
-        if output_at(code) > 0.0:
-            if code == 127 or output_at(code + 1) <= 0.0:
-                break
-            fall = output_at(code) - output_at(code + 1)
-            step = math.ceil(output_at(code + 1) / fall) if fall > 0.0 else 1
-            code = min(code + max(1, min(8, step)), 127)
-        else:
-            if code == 0:
-                break
-            if output_at(code - 1) > 0.0:
-                code -= 1
-                break
-            rise = output_at(code - 1) - output_at(code)
-            step = math.ceil(-output_at(code - 1) / rise) if rise > 0.0 else 1
-            code = max(code - max(1, min(8, step)), 0)
-    else:
-        raise bench.BenchError(f"calibration output does not change sign near code {guess}: {outputs}")
+    try:
+        code = frontend.highest_above(output_at, guess, tries=12)
+    except bench.BenchError as error:
+        raise bench.BenchError(f"calibration output does not change sign near code {guess}: {outputs}") from error
 
     low, high = max(code - SPREAD, 0), min(code + SPREAD, 127)
     product_low, dout_low = step(corner, vtune, low, max(ring_edge - 0.15e-9, 0.0))

@@ -272,6 +272,30 @@ def find_code(corner, vtune, frequency, line="q"):
     raise bench.BenchError(f"code search did not settle: {sorted(phases)}")
 
 
+def highest_above(value_at, start, tries, low=0, high=127):
+    """Highest code whose value is above zero, for values that fall as the code rises.
+
+    Steps from start by the slope measured between neighbouring codes, at most eight codes a try.
+    """
+    code = start
+    for _ in range(tries):
+        if value_at(code) > 0.0:
+            if code == high or value_at(code + 1) <= 0.0:
+                return code
+            fall = value_at(code) - value_at(code + 1)
+            jump = math.ceil(value_at(code + 1) / fall) if fall > 0.0 else 1
+            code = min(code + max(1, min(8, jump)), high)
+        else:
+            if code == low:
+                return code
+            if value_at(code - 1) > 0.0:
+                return code - 1
+            rise = value_at(code - 1) - value_at(code)
+            jump = math.ceil(-value_at(code - 1) / rise) if rise > 0.0 else 1
+            code = max(code - max(1, min(8, jump)), low)
+    raise bench.BenchError(f"no change of sign within {tries} tries from code {start}")
+
+
 def first_ring_edge(corner):
     """First rising edge of the ring in the last ring deck, which starts from the same state as the whole circuit."""
     vectors = read_wrdata(corner.path("ring.txt"))

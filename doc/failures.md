@@ -115,3 +115,6 @@ An aid in the loop filter (a timer on each PFD pulse, its current scaled from a 
 ## calpath stopped in its search
 The first calpath run at tt looked for the calibration output's sign change one code at a time from the fitted code (63), gave up after eight codes with the output still 16 mV below zero, and never reached its step decks. The crossing lies near code 40 (see the residual rows). The search now steps by the measured slope, as the cal bench does. Not yet rerun.
 
+## calpath's search shadowed its own step function
+The slope-stepping search that replaced calpath's one-code steps named its jump `step`, the same name as the function that runs one calibration step, so once the search had moved more than one code the bench would have called a number and stopped before its step decks. The search of cal and calpath is now one function, frontend.highest_above, with tests (tests/test_search.py), and neither bench keeps a copy. Its reach is eight codes a try, so a crossing 115 codes from the fit needs 16 tries; cal allows 10 and calpath 12, and both stop with an error beyond that. Not yet rerun on transistors.
+
