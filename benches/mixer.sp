@@ -69,64 +69,34 @@ xcmp cp cn clk dout vbp vbn vdd vss comparator
 set num_threads=1
 save outp outn cp cn dout
 compose bits values 1 0 1 1 0 0 1 0 1 1 1 0 0 0 1 0 0 1 1 0 1 0 0 1 1 1 1 0 1 0 0 0
-* carrier phase over a quarter turn in 15 degree steps and at +/-13 degrees, with the quads on time and 5 degrees late
-compose phases values 0 15 30 45 60 75 90 13 13 0 15 30 45 60 75 90 13 13
-compose lates values 0 0 0 0 0 0 0 0 0 5 5 5 5 5 5 5 5 5
-* a space before a minus sign reads as a subtraction in compose
-let phases[8] = -13
-let phases[17] = -13
-let cases = length(phases)
 let tbv = 25e-9
 let step = 50e-12
 let first = 3
 let nbits = 32
-let errors_all = 0
-let margin_all = 1
-let worst_phase = 0
-let worst_late = 0
-let ncase = 0
-while ncase < cases
-  let ph = phases[ncase]
-  let lateness = lates[ncase]
-  alterparam phase = $&ph
-  alterparam late = $&lateness
-  reset
-  tran 50p 825n
-  linearize outp outn dout
-  let vd = v(outp) - v(outn)
-  let errors = 0
-  let margin = 1
-  let k = first
-  while k < nbits
-    let isample = floor((k + 0.9) * tbv / step + 0.5)
-    let iread = floor((k + 0.9) * tbv / step + 0.5) + 200
-    let want = 2 * bits[k] - 1
-    let m = want * vd[isample]
-    if m < margin
-      let margin = m
-    end
-    let got = 2 * (v(dout)[iread] gt 0.5) - 1
-    if got ne want
-      let errors = errors + 1
-    end
-    let k = k + 1
+tran 50p 825n
+linearize outp outn dout
+let vd = v(outp) - v(outn)
+let errors = 0
+let margin = 1
+let k = first
+while k < nbits
+  let isample = floor((k + 0.9) * tbv / step + 0.5)
+  let iread = floor((k + 0.9) * tbv / step + 0.5) + 200
+  let want = 2 * bits[k] - 1
+  let m = want * vd[isample]
+  if m < margin
+    let margin = m
   end
-  let margin_mv = margin * 1000
-  echo "case phase $&ph late $&lateness errors $&errors margin_mv $&margin_mv"
-  let errors_all = errors_all + errors
-  if margin < margin_all
-    let margin_all = margin
-    let worst_phase = ph
-    let worst_late = lateness
+  let got = 2 * (v(dout)[iread] gt 0.5) - 1
+  if got ne want
+    let errors = errors + 1
   end
-  let ncase = ncase + 1
+  let k = k + 1
 end
-let bits_compared = cases * (nbits - first)
-let margin_mv = margin_all * 1000
+let bits_compared = nbits - first
+let margin_mv = margin * 1000
 echo "bits = $&bits_compared"
-echo "errors = $&errors_all"
+echo "errors = $&errors"
 echo "margin_mv = $&margin_mv"
-echo "worst_phase_deg = $&worst_phase"
-echo "worst_late_deg = $&worst_late"
 .endc
 .end

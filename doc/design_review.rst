@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked cases by hand from the kit's model files and reported the faults below, each with its failing case. A second reading of the plan later added the cases S1 to S3. Nothing in either reading was simulated. A review of the first cut later added the cases C1 to C13, of which the table keeps those acted on so far (C3, C4 and C12); the others stand open in the sign-off pending list. The table keeps each finding with its fix and the bench or test that covers it in this project.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked cases by hand from the kit's model files and reported the faults below, each with its failing case. A second reading of the plan later added the cases S1 to S3. Nothing in either reading was simulated. A review of the first cut later added the cases C1 to C13. Those not yet mended stand open in the sign-off pending list as well. The table keeps each finding with its fix and the bench or test that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -126,9 +126,34 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The prbs benches start the loop out of phase.
      - medium
      - The reference's first edge is placed on the ring's first edge, taken from the ring deck that starts from the same state, and the bench prints the longest PFD pulse and the Vtune swing over the counted bits.
-     - ``prbs40`` and ``prbs10`` print ``pfd_pulse_ns``; no row bounds it yet (listed).
+     - Row ``pfd_pulse`` (at most 2 ns) of ``prbs40`` in ``signoff/qshift.toml``; it misses at every corner and is listed.
    * - C13
      - The decision margin is known at two carrier phases only.
      - medium
      - The mixer bench sweeps the carrier phase over 0 to 90 degrees in 15 degree steps and +/-13 degrees, with the quads on time and 5 degrees late, and prints the smallest margin and where it falls.
      - ``mixer`` rows ``mixer_errors`` and ``mixer_margin`` in ``signoff/qshift.toml``.
+   * - C5
+     - Benches restate the circuit they test, so a block change passes benches that no longer see it.
+     - medium
+     - Partly mended. The prbs main deck and calpath's step decks instantiate ``qshift``, the span and dac decks instantiate ``core``. Still restated: the front-end decks (used by prbs, cal and calpath for the tuning voltage and code) repeat the top level's instance list without the loop, ``benches/stability.sp`` copies the pump buffer and the mixer's common-mode loop, and ``benches/lock.sp`` restates the loop's blocks.
+     - The bench files; the rest is listed as ``bench_copies``.
+   * - C6
+     - The leaf schematics showed no topology, every device joined by net labels.
+     - medium
+     - Leaves redrawn with wires, supplies at top and bottom and each size's reason beside its device; chargepump, loopfilter and pfd are still label-style.
+     - An xschem SVG of each leaf; the three left are listed as ``schematics``.
+   * - C7
+     - The delay stages run on a few fF, so drawn wiring moves the ring's range and the lines' phase.
+     - medium
+     - Not mended yet: the core has no layout. The plan's equal drawn load on every stage output is the rule for it.
+     - The extracted ``ring`` row once the core is drawn (listed as ``layout``).
+   * - C9
+     - The loop zero stays put while the crossover scales with the reference, and no row measured the margin.
+     - medium
+     - The zero is placed for the 2.5 MHz reference at tt (C12). ``lock`` does not yet print the margin from measured Icp, Kvco, R1, C1 and C2.
+     - ``lock`` (outside CI, listed as ``review``).
+   * - C11
+     - The extracted core was to be checked for ring frequency only, while longer line links would slow the lines against the ring.
+     - medium
+     - Not mended yet: the core has no layout. The plan folds the ring and pads its turn links so every link has the same length.
+     - ``span``, ``cal`` and ``prbs`` on the extracted core, and the layout fault (listed as ``layout`` and ``fault_layout``).

@@ -109,6 +109,8 @@ ngspice's compose read "13 -13" as 13 minus 13, so the phase list lost an entry 
 ## Whole-circuit operating point flips with small changes
 With the transient fallback switched off, the prbs40 deck at tt failed its operating point in some versions and not in others: code 59 without the acquisition aid converged at both carrier phases, code 63 failed at phase 45, the aid with code 63 failed at phase 0, and a .nodeset on the PFD's outputs moved the failure from one phase to the other. Each failure ends in NaN node voltages after every rppd has reported voltages past its vmax, so the Newton steps run away before gmin or source stepping can hold them. Finer gmin and source steps (100 each) did not help. The cause is not yet found. This version keeps the combination that converges at all six corner and phase cases (code 59 at tt, no aid), and the acquisition aid is held back until the operating point is robust. Listed as open.
 
+
+A later experiment on the prbs40 deck at tt found why the result flips. Newton's method from zero volts diverged to NaN in every deck of a grid of 20 (codes 59 and 63, phases 0 and 45, Vtune 0.50 to 0.58 V), also with the comparator, PFD, mixer, averager, pump and calibration source removed and with ideal resistors in place of every rppd, because the PSP and R3 models reach ngspice without voltage limiting. Every operating point therefore rests on gmin or source stepping, which reached it in all 20 decks (gmin stepping in 13) but not in the earlier failing versions. A .nodeset of every node from the same deck's converged point lets Newton converge directly; from a deck 4 codes or 45 degrees away it diverges again. Not fixed; a deck that starts from a supply ramp would need no continuation.
 ## Acquisition aid held back
 An aid in the loop filter (a timer on each PFD pulse, its current scaled from a replica tuning unit and the pump current, and a boost of four pump currents into C1 while a pulse outlasts 13 ns at 10 MHz or 25 ns at 2.5 MHz) locked short decks of the ring and loop at tt in 7.7 us at 10 MHz, peaking at 11.6 MHz, and in 9.7 us at 2.5 MHz. A boost of six pump currents locked in 3.9 us but peaked at 12.4 MHz, because the UP current through R1 also steps Vtune. At ss_cold and 10 MHz it had not locked 10 us after enable, because C1 started 0.135 V under that corner's knee. The knee follower was too slow: 5.9 uA of tail slews the 38.9 pF of C1 at 0.15 V/us, and only the 0.5u nMOS half of the hold switch conducts at the knee (about 12 kOhm). Four times the follower's tail and a 2u hold switch brought C1 to within 4 mV of the knee at enable. With both, the loop at ss_cold frequency-locked 6.6 us after enable but was 2.45 ns out at 10 us, and at ff_hot it locked in 2.3 us but peaked at 12.39 MHz. The faster follower raises the filter's leakage at ff_hot from 0.77 to 2.75 nA. It also made the prbs40 deck's operating point fail at tt and phase 0. It is not in this version.
 
