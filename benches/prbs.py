@@ -21,6 +21,7 @@ STEPS_PER_BIT = 10
 
 
 def stimulus(bits, bit_time, phase0_deg, amplitude=0.15, common=0.35):
+    """PWL sources of the four tone pins, and the sign of I and Q at the start."""
     times = np.arange(len(bits) * STEPS_PER_BIT + 1) * bit_time / STEPS_PER_BIT
     phase = np.array([bench.msk_phase(bits, bit_time, phase0_deg, t + SHIFT * bit_time) for t in times])
     waves = {
@@ -33,7 +34,7 @@ def stimulus(bits, bit_time, phase0_deg, amplitude=0.15, common=0.35):
     for pin, values in waves.items():
         lines.append(f"v{pin} src_{pin} 0 pwl({bench.pwl(times, values)})")
         lines.append(f"r{pin} src_{pin} {pin} 1k")
-    return "\n".join(lines)
+    return "\n".join(lines), waves["ip"][0] > waves["in"][0], waves["qp"][0] > waves["qn"][0]
 
 
 def deck(corner, bits, bit_time, phase0_deg, vtune, code, loop_nodes, ref_delay):
@@ -41,6 +42,7 @@ def deck(corner, bits, bit_time, phase0_deg, vtune, code, loop_nodes, ref_delay)
     tone_period = 4 * bit_time
     stop = (len(bits) - SHIFT) * bit_time
     initial = " ".join(f"v(x1.{node})={vtune:.4f}" for node in loop_nodes)
+    tones, i_high, q_high = stimulus(bits, bit_time, phase0_deg)
     return corner.preamble(f"prbs at {1e-6 / bit_time:g} Mb/s, carrier phase {phase0_deg:g}") + f"""
 .include {corner.root}/spice/mixer.spice
 .include {corner.root}/spice/qshift.spice
@@ -51,13 +53,15 @@ ven en 0 {vdd}
 vcal cal 0 0
 vclear clear 0 0
 {frontend.code_sources(code, vdd)}
-{stimulus(bits, bit_time, phase0_deg)}
+{tones}
 vref src_ref 0 pulse(0 {vdd} {ref_delay:.6e} 0.3n 0.3n {tone_period / 2 - 0.3e-9:.6e} {tone_period:.6e})
 rref src_ref ref 100
 vbitclk src_bitclk 0 pulse(0 {vdd} {(SAMPLE_AT - SHIFT) * bit_time:.6e} 0.3n 0.3n {bit_time / 2 - 0.3e-9:.6e} {bit_time:.6e})
 rbitclk src_bitclk bitclk 100
 .ic {initial}
 {frontend.ring_start(vdd, "x1.")}
+{frontend.pfd_start(vdd, "x1.")}
+{frontend.line_start(vdd, "x1.", i_high, q_high)}
 .control
 set num_threads=1
 * the transient fallback, which drops the .ic values, is off, so a failed operating point stops the run

@@ -5,25 +5,25 @@ import numpy as np
 
 from .measure import MeasureError, crossings, lag_deg, period, read_wrdata
 
-# every block of the top level except the loop, with the tuning voltage forced
-FRONTEND = """\
-xbias vbp vbn vdd 0 bias
-xdecap_p vbp vdd cap_cmim w=12e-6 l=12e-6 m=1
-xdecap_n vbn 0 cap_cmim w=12e-6 l=12e-6 m=1
-xcore vtune en vbp li_p li_n lq_p lq_n loi_p loi_n loq_p loq_n ring_p ring_n dac_i dac_q vn_dac icp knee vdd 0 core
-xdac code0 code1 code2 code3 code4 code5 code6 vn_dac dac_i dac_q vdd 0 dac
-xsine ring_p ring_n cal csp csn vdd 0 calsine
-xmux ip in qp qn csp csn cal ma_p ma_n mb_p mb_n li_p li_n lq_p lq_n vdd 0 calmux
-xmixer ma_p ma_n mb_p mb_n loq_p loq_n loi_p loi_n mix_p mix_n cal vbp vbn vdd 0 mixer
-xaverager mix_p mix_n cmp_p cmp_n cal clear vdd 0 averager
-xcomparator cmp_p cmp_n bitclk dout vbp vbn vdd 0 comparator
-xpumpload icp vdd 0 pumpload
-"""
-
-
 # one ring stage set apart at the operating point, which otherwise sits metastable and fails
 def ring_start(vdd, prefix=""):
     return f".ic v({prefix}xcore.xring.s0_p)={vdd} v({prefix}xcore.xring.s0_n)=0"
+
+
+# each line's limiter output held in the sign of its input at the operating point, because the
+# stages' keepers fold their DC transfer and gmin or source stepping stalls where a stage crosses it
+def line_start(vdd, prefix="", i_high=None, q_high=None):
+    held = []
+    for line, high in (("xli", i_high), ("xlq", q_high)):
+        if high is not None:
+            node = f"{prefix}xcore.{line}.lim"
+            held.append(f"v({node}_p)={vdd if high else 0} v({node}_n)={0 if high else vdd}")
+    return f".ic {' '.join(held)}" if held else ""
+
+
+# the PFD idle, as between the edges of a locked loop, because its latches leave the operating point undecided
+def pfd_start(vdd, prefix=""):
+    return f".ic v({prefix}up)=0 v({prefix}upb)={vdd} v({prefix}dn)=0 v({prefix}dnb)={vdd}"
 
 
 def code_sources(code, vdd):
@@ -62,35 +62,37 @@ def calibration_sources(calibrate, vdd, frequency, bit_time):
 
 
 def deck(corner, vtune, code, frequency, stop_s, calibrate=False):
+    """The whole circuit with the loop broken at its own filter: Vtune forced, the reference held low."""
     vdd = corner.vdd
     bit_time = 0.25 / frequency
     return corner.preamble("line delay and ring frequency at a forced tuning voltage") + f"""
 .include {corner.root}/spice/mixer.spice
 .include {corner.root}/spice/qshift.spice
-.subckt pumpload icp vdd vss
-* the pump's reference diode, so the core sinks into a real load
-xm icp icp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
-.ends pumpload
-{FRONTEND}
+x1 vdd 0 ip in qp qn ref bitclk en cal code0 code1 code2 code3 code4 code5 code6 clear dout qshift
+cdout dout 0 10f
 vdd vdd 0 {vdd}
-vvtune vtune 0 {vtune}
+vvtune x1.vtune 0 {vtune}
+vref ref 0 0
 ven en 0 {vdd}
 {calibration_sources(calibrate, vdd, frequency, bit_time)}
-{ring_start(vdd)}
+{ring_start(vdd, "x1.")}
+{pfd_start(vdd, "x1.")}
+{line_start(vdd, "x1.", i_high=False, q_high=None if calibrate else False)}
 {code_sources(code, vdd)}
 {tone_sources(frequency, amplitude=0.0 if calibrate else 0.15)}
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(src_ip) v(src_in) v(src_qp) v(src_qn) v(loi_p) v(loi_n) v(loq_p) v(loq_n) v(ring_p) v(mix_p) v(mix_n) v(dout) v(bitclk)
+save v(src_ip) v(src_in) v(src_qp) v(src_qn) v(x1.loi_p) v(x1.loi_n) v(x1.loq_p) v(x1.loq_n) v(x1.ring_p) v(x1.mix_p) v(x1.mix_n) v(dout) v(bitclk)
 tran 0.2n {stop_s:.6e} 0 1n
 let tone_i = v(src_ip) - v(src_in)
 let tone_q = v(src_qp) - v(src_qn)
-let line_i = v(loi_p) - v(loi_n)
-let line_q = v(loq_p) - v(loq_n)
-let mixer = v(mix_p) - v(mix_n)
-wrdata frontend.txt tone_i tone_q line_i line_q v(ring_p) mixer v(dout) v(bitclk)
+let line_i = v(x1.loi_p) - v(x1.loi_n)
+let line_q = v(x1.loq_p) - v(x1.loq_n)
+let mixer = v(x1.mix_p) - v(x1.mix_n)
+let ring = v(x1.ring_p)
+wrdata frontend.txt tone_i tone_q line_i line_q ring mixer v(dout) v(bitclk)
 .endc
 .end
 """
@@ -142,7 +144,7 @@ def measure(corner, vtune, code, frequency, name="frontend"):
     bench.run_deck(corner, name, deck(corner, vtune, code, frequency, stop))
     vectors = read_wrdata(corner.path("frontend.txt"))
     t = vectors["time"]
-    ring = period(t, vectors["v(ring_p)"], corner.vdd / 2, after=settle)
+    ring = period(t, vectors["ring"], corner.vdd / 2, after=settle)
     result = {"ring_mhz": 1e-6 / ring}
     for line in ("i", "q"):
         phase = lag_deg(t, vectors[f"tone_{line}"], vectors[f"line_{line}"], ring, after=settle)
@@ -157,7 +159,7 @@ def calibrate_at(corner, vtune, code, frequency, name="calibrate"):
     bench.run_deck(corner, name, deck(corner, vtune, code, frequency, stop, calibrate=True))
     vectors = read_wrdata(corner.path("frontend.txt"))
     t = vectors["time"]
-    edges = crossings(t, vectors["v(ring_p)"], corner.vdd / 2, "rise")
+    edges = crossings(t, vectors["ring"], corner.vdd / 2, "rise")
     edges = edges[edges >= settle]
     if edges.size < 2:
         raise MeasureError("fewer than two ring periods to average over")
@@ -166,17 +168,25 @@ def calibrate_at(corner, vtune, code, frequency, name="calibrate"):
 
 
 def trip_deck(corner, stop_s, span_v):
-    """The same instances as the frontend, with the ring stopped and the comparator fed a slow ramp."""
+    """The comparator on its own bias, fed a slow differential ramp."""
     vdd = corner.vdd
-    text = deck(corner, 0.6, 64, 10e6, stop_s, calibrate=False)
-    text = text.replace("xcomparator cmp_p cmp_n bitclk", "xcomparator ramp_p ramp_n bitclk")
-    text = text.replace("vbitclk bitclk 0 0", f"vbitclk src_bitclk 0 pulse(0 {vdd} 10n 0.3n 0.3n 12.2n 25n)\nrbitclk src_bitclk bitclk 100")
-    text = text.replace(f"ven en 0 {vdd}", "ven en 0 0")
     # the ramp starts span_v / 2 below zero, well outside the comparator's offset, so the
     # first decisions are low and the last rise of dout marks the trip point
     low, high = 0.25 - span_v / 4, 0.25 + span_v / 4
-    ramp = f"vramp_p ramp_p 0 pwl(0 {low} {stop_s:.6e} {high})\nvramp_n ramp_n 0 pwl(0 {high} {stop_s:.6e} {low})\n"
-    control = f"""{ramp}.control
+    return corner.preamble("comparator trip point on a slow ramp") + f"""
+xbias vbp vbn vdd 0 bias
+xdecap_p vbp vdd cap_cmim w=12e-6 l=12e-6 m=1
+xdecap_n vbn 0 cap_cmim w=12e-6 l=12e-6 m=1
+xcomparator ramp_p ramp_n bitclk dout vbp vbn vdd 0 comparator
+cdout dout 0 10f
+vdd vdd 0 {vdd}
+vbitclk src_bitclk 0 pulse(0 {vdd} 10n 0.3n 0.3n 12.2n 25n)
+rbitclk src_bitclk bitclk 100
+vramp_p src_ramp_p 0 pwl(0 {low} {stop_s:.6e} {high})
+vramp_n src_ramp_n 0 pwl(0 {high} {stop_s:.6e} {low})
+rramp_p src_ramp_p ramp_p 1k
+rramp_n src_ramp_n ramp_n 1k
+.control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
@@ -186,7 +196,6 @@ wrdata trip.txt v(ramp_p) v(ramp_n) v(dout) v(bitclk)
 .endc
 .end
 """
-    return text[:text.index(".control")] + control
 
 
 def trip_mv(corner, span_v=0.02, stop_s=2.0e-6, name="trip"):
