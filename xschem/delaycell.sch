@@ -4,12 +4,17 @@ K {}
 V {}
 S {}
 E {}
+T {as, ad, ps and pd as drawn in layout/core.tcl} 100 560 0 0 0.2 0.2 {}
 T {y_p inverter, starved} 100 -50 0 0 0.3 0.3 {}
 T {y_p keeper, starved} 380 -50 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 80 0 0 {name=MSP1 l=2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 170 0 0 {name=MIP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 330 0 0 {name=MIN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 420 0 0 {name=MSN1 l=2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 80 0 0 {name=MSP1 l=2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.444p ad=0.1605p ps=3.14u pd=1.58u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 170 0 0 {name=MIP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.1605p ad=0.06075p ps=1.58u pd=0.74u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 330 0 0 {name=MIN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.08025p ad=0.0555p ps=0.98u pd=0.74u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 420 0 0 {name=MSN1 l=2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.222p ad=0.08025p ps=1.94u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 160 80 160 50 {}
 N 160 420 160 450 {}
 C {lab_pin.sym} 160 170 0 1 {name=p1 lab=vdd}
@@ -29,10 +34,14 @@ N 120 250 120 330 {}
 N 60 250 120 250 {}
 T {l as masters, so the ratio tracks} 190 12 0 0 0.2 0.2 {}
 T {l as masters, so the ratio tracks} 190 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 80 0 0 {name=MKSP1 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 170 0 0 {name=MKP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 330 0 0 {name=MKN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 420 0 0 {name=MKSN1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 80 0 0 {name=MKSP1 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.066p ad=0.04575p ps=0.74u pd=0.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 170 0 0 {name=MKP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.04575p ad=0.06075p ps=0.68u pd=0.74u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 330 0 0 {name=MKN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.0285p ad=0.0555p ps=0.53u pd=0.74u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 420 0 0 {name=MKSN1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.0555p ad=0.0285p ps=0.74u pd=0.53u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 440 80 440 50 {}
 N 440 420 440 450 {}
 C {lab_pin.sym} 440 170 0 1 {name=p7 lab=vdd}
@@ -55,7 +64,8 @@ N 160 250 440 250 {}
 N 440 250 720 250 {}
 N 720 250 800 250 {}
 N 800 250 860 250 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 130 0 0 {name=MF2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 130 0 0 {name=MF2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 720 100 720 0 {}
 N 720 160 720 250 {}
 C {lab_pin.sym} 680 130 0 0 {name=p15 lab=force}
@@ -68,10 +78,14 @@ N 800 250 800 350 {}
 N 800 410 800 520 {}
 T {y_n inverter, starved} 1100 -50 0 0 0.3 0.3 {}
 T {y_n keeper, starved} 1380 -50 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 80 0 0 {name=MSP2 l=2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 170 0 0 {name=MIP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 330 0 0 {name=MIN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 420 0 0 {name=MSN2 l=2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 80 0 0 {name=MSP2 l=2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.444p ad=0.1605p ps=3.14u pd=1.58u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 170 0 0 {name=MIP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.1605p ad=0.06075p ps=1.58u pd=0.74u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 330 0 0 {name=MIN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.08025p ad=0.0555p ps=0.98u pd=0.74u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 420 0 0 {name=MSN2 l=2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.222p ad=0.08025p ps=1.94u pd=0.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1160 80 1160 50 {}
 N 1160 420 1160 450 {}
 C {lab_pin.sym} 1160 170 0 1 {name=p17 lab=vdd}
@@ -91,10 +105,14 @@ N 1120 250 1120 330 {}
 N 1060 250 1120 250 {}
 T {l as masters, so the ratio tracks} 1190 12 0 0 0.2 0.2 {}
 T {l as masters, so the ratio tracks} 1190 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 80 0 0 {name=MKSP2 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 170 0 0 {name=MKP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 330 0 0 {name=MKN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 420 0 0 {name=MKSN2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 80 0 0 {name=MKSP2 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.066p ad=0.04575p ps=0.74u pd=0.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 170 0 0 {name=MKP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.04575p ad=0.06075p ps=0.68u pd=0.74u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 330 0 0 {name=MKN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.0285p ad=0.0555p ps=0.53u pd=0.74u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 420 0 0 {name=MKSN2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.0555p ad=0.0285p ps=0.74u pd=0.53u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1440 80 1440 50 {}
 N 1440 420 1440 450 {}
 C {lab_pin.sym} 1440 170 0 1 {name=p23 lab=vdd}
@@ -117,7 +135,8 @@ N 1160 250 1440 250 {}
 N 1440 250 1720 250 {}
 N 1720 250 1920 250 {}
 N 1920 250 1980 250 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 330 0 0 {name=MF1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 330 0 0 {name=MF1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1720 330 1720 360 {}
 N 1720 300 1720 250 {}
 N 1720 360 1720 520 {}
