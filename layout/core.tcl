@@ -10,33 +10,49 @@ snap internal
 
 proc um {value} { format %.3f $value }
 
+# every shape goes through the placement of the block being drawn: x0 y0 and a mirror in x
+set place {0 0 0}
+
+proc placed {x y} {
+    lassign $::place x0 y0 mirror
+    list [expr {$mirror ? $x0 - $x : $x0 + $x}] [expr {$y0 + $y}]
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    lassign [placed $x1 $y1] x1 y1
+    lassign [placed $x2 $y2] x2 y2
+    box values [um [expr {min($x1, $x2)}]] [um $y1] [um [expr {max($x1, $x2)}]] [um $y2]
     paint $layer
 }
 
 proc label_at {text layer x y} {
+    lassign [placed $x $y] x y
     box values [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
     label $text c $layer
 }
 
 # vertical grid of a stage row
 set grid(vss)    {0 0.5}
-set grid(nbus)   {0.95 1.45 1.95}
-set grid(npad)   {0.75 2.15}
-set grid(npc)    1.95
-set grid(yn)     2.8
-set grid(t1)     3.55
-set grid(t2)     4.05
-set grid(t3)     4.55
-set grid(well)   4.85
-set grid(yp)     5.8
-set grid(ppc)    6.65
-set grid(ppad)   {6.5 8.15}
-set grid(pbus)   {6.95 7.45 7.95}
-set grid(vdd)    {8.4 8.9}
-set grid(welltop) 9.1
-set grid(height) 8.9
+set grid(force)  0.95
+set grid(nbus)   {1.45 1.95 2.45}
+set grid(npad)   {0.75 2.65}
+set grid(npc)    2.45
+set grid(yn)     3.3
+set grid(t1)     4.05
+set grid(t2)     4.55
+set grid(t3)     5.05
+set grid(well)   5.35
+set grid(yp)     6.3
+set grid(ppc)    7.15
+set grid(ppad)   {7.0 8.65}
+set grid(pbus)   {7.45 7.95 8.45}
+set grid(vdd)    {8.9 9.4}
+set grid(welltop) 9.6
+set grid(height) 9.4
+set grid(pins)   {2.85 6.83}
+# link tracks on metal3
+set grid(tracks) {}
+for {set k 0} {$k < 10} {incr k} { lappend grid(tracks) [expr {2.95 + 0.42 * $k}] }
 
 # diffusion contact column centred on x
 proc contact {diff cont x y height} {
@@ -91,9 +107,16 @@ proc via12 {x y} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# on a bus, whose metal2 encloses the via
+proc via1_bus {x y} {
+    pad1 $x $y
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# metal3 kept to the track width, so pins on neighbouring tracks clear each other
 proc via23 {x y} {
     rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m3 [expr {$x - 0.17}] [expr {$y - 0.1}] [expr {$x + 0.17}] [expr {$y + 0.1}]
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
@@ -112,6 +135,19 @@ proc vwire {layer x y1 y2 {width 0.26}} {
     rect $layer [expr {$x - $width / 2}] [expr {min($y1, $y2)}] [expr {$x + $width / 2}] [expr {max($y1, $y2)}]
 }
 
+# rails, ties and well of a stage row
+proc rails {x1 x2} {
+    global grid
+    rect m1 $x1 [lindex $grid(vss) 0] $x2 [lindex $grid(vss) 1]
+    rect m1 $x1 [lindex $grid(vdd) 0] $x2 [lindex $grid(vdd) 1]
+    rect psd $x1 0.05 $x2 0.45
+    rect psc [expr {$x1 + 0.2}] 0.12 [expr {$x2 - 0.2}] 0.38
+    rect nwell $x1 $grid(well) $x2 $grid(welltop)
+    set y [lindex $grid(vdd) 0]
+    rect nsd [expr {$x1 + 0.25}] [expr {$y + 0.05}] [expr {$x2 - 0.25}] [expr {$y + 0.45}]
+    rect nsc [expr {$x1 + 0.35}] [expr {$y + 0.12}] [expr {$x2 - 0.35}] [expr {$y + 0.38}]
+}
+
 # delay stage: main devices from x 0 to 11.8, force devices outside, tap inverters optional
 # options: taps, pbus and nbus (track index of each bias bus or -1), force (vss or wire)
 set stage(left) -2.585
@@ -120,21 +156,14 @@ set stage(pitch) 16.97
 
 proc delaycell_draw {args} {
     global grid stage
-    array set option {taps 0 pbus 0 nbus 0 force wire buses 1}
+    array set option {taps 0 pbus 0 nbus 0 force wire buses own}
     array set option $args
     set yn $grid(yn)
     set yp $grid(yp)
     set x1 $stage(left)
     set x2 $stage(right)
 
-    # rails, ties and well
-    rect m1 $x1 [lindex $grid(vss) 0] $x2 [lindex $grid(vss) 1]
-    rect m1 $x1 [lindex $grid(vdd) 0] $x2 [lindex $grid(vdd) 1]
-    rect psd $x1 0.05 $x2 0.45
-    rect psc [expr {$x1 + 0.2}] 0.12 [expr {$x2 - 0.2}] 0.38
-    rect nwell $x1 $grid(well) $x2 $grid(welltop)
-    rect nsd [expr {$x1 + 0.25}] 8.45 [expr {$x2 - 0.25}] 8.85
-    rect nsc [expr {$x1 + 0.35}] 8.52 [expr {$x2 - 0.35}] 8.78
+    rails $x1 $x2
 
     # main devices
     set half_p {{c 1.2} {g 1.2 2} {s 0.38} {g 0.3 0.13} {c 0.3} {g 0.15 0.13} {s 0.38} {g 0.3 2}}
@@ -156,8 +185,8 @@ proc delaycell_draw {args} {
         rect poly $left [expr {$grid(npc) - 0.15}] $right [expr {$yn + 0.48}]
         rect pc [expr {$at($name) - 0.08}] [expr {$grid(npc) - 0.08}] [expr {$at($name) + 0.08}] [expr {$grid(npc) + 0.08}]
         vwire m1 $at($name) {*}$grid(npad) 0.3
-        if {$option(pbus) >= 0} { via12 $at($name) [lindex $grid(pbus) $option(pbus)] }
-        if {$option(nbus) >= 0} { via12 $at($name) [lindex $grid(nbus) $option(nbus)] }
+        via1_bus $at($name) [lindex $grid(pbus) $option(pbus)]
+        via1_bus $at($name) [lindex $grid(nbus) $option(nbus)]
     }
     foreach name {ip1 kp1 kp2 ip2} {
         set left [expr {$at($name) - 0.065}]
@@ -185,12 +214,38 @@ proc delaycell_draw {args} {
     hwire m1 $at(kp1) $at(yn) $grid(t2)
 
     # inputs, brought out beside the output straps
-    set a_p [expr {$at(ip1) - 0.635}]
-    set a_n [expr {$at(ip2) + 0.635}]
+    set a_p [expr {$at(yp) - 0.92}]
+    set a_n [expr {$at(yn) - 0.92}]
     hwire m1 $a_p $at(ip1) $grid(t1)
     hwire m1 $at(ip2) $a_n $grid(t1)
     via12 $a_p $grid(t1)
     via12 $a_n $grid(t1)
+
+    # tap inverters, one on each output
+    if {$option(taps)} {
+        foreach x0 {-1.25 13.05} rail_p {vdd vdd} track {t3 t2} {
+            set items_p {{c 0.3} {g 0.3 0.3} {c 0.3}}
+            set items_n {{c 0.3} {g 0.15 0.3} {c 0.3}}
+            if {$x0 > 0} {
+                lassign [strip pdiff pdc 12.31 $yp $items_p] t g r
+                strip ndiff ndc 12.31 $yn $items_n
+                set at(tn) $t
+            } else {
+                lassign [strip pdiff pdc $x0 $yp $items_p] r g t
+                strip ndiff ndc $x0 $yn $items_n
+                set at(tp) $t
+            }
+            rect poly [expr {$g - 0.15}] [expr {$yn - 0.255}] [expr {$g + 0.15}] [expr {$yp + 0.33}]
+            polycontact $g $grid($track)
+            vwire m1 $r $yp [lindex $grid(vdd) 1]
+            vwire m1 $r [lindex $grid(vss) 0] $yn
+            pad1 $r $yp
+            pad1 $r $yn
+            via12 $t $yp
+            via12 $t $yn
+            vwire m2 $t $yn $yp 0.3
+        }
+    }
 
     # force devices
     set xf [strip ndiff ndc -2.33 $yn {{c 0.3} {g 0.15 0.13} {c 0.3}}]
@@ -206,12 +261,11 @@ proc delaycell_draw {args} {
         if {$option(force) eq "vss"} {
             vwire m1 $pc [lindex $grid(vss) 1] $grid(npc) 0.3
         } else {
-            vwire m1 $pc 0.95 $grid(npc) 0.3
-            via12 $pc 0.95
-            via23 $pc 0.95
+            vwire m1 $pc $grid(force) $grid(npc) 0.3
+            via1_bus $pc $grid(force)
         }
     }
-    if {$option(force) ne "vss"} { hwire m3 $f2_pc $f1_pc 0.95 0.3 }
+    if {$option(force) ne "vss"} { hwire m2 [expr {$f2_pc - 0.15}] [expr {$f1_pc + 0.15}] $grid(force) 0.28 }
     vwire m1 $f2_vdd $yn [lindex $grid(vdd) 1]
     vwire m1 $f2_y $yn $grid(t3)
     hwire m1 $f2_y $at(yp) $grid(t3)
@@ -223,8 +277,16 @@ proc delaycell_draw {args} {
     pad1 $f1_y $yn
     hwire m1 $at(yn) $f1_y $grid(t2)
 
+    # pins run over the whole track range, so every output and input carries the same metal
+    if {$option(taps)} {
+        foreach x [list $at(yp) $at(yn) $a_p $a_n] {
+            vwire m2 $x {*}$grid(pins) 0.3
+        }
+    }
+
     # bias buses over the starved gates
-    if {$option(buses)} {
+    if {$option(buses) eq "none"} {
+    } elseif {$option(buses) eq "all"} {
         foreach track $grid(pbus) { hwire m2 $stage(left) $stage(right) $track 0.28 }
         foreach track $grid(nbus) { hwire m2 $stage(left) $stage(right) $track 0.28 }
     } else {
@@ -232,22 +294,143 @@ proc delaycell_draw {args} {
         hwire m2 [expr {$at(sp1) - 0.15}] [expr {$at(sp2) + 0.15}] [lindex $grid(nbus) $option(nbus)] 0.28
     }
 
-    return [list $at(ip1) $at(ip2) $at(yp) $at(yn) $at(sp1) $f2_pc]
+    set pins [list ip1 $at(ip1) ip2 $at(ip2) a_p $a_p a_n $a_n y_p $at(yp) y_n $at(yn) vp $at(sp1) force $f2_pc]
+    if {$option(taps)} { lappend pins t_p $at(tp) t_n $at(tn) }
+    return $pins
+}
+
+# dummy stage: the main devices with every node on its own rail, so the check drops them
+proc dummy_draw {} {
+    global grid stage
+    set yn $grid(yn)
+    set yp $grid(yp)
+    rails $stage(left) $stage(right)
+    set half_p {{c 1.2} {g 1.2 2} {c 1.2} {g 0.3 0.13} {c 0.3} {g 0.15 0.13} {c 0.3} {g 0.3 2}}
+    set half_n {{c 0.6} {g 0.6 2} {c 0.6} {g 0.15 0.13} {c 0.3} {g 0.15 0.13} {c 0.3} {g 0.15 2}}
+    # contacts in place of the shared nodes make it 0.24 longer, so it is centred
+    set xs [strip pdiff pdc -0.12 $yp [concat $half_p {{c 0.3}} [lreverse $half_p]]]
+    strip ndiff ndc -0.12 $yn [concat $half_n {{c 0.3}} [lreverse $half_n]]
+    foreach index {1 7 9 15} {
+        set x [lindex $xs $index]
+        rect poly [expr {$x - 1}] [expr {$yp - 0.78}] [expr {$x + 1}] [expr {$grid(ppc) + 0.15}]
+        polycontact $x $grid(ppc)
+        rect poly [expr {$x - 1}] [expr {$grid(npc) - 0.15}] [expr {$x + 1}] [expr {$yn + 0.48}]
+        polycontact $x $grid(npc)
+    }
+    foreach index {3 5 11 13} {
+        set x [lindex $xs $index]
+        rect poly [expr {$x - 0.065}] $grid(t3) [expr {$x + 0.065}] [expr {$yp + 0.33}]
+        polycontact $x $grid(t3)
+        rect poly [expr {$x - 0.065}] [expr {$yn - 0.255}] [expr {$x + 0.065}] $grid(t1)
+        polycontact $x $grid(t1)
+    }
+    set x1 [expr {$stage(left) + 0.5}]
+    set x2 [expr {$stage(right) - 0.5}]
+    rect m1 -0.35 0 12.15 [expr {$grid(t1) + 0.2}]
+    rect m1 -0.35 [expr {$grid(t3) - 0.2}] 12.15 $grid(height)
 }
 
 proc delaycell {} {
     global grid
     load delaycell
-    lassign [delaycell_draw buses 0] a_p a_n y_p y_n vp force
-    label_at a_p m1 $a_p $grid(t1)
-    label_at a_n m1 $a_n $grid(t1)
+    array set pin [delaycell_draw]
+    foreach name {ip1 ip2 y_p y_n vp force} { set $name $pin($name) }
+    label_at a_p m1 $ip1 $grid(t1)
+    label_at a_n m1 $ip2 $grid(t1)
     label_at y_p m2 $y_p $grid(t3)
     label_at y_n m2 $y_n $grid(t2)
     label_at vp m2 $vp [lindex $grid(pbus) 0]
     label_at vn m2 $vp [lindex $grid(nbus) 0]
-    label_at force m3 $force 0.95
-    label_at vdd m1 0 8.65
+    label_at force m2 $force $grid(force)
+    label_at vdd m1 0 [expr {[lindex $grid(vdd) 0] + 0.25}]
     label_at vss m1 0 0.25
+}
+
+# row positions: ring stages on the even ones, folded once (r0 to r5 out, r6 to r11 back),
+# line I on 1, 5, 9 ..., line Q on 3, 7, 11 ..., a dummy at -1 and 24
+proc row_plan {} {
+    set plan {}
+    for {set i 0} {$i < 6} {incr i} {
+        lappend plan [list [expr {4 * $i}] ring $i 0]
+        lappend plan [list [expr {22 - 4 * $i}] ring [expr {6 + $i}] 1]
+        lappend plan [list [expr {4 * $i + 1}] li $i 0]
+        lappend plan [list [expr {4 * $i + 3}] lq $i 0]
+    }
+    return $plan
+}
+
+# stage pins, in core coordinates, by name such as ring.3.y_p
+proc draw_row {} {
+    global stage grid pin
+    set bus {ring 0 li 1 lq 2}
+    foreach entry [row_plan] {
+        lassign $entry position kind index mirror
+        set x0 [expr {$position * $stage(pitch) + ($mirror ? 11.8 : 0)}]
+        set ::place [list $x0 0 $mirror]
+        set force [expr {$kind eq "ring" && $index == 0 ? "wire" : "vss"}]
+        set b [dict get $bus $kind]
+        foreach {name x} [delaycell_draw taps 1 pbus $b nbus $b force $force buses none] {
+            set pin($kind.$index.$name) [lindex [placed $x 0] 0]
+        }
+    }
+    foreach position {-1 24} {
+        set ::place [list [expr {$position * $stage(pitch)}] 0 0]
+        dummy_draw
+    }
+    set ::place {0 0 0}
+
+    # bias buses along the whole row
+    set x1 [expr {-$stage(pitch) + $stage(left)}]
+    set x2 [expr {24 * $stage(pitch) + $stage(right)}]
+    foreach track [concat $grid(pbus) $grid(nbus)] { hwire m2 $x1 $x2 $track 0.28 }
+    return [list $x1 $x2]
+}
+
+# one wire on link track k from x1 to x2, with its pins; pad lengthens it past x2
+proc link {k x1 x2 {pad 0}} {
+    global grid
+    set y [lindex $grid(tracks) $k]
+    via23 $x1 $y
+    via23 $x2 $y
+    set end [expr {$x2 + ($x2 > $x1 ? $pad : -$pad)}]
+    hwire m3 $x1 $end $y 0.2
+}
+
+proc draw_links {} {
+    global pin
+    set length [expr {abs($pin(ring.1.a_p) - $pin(ring.0.y_p))}]
+    for {set i 0} {$i < 5} {incr i} {
+        set j [expr {$i + 1}]
+        link 0 $pin(ring.$i.y_p) $pin(ring.$j.a_p)
+        link 1 $pin(ring.$i.y_n) $pin(ring.$j.a_n)
+        set i6 [expr {$i + 6}]
+        set j6 [expr {$i + 7}]
+        link 8 $pin(ring.$i6.y_p) $pin(ring.$j6.a_p)
+        link 9 $pin(ring.$i6.y_n) $pin(ring.$j6.a_n)
+        link 2 $pin(li.$i.y_p) $pin(li.$j.a_p)
+        link 3 $pin(li.$i.y_n) $pin(li.$j.a_n)
+        link 6 $pin(lq.$i.y_p) $pin(lq.$j.a_p)
+        link 7 $pin(lq.$i.y_n) $pin(lq.$j.a_n)
+    }
+
+    # turns, padded inwards to the length of every other link; the ring is crossed at r0
+    foreach {k from to} {4 ring.5.y_p ring.6.a_p 5 ring.5.y_n ring.6.a_n 4 ring.11.y_p ring.0.a_n 5 ring.11.y_n ring.0.a_p} {
+        set run [expr {abs($pin($to) - $pin($from))}]
+        set y [lindex $::grid(tracks) $k]
+        via23 $pin($from) $y
+        via23 $pin($to) $y
+        set inward [expr {$pin($from) > 100 ? -1 : 1}]
+        set start [expr {min($pin($from), $pin($to))}]
+        set stop [expr {max($pin($from), $pin($to))}]
+        if {$inward < 0} { set start [expr {$stop - $length}] } else { set stop [expr {$start + $length}] }
+        hwire m3 $start $stop $y 0.2
+    }
+}
+
+proc core {} {
+    load core
+    lassign [draw_row] x1 x2
+    draw_links
 }
 
 proc check {cell} {
@@ -269,3 +452,7 @@ delaycell
 check delaycell
 load delaycell
 gds write delaycell.gds
+core
+check core
+load core
+gds write core.gds
