@@ -243,7 +243,7 @@ proc delaycell_draw {args} {
             pad1 $r $yn
             via12 $t $yp
             via12 $t $yn
-            vwire m2 $t $yn $yp 0.3
+            vwire m2 $t {*}$grid(pins) 0.3
         }
     }
 
@@ -427,10 +427,71 @@ proc draw_links {} {
     }
 }
 
+# inverters in the stage grid, 2 um apart from x0; each item is
+# {p_width n_width input_track output_name}, an input track of -1 leaves the gate at its contact
+# returns the x of every input and output
+proc inverters {x0 items} {
+    global grid
+    set yn $grid(yn)
+    set yp $grid(yp)
+    rails [expr {$x0 - 0.6}] [expr {$x0 + 2.0 * [llength $items]}]
+    set pins {}
+    foreach item $items {
+        lassign $item wp wn track name
+        set gate [lindex [strip pdiff pdc $x0 $yp [list [list c $wp] [list g $wp 0.13] [list c $wp]]] 1]
+        strip ndiff ndc $x0 $yn [list [list c $wn] [list g $wn 0.13] [list c $wn]]
+        set out [expr {$x0 + 0.57}]
+        set in [expr {$x0 + 1.2}]
+        rect poly [expr {$gate - 0.065}] [expr {$yn - $wn / 2 - 0.18}] [expr {$gate + 0.065}] [expr {$yp + $wp / 2 + 0.18}]
+        polycontact $gate $grid(t2)
+        vwire m1 $x0 $yp [lindex $grid(vdd) 1]
+        vwire m1 $x0 [lindex $grid(vss) 0] $yn
+        foreach x [list $x0 $out] {
+            vwire m1 $x [expr {$yp - max($wp, 0.3) / 2}] [expr {$yp + max($wp, 0.3) / 2}]
+            vwire m1 $x [expr {$yn - max($wn, 0.3) / 2}] [expr {$yn + max($wn, 0.3) / 2}]
+        }
+        via12 $out $yp
+        via12 $out $yn
+        vwire m2 $out $yn $yp 0.3
+        if {$track >= 0} {
+            hwire m1 $gate $in $grid(t2)
+            via12 $in $grid(t2)
+            vwire m2 $in {*}$grid(pins) 0.3
+            via23 $in [lindex $grid(tracks) $track]
+        }
+        label_at $name m2 $out $grid(t2)
+        lappend pins [list $gate $in $out]
+        set x0 [expr {$x0 + 2.0}]
+    }
+    return $pins
+}
+
 proc core {} {
+    global pin grid
     load core
     lassign [draw_row] x1 x2
     draw_links
+
+    # start force for the first ring stage, beside the left dummy
+    set x0 [expr {$x1 - 2.0}]
+    lassign [lindex [inverters $x0 {{0.3 0.15 -1 frc}}] 0] gate in out
+    label_at en m1 $gate $grid(t2)
+    vwire m2 $out $grid(force) $grid(yn) 0.3
+    hwire m2 $out $pin(ring.0.force) $grid(force) 0.28
+
+    # ring buffers and quad drivers after the right dummy, fed on free tracks from the taps
+    set taps {8 ring.6.t_p ring_p 0 ring.6.t_n ring_n 1 li.5.t_p loi_p 3 li.5.t_n loi_n 2 lq.5.t_p loq_p 7 lq.5.t_n loq_n}
+    set items {}
+    foreach {track tap name} $taps { lappend items [list 1.0 0.5 $track $name] }
+    set pins [inverters [expr {$x2 + 0.6}] $items]
+    foreach {track tap name} $taps entry $pins {
+        set y [lindex $grid(tracks) $track]
+        via23 $pin($tap) $y
+        hwire m3 $pin($tap) [lindex $entry 1] $y 0.2
+    }
+
+    label_at vdd m1 [expr {$x1 + 1}] [expr {[lindex $grid(vdd) 0] + 0.25}]
+    label_at vss m1 [expr {$x1 + 1}] 0.25
 }
 
 proc check {cell} {
