@@ -71,6 +71,8 @@ proc strip {diff cont x y items} {
     set count [llength $items]
     for {set i 0} {$i < $count} {incr i} {
         lassign [lindex $items $i] kind size length
+        set size [expr {double($size)}]
+        if {$length ne ""} { set length [expr {double($length)}] }
         if {$kind eq "c"} {
             set height [expr {max($size, 0.30)}]
             if {$previous eq "g"} { set x [expr {$x + 0.22}] }
@@ -466,6 +468,116 @@ proc inverters {x0 items} {
     return $pins
 }
 
+# metal2 pad no taller than a channel wire
+proc via12_channel {x y} {
+    pad1 $x $y
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# metal1 over a whole diffusion contact
+proc cover {x y height} {
+    set height [expr {max($height, 0.3)}]
+    vwire m1 $x [expr {$y - $height / 2}] [expr {$y + $height / 2}]
+}
+
+# line limiter in the stage grid from x0: tail ML0 and loads ML5, ML7 in fingers of 1.2u,
+# input pair ML1, ML2 in two fingers each as A B B A; returns the x of lim_p and lim_n
+proc limiter {x0 bus in_p in_n} {
+    global grid
+    set ::place [list $x0 0 0]
+    set yn $grid(yn)
+    set yp $grid(yp)
+    set top [lindex $grid(vdd) 1]
+    rails -0.6 25.5
+
+    set load_p [strip pdiff pdc 0 $yp {{c 1.2} {g 1.2 2} {c 1.2} {g 1.2 2} {c 1.2}}]
+    set pair [strip pdiff pdc 5.39 $yp {{c 1.0} {g 1.0 0.5} {c 1.0} {g 1.0 0.5} {c 1.0} {g 1.0 0.5} {c 1.0} {g 1.0 0.5} {c 1.0}}]
+    set tail [strip pdiff pdc 9.66 $yp {{c 1.2} {g 1.2 2} {c 1.2} {g 1.2 2} {c 1.2} {g 1.2 2} {c 1.2} {g 1.2 2} {c 1.2}}]
+    set load_n [strip pdiff pdc 19.93 $yp {{c 1.2} {g 1.2 2} {c 1.2} {g 1.2 2} {c 1.2}}]
+    set sink_p [strip ndiff ndc 1.0 $yn {{c 0.6} {g 0.6 1} {c 0.6}}]
+    set diodes [strip ndiff ndc 5.39 $yn {{c 0.6} {g 0.6 1} {c 0.6} {g 0.6 1} {c 0.6}}]
+    set sink_n [strip ndiff ndc 22.37 $yn {{c 0.6} {g 0.6 1} {c 0.6}}]
+
+    # bias gates
+    foreach x [concat [lmap i {1 3} {lindex $load_p $i}] [lmap i {1 3 5 7} {lindex $tail $i}] [lmap i {1 3} {lindex $load_n $i}]] {
+        rect poly [expr {$x - 1}] [expr {$yp - 0.78}] [expr {$x + 1}] [expr {$grid(ppc) + 0.15}]
+        polycontact $x $grid(ppc)
+        vwire m1 $x {*}$grid(ppad) 0.3
+        via1_bus $x [lindex $grid(pbus) $bus]
+    }
+    foreach x [concat [lmap i {0 4} {lindex $load_p $i}] [lmap i {2 6} {lindex $tail $i}] [lmap i {0 4} {lindex $load_n $i}]] {
+        cover $x $yp 1.2
+        vwire m1 $x $yp $top
+    }
+
+    # input pair, gates joined above the row
+    lassign [lmap i {1 3 5 7} {lindex $pair $i}] a1 b1 b2 a2
+    foreach x [list $a1 $a2] y [list $grid(ppc) $grid(ppc)] {
+        rect poly [expr {$x - 0.25}] [expr {$yp - 0.68}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+        polycontact $x $y
+    }
+    set y_b [expr {$grid(ppc) + 0.5}]
+    foreach x [list $b1 $b2] {
+        rect poly [expr {$x - 0.25}] [expr {$yp - 0.68}] [expr {$x + 0.25}] [expr {$y_b + 0.15}]
+        polycontact $x $y_b
+    }
+    hwire m1 $a1 $a2 $grid(ppc) 0.3
+    hwire m1 $b1 $b2 $y_b 0.3
+    label_at $in_p m1 $a1 $grid(ppc)
+    label_at $in_n m1 $b1 $y_b
+
+    # pair drains and tail, down into the gap
+    lassign [lmap i {0 2 4 6 8} {lindex $pair $i}] da1 t1 db t2 da2
+    foreach x [list $da1 $t1 $db $t2 $da2] { cover $x $yp 1.0 }
+    lassign [lmap i {0 2 4} {lindex $diodes $i}] da_n vss_n db_n
+    foreach x [list $da_n $vss_n $db_n] { cover $x $yn 0.6 }
+    vwire m1 $da1 $yn $yp
+    foreach x [list $da1 $da2] { via12_channel $x $grid(t3) }
+    vwire m1 $da2 $grid(t3) $yp
+    hwire m2 $da1 $da2 $grid(t3)
+    foreach x [concat $t1 $t2 [lmap i {0 4 8} {lindex $tail $i}]] {
+        if {$x > 9} { cover $x $yp 1.2 }
+        vwire m1 $x $grid(t2) $yp
+        via12_channel $x $grid(t2)
+    }
+    hwire m2 $t1 [lindex $tail 8] $grid(t2)
+    vwire m1 $db $grid(t1) $yp
+    via12_channel $db $grid(t1)
+    hwire m2 $db $db_n $grid(t1)
+    via12_channel $db_n $grid(t1)
+    vwire m1 $db_n $yn $grid(t1)
+
+    # loads and sinks
+    set lim_p [lindex $load_p 2]
+    set lim_n [lindex $load_n 2]
+    foreach x [list $lim_p $lim_n] { cover $x $yp 1.2 ; vwire m1 $x $yn $yp }
+    foreach x [list [lindex $sink_p 0] [lindex $sink_p 2] [lindex $sink_n 0] [lindex $sink_n 2]] { cover $x $yn 0.6 }
+    foreach x [list [lindex $sink_p 0] $vss_n [lindex $sink_n 2]] { vwire m1 $x [lindex $grid(vss) 0] $yn }
+
+    # sink gates from the diodes, below the row
+    set npc $grid(npc)
+    foreach x [list [lindex $sink_p 1] [lindex $diodes 1] [lindex $diodes 3] [lindex $sink_n 1]] {
+        rect poly [expr {$x - 0.5}] [expr {$npc - 0.15}] [expr {$x + 0.5}] [expr {$yn + 0.48}]
+        polycontact $x $npc
+        via12_channel $x $npc
+    }
+    hwire m2 [lindex $sink_p 1] [lindex $diodes 1] $npc
+    hwire m2 [lindex $diodes 3] [lindex $sink_n 1] $npc
+    hwire m1 $da_n [lindex $diodes 1] $npc 0.3
+    vwire m1 $da_n $npc $yn
+    hwire m1 [lindex $diodes 3] $db_n $npc 0.3
+    vwire m1 $db_n $npc $yn
+
+    # outputs to the link tracks
+    foreach x [list $lim_p $lim_n] {
+        via12 $x $grid(t2)
+        vwire m2 $x {*}$grid(pins) 0.3
+    }
+    set ::place {0 0 0}
+    list [expr {$x0 + $lim_p}] [expr {$x0 + $lim_n}]
+}
+
 proc core {} {
     global pin grid
     load core
@@ -478,6 +590,20 @@ proc core {} {
     label_at en m1 $gate $grid(t2)
     vwire m2 $out $grid(force) $grid(yn) 0.3
     hwire m2 $out $pin(ring.0.force) $grid(force) 0.28
+
+    # limiters, line Q outermost
+    set x0 [expr {$x1 - 2.6 - 25.5}]
+    foreach line {li lq} bus {1 2} in {{li_p li_n} {lq_p lq_n}} tracks {{2 3} {6 7}} {
+        lassign [limiter $x0 $bus {*}$in] lim_p lim_n
+        foreach x [list $lim_p $lim_n] k $tracks side {a_p a_n} {
+            set y [lindex $grid(tracks) $k]
+            via23 $x $y
+            via23 $pin($line.0.$side) $y
+            hwire m3 $x $pin($line.0.$side) $y 0.2
+        }
+        set x0 [expr {$x0 - 26.1}]
+    }
+    foreach track $grid(pbus) { hwire m2 [expr {$x0 + 26.1 - 0.6}] $x1 $track 0.28 }
 
     # ring buffers and quad drivers after the right dummy, fed on free tracks from the taps
     set taps {8 ring.6.t_p ring_p 0 ring.6.t_n ring_n 1 li.5.t_p loi_p 3 li.5.t_n loi_n 2 lq.5.t_p loq_p 7 lq.5.t_n loq_n}
