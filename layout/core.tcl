@@ -225,7 +225,7 @@ proc delaycell_draw {args} {
 
     # tap inverters, one on each output
     if {$option(taps)} {
-        foreach x0 {-1.25 13.05} rail_p {vdd vdd} track {t3 t2} {
+        foreach x0 {-1.25 13.05} track {t3 t2} {
             set items_p {{c 0.3} {g 0.3 0.3} {c 0.3}}
             set items_n {{c 0.3} {g 0.15 0.3} {c 0.3}}
             if {$x0 > 0} {
@@ -326,8 +326,6 @@ proc dummy_draw {} {
         rect poly [expr {$x - 0.065}] [expr {$yn - 0.255}] [expr {$x + 0.065}] $grid(t1)
         polycontact $x $grid(t1)
     }
-    set x1 [expr {$stage(left) + 0.5}]
-    set x2 [expr {$stage(right) - 0.5}]
     rect m1 -0.35 0 12.15 [expr {$grid(t1) + 0.2}]
     rect m1 -0.35 [expr {$grid(t3) - 0.2}] 12.15 $grid(height)
 }
