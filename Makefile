@@ -75,10 +75,11 @@ system: netlist
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout pex
 
-build/layout/core.gds: layout/core.tcl
+build/layout/core.gds: layout/core.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1
 	@grep '^DRC' build/layout/magic.log
+	$(PYTHON) layout/extblock.py $@
 
 # the schematic without its estimated wire loads, which the drawing replaces
 build/layout/core.spice: build/spice/core.spice

@@ -21,7 +21,7 @@ proc placed {x y} {
 proc rect {layer x1 y1 x2 y2} {
     lassign [placed $x1 $y1] x1 y1
     lassign [placed $x2 $y2] x2 y2
-    box values [um [expr {min($x1, $x2)}]] [um $y1] [um [expr {max($x1, $x2)}]] [um $y2]
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -588,6 +588,12 @@ proc core {} {
     label_at en m1 $gate $grid(t2)
     vwire m2 $out $grid(force) $grid(yn) 0.3
     hwire m2 $out $pin(ring.0.force) $grid(force) 0.28
+    # en continues down to the tuning cell's column
+    set en_x $in
+    set en_y 1.6
+    hwire m1 $gate $in $grid(t2)
+    via12 $in $grid(t2)
+    vwire m2 $in $en_y $grid(t2) 0.3
 
     # limiters, line Q outermost
     set x0 [expr {$x1 - 2.6 - 25.5}]
@@ -614,8 +620,356 @@ proc core {} {
         hwire m3 $pin($tap) [lindex $entry 1] $y 0.2
     }
 
+    # tuning cell below the limiters, its columns rising over the left dummy
+    set ::tuning(rail_end) [expr {$en_x + 0.6 * 40}]
+    tuning [expr {$en_x - 1.2}] -2.0
+    set order {en vss vdd vp_ring vp_li vp_lq vn_ring dac_i dac_q vtune vbp vn_dac icp knee}
+    set reach [list [list en $en_y m3 m2] {vss 0.25 m3 m1}]
+    lappend reach [list vdd [expr {[lindex $grid(vdd) 0] + 0.25}] m4 m1]
+    foreach net {vp_ring vp_li vp_lq} y $grid(pbus) { lappend reach [list $net $y m4 m2] }
+    foreach net {vn_ring dac_i dac_q} y $grid(nbus) { lappend reach [list $net $y m3 m2] }
+    set ends [tuning_columns $en_x $order $reach]
+    foreach net {vtune vbp dac_i dac_q vn_dac icp knee} {
+        lassign [dict get $ends $net] x y
+        label_at $net m3 $x [expr {min($y, -2.5)}]
+    }
+
     label_at vdd m1 [expr {$x1 + 1}] [expr {[lindex $grid(vdd) 0] + 0.25}]
     label_at vss m1 [expr {$x1 + 1}] 0.25
+}
+
+# tuning cell: blocks of two device rows facing one metal2 channel, below the row's left end
+# elements: {p|n name source gate drain width length} or {r name end end length}
+set tuning(gap) 0.8
+set tuning(res_gap) 1.5
+set tuning(rail_gap) 0.8
+set tuning(pitch) 0.5
+set tuning(column) 0.6
+set tracks {}
+set rails {}
+
+proc element_span {element} {
+    lassign $element kind name a b c w l
+    if {$kind eq "r"} { return [expr {$c + 0.86}] }
+    return [expr {$l + 0.74}]
+}
+
+proc element_height {element} {
+    if {[lindex $element 0] eq "r"} { return 0.5 }
+    lindex $element 5
+}
+
+proc element_terminals {element} {
+    if {[lindex $element 0] eq "r"} { return [lrange $element 2 3] }
+    lrange $element 2 4
+}
+
+proc row_nets {items rail} {
+    set nets {}
+    foreach element $items {
+        foreach net [element_terminals $element] {
+            if {$net ne $rail && $net ni $nets} { lappend nets $net }
+        }
+    }
+    return $nets
+}
+
+proc row_length {items} {
+    global tuning
+    set length 0
+    set previous ""
+    foreach element $items {
+        if {$previous ne ""} {
+            set resistor [expr {[lindex $previous 0] eq "r" || [lindex $element 0] eq "r"}]
+            set length [expr {$length + ($resistor ? $tuning(res_gap) : $tuning(gap))}]
+        }
+        set length [expr {$length + [element_span $element]}]
+        set previous $element
+    }
+    return $length
+}
+
+proc row_depth {items} {
+    set depth 0
+    foreach element $items { set depth [expr {max($depth, [element_height $element])}] }
+    return $depth
+}
+
+proc block_height {rail items_a items_b} {
+    global tuning
+    set count [expr {[llength [row_nets $items_a $rail]] + [llength [row_nets $items_b $rail]]}]
+    expr {2 * (0.5 + $tuning(rail_gap)) + [row_depth $items_a] + [row_depth $items_b] + 2.1 + $tuning(pitch) * ($count - 1)}
+}
+
+# terminal from y_from to its channel track, or to the rail
+proc terminal {net x y_from track_y} {
+    vwire m1 $x $y_from $track_y 0.3
+    via1_bus $x $track_y
+    lappend ::tracks [list $net $track_y $x]
+}
+
+proc gate_contact {x length edge facing net track_y source_x} {
+    set pad [expr {$edge + $facing * 0.45}]
+    if {$length >= 0.3} {
+        rect poly [expr {$x - 0.15}] $edge [expr {$x + 0.15}] $pad
+        polycontact $x $pad
+        terminal $net $x $pad $track_y
+        return
+    }
+    # a short gate takes its contact over the source, clear of the drain's wire
+    set pc [expr {$x - 0.5 * ($x > $source_x ? 1 : -1)}]
+    rect poly [expr {$x - $length / 2}] $edge [expr {$x + $length / 2}] $pad
+    rect poly [expr {min($pc, $x) - 0.15}] [expr {$pad - 0.15}] [expr {max($pc, $x) + 0.15}] [expr {$pad + 0.15}]
+    polycontact $pc $pad
+    terminal $net $pc $pad $track_y
+}
+
+# one row facing the channel edge; facing -1 puts the channel below, +1 above
+proc tuning_row {items x0 edge facing rail rail_y track} {
+    global tuning
+    set x $x0
+    set previous ""
+    foreach element $items {
+        if {$previous ne ""} {
+            set resistor [expr {[lindex $previous 0] eq "r" || [lindex $element 0] eq "r"}]
+            set x [expr {$x + ($resistor ? $tuning(res_gap) : $tuning(gap))}]
+        }
+        set height [expr {double([element_height $element])}]
+        set y [expr {$edge - $facing * $height / 2}]
+        lassign $element kind name a b c w l
+        if {$kind ne "r"} {
+            set w [expr {double($w)}]
+            set l [expr {double($l)}]
+        }
+        if {$kind eq "r"} {
+            set body [expr {$x + 0.43}]
+            rect ppolyres $body [expr {$y - 0.25}] [expr {$body + $c}] [expr {$y + 0.25}]
+            foreach head [list [expr {$body - 0.43}] [expr {$body + $c}]] net [list $a $b] {
+                rect poly $head [expr {$y - 0.25}] [expr {$head + 0.43}] [expr {$y + 0.25}]
+                set centre [expr {$head < $body ? $body - 0.28 : $head + 0.28}]
+                rect pc [expr {$centre - 0.08}] [expr {$y - 0.18}] [expr {$centre + 0.08}] [expr {$y + 0.18}]
+                rect m1 [expr {$centre - 0.145}] [expr {$y - 0.23}] [expr {$centre + 0.145}] [expr {$y + 0.23}]
+                terminal $net $centre $y [dict get $track $net]
+            }
+        } else {
+            set diff [expr {$kind eq "p" ? "pdiff" : "ndiff"}]
+            set cont [expr {$kind eq "p" ? "pdc" : "ndc"}]
+            lassign [strip $diff $cont [expr {$x + 0.15}] $y [list [list c $w] [list g $w $l] [list c $w]]] xs xg xd
+            rect poly [expr {$xg - $l / 2}] [expr {$y - $w / 2 - 0.18}] [expr {$xg + $l / 2}] [expr {$y + $w / 2 + 0.18}]
+            foreach xc [list $xs $xd] net [list $a $c] {
+                cover $xc $y $w
+                if {$net eq $rail} {
+                    vwire m1 $xc $y $rail_y
+                } else {
+                    terminal $net $xc $y [dict get $track $net]
+                }
+            }
+            gate_contact $xg $l [expr {$edge + $facing * 0.18}] $facing $b [dict get $track $b] $xs
+        }
+        set x [expr {$x + [element_span $element]}]
+        set previous $element
+    }
+}
+
+proc tuning_rail {net y x1 x2 tie} {
+    rect m1 $x1 $y $::tuning(rail_end) [expr {$y + 0.5}]
+    if {$tie eq "n"} {
+        rect nsd [expr {$x1 + 0.25}] [expr {$y + 0.05}] [expr {$x2 - 0.25}] [expr {$y + 0.45}]
+        rect nsc [expr {$x1 + 0.35}] [expr {$y + 0.12}] [expr {$x2 - 0.35}] [expr {$y + 0.38}]
+    } else {
+        rect psd $x1 [expr {$y + 0.05}] $x2 [expr {$y + 0.45}]
+        rect psc [expr {$x1 + 0.2}] [expr {$y + 0.12}] [expr {$x2 - 0.2}] [expr {$y + 0.38}]
+    }
+    lappend ::rails [list $net [expr {$y + 0.25}]]
+}
+
+# rails and rows of one block from y0 upwards; row a sits above the channel
+proc tuning_block {y0 x0 rail items_a items_b} {
+    global tuning
+    set nets_a [row_nets $items_a $rail]
+    set nets_b [row_nets $items_b $rail]
+    set x1 [expr {$x0 - 0.6}]
+    set x2 [expr {$x0 + max([row_length $items_a], [row_length $items_b]) + 0.6}]
+    set tie [expr {$rail eq "vdd" ? "n" : "p"}]
+
+    tuning_rail $rail $y0 $x1 $x2 $tie
+    set rail_b [expr {$y0 + 0.25}]
+    set edge_b [expr {$y0 + 0.5 + $tuning(rail_gap) + [row_depth $items_b]}]
+    set y [expr {$edge_b + 1.05}]
+    set track_b {}
+    foreach net $nets_b {
+        dict set track_b $net $y
+        set y [expr {$y + $tuning(pitch)}]
+    }
+    set track_a {}
+    foreach net $nets_a {
+        dict set track_a $net $y
+        set y [expr {$y + $tuning(pitch)}]
+    }
+    set edge_a [expr {$y - $tuning(pitch) + 1.05}]
+    set top [expr {$edge_a + [row_depth $items_a] + $tuning(rail_gap)}]
+    tuning_rail $rail $top $x1 $x2 $tie
+    set rail_a [expr {$top + 0.25}]
+
+    tuning_row $items_b $x0 $edge_b 1 $rail $rail_b $track_b
+    tuning_row $items_a $x0 $edge_a -1 $rail $rail_a $track_a
+    if {$tie eq "n"} { rect nwell [expr {$x1 - 0.3}] [expr {$y0 - 0.3}] [expr {$x2 + 0.3}] [expr {$top + 0.8}] }
+    expr {$top + 0.5}
+}
+
+# DAC diode: 16 units of 1u by 60u, two to a strip about a shared drain, eight strips
+proc dac_diode {y0 x0} {
+    set x1 [expr {$x0 - 0.6}]
+    set x2 [expr {$x0 + 121.78 + 0.6}]
+    tuning_rail vss $y0 $x1 $x2 p
+    set base [expr {$y0 + 2.1}]
+    for {set i 0} {$i < 8} {incr i} {
+        set y [expr {$base + 2.1 * $i}]
+        lassign [strip ndiff ndc [expr {$x0 + 0.15}] $y {{c 1} {g 1 60} {c 1} {g 1 60} {c 1}}] left g1 middle g2 right
+        foreach g [list $g1 $g2] side {1 -1} {
+            rect poly [expr {$g - 30}] [expr {$y - 0.68}] [expr {$g + 30}] [expr {$y + 0.68}]
+            set x [expr {$middle - $side * 0.72}]
+            rect poly [expr {$x - 0.15}] [expr {$y - 0.95}] [expr {$x + 0.15}] [expr {$y - 0.68}]
+            polycontact $x [expr {$y - 0.95}]
+            hwire m1 $x $middle [expr {$y - 0.95}] 0.3
+        }
+        foreach x [list $left $middle $right] { cover $x $y 1 }
+    }
+    set top [expr {$base + 2.1 * 7 + 0.5}]
+    foreach x [list $left $right] { vwire m1 $x $y0 $top 0.3 }
+    set stub [expr {$top + 0.6}]
+    vwire m1 $middle [expr {$base - 1.1}] $stub 0.3
+    via12 $middle $stub
+    lappend ::tracks [list vn_dac $stub $middle]
+    expr {$stub + 0.5}
+}
+
+# columns: each joins its net's tracks and rails on metal3, and external ones rise into the row
+# reach: {net y route landing}, route m3 or m4 (over the link tracks), landing m2 or m1
+proc tuning_columns {x0 order reach} {
+    global tuning tracks rails
+
+    # one track per net and height, from its leftmost to its rightmost terminal
+    set span {}
+    foreach entry $tracks {
+        lassign $entry net y x
+        set key [list $net $y]
+        if {[dict exists $span $key]} {
+            lassign [dict get $span $key] lo hi
+            dict set span $key [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+        } else {
+            dict set span $key [list $x $x]
+        }
+    }
+    set nets $order
+    set count {}
+    foreach key [dict keys $span] { dict incr count [lindex $key 0] }
+    dict for {net n} $count {
+        if {$n > 1 && $net ni $nets} { lappend nets $net }
+    }
+    set column {}
+    foreach net $nets {
+        dict set column $net $x0
+        set x0 [expr {$x0 + $tuning(column)}]
+    }
+
+    dict for {key range} $span {
+        lassign $key net y
+        lassign $range lo hi
+        if {[dict exists $column $net]} {
+            set x [dict get $column $net]
+            set hi [expr {max($hi, $x)}]
+            via23 $x $y
+            lappend extent($net) $y
+        }
+        hwire m2 [expr {$lo - 0.15}] [expr {$hi + 0.15}] $y 0.28
+    }
+    foreach entry $rails {
+        lassign $entry net y
+        set x [dict get $column $net]
+        via12 $x $y
+        via23 $x $y
+        lappend extent($net) $y
+    }
+
+    # the turn onto metal4 has no metal2, which the force line passes under
+    foreach entry $reach {
+        lassign $entry net y route landing
+        set x [dict get $column $net]
+        if {$route eq "m4"} {
+            set turn 1.0
+            via34 $x $turn
+            vwire m4 $x $turn $y 0.3
+            via34 $x $y
+            lappend extent($net) $turn
+        } else {
+            lappend extent($net) $y
+        }
+        via23 $x $y
+        if {$landing eq "m1"} { via12 $x $y }
+    }
+    set ends {}
+    foreach net $nets {
+        set ys [lsort -real $extent($net)]
+        set lo [expr {min([lindex $ys 0], [lindex $ys end] - 0.5)}]
+        vwire m3 [dict get $column $net] $lo [lindex $ys end] 0.3
+        dict set ends $net [list [dict get $column $net] [lindex $ys end]]
+    }
+    return $ends
+}
+
+proc via34 {x y} {
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+proc tuning {x_right y_top} {
+    global grid
+    # pMOS masters: the ring's four units at the corners, line I and line Q point-symmetric
+    set p_a {
+        {p mp0_0 vdd vp_ring vp_ring 4.8 8} {p mp2 vdd vp_master dac_i 3.36 8} {p mp7 vdd vp_master vp_master 4.8 8}
+        {p mp5 vdd vp_lq vp_lq 4.8 8} {p mp0_1 vdd vp_ring vp_ring 4.8 8}
+        {p mp6 vdd vp_master vn_dac 4.8 40} {p mpk vdd vbp knee 0.6 2}
+    }
+    set p_b {
+        {p mp0_2 vdd vp_ring vp_ring 4.8 8} {p mp3 vdd vp_li vp_li 4.8 8} {p mp1 vdd vp_ring vn_ring 4.8 8}
+        {p mp4 vdd vp_master dac_q 3.36 8} {p mp0_3 vdd vp_ring vp_ring 4.8 8}
+        {p mpb vdd vp_master vcas 4.8 32}
+    }
+    # nMOS masters: both lines' diodes and copies centred on the ring's
+    set n_a {
+        {n mn5 vss vn_ring icp 0.9 12} {n mn1 vss dac_i dac_i 3.6 12} {n mn3 vss dac_q dac_q 3.6 12}
+        {n mn0 vss vn_ring vn_ring 3.6 12} {n mn4 vss dac_q cas_q 3.6 12} {n mn2 vss dac_i cas_i 3.6 12}
+        {n mnb vss ycas ycas 0.9 12}
+    }
+    set n_b {
+        {n mcb ycas vcas vcas 1 1} {n mc2 cas_i vcas vp_li 4 1} {n mc4 cas_q vcas vp_lq 4 1}
+        {r rr net2 net3 30} {r rk net4 net5 30} {r rg vtune gate 19.2}
+    }
+    set t_a {
+        {n mt0 tsrc0 gate vp_ring 1.2 16} {n mt1 tsrc1 gate vp_ring 1.2 16} {n mt2 tsrc2 gate vp_ring 1.2 16}
+        {n mt3 tsrc3 gate vp_ring 1.2 16} {n mtr net2 gate vp_master 1.2 16} {n mtk net4 knee knee 1.2 16}
+        {n men vss en net1 4 0.13} {n menr vss en net3 1 0.13} {n menk vss vdd net5 1 0.13}
+    }
+    set t_b {
+        {r rt0 tsrc0 net1 30} {r rt1 tsrc1 net1 30} {r rt2 tsrc2 net1 30} {r rt3 tsrc3 net1 30}
+    }
+
+    set width 0
+    foreach items [list $p_a $p_b $n_a $n_b $t_a $t_b] { set width [expr {max($width, [row_length $items])}] }
+    set width [expr {max($width, 121.78)}]
+    set x0 [expr {$x_right - $width}]
+
+    set y [expr {$y_top - [block_height vdd $p_a $p_b]}]
+    tuning_block $y $x0 vdd $p_a $p_b
+    set y [expr {$y - 2.0 - [block_height vss $n_a $n_b]}]
+    tuning_block $y $x0 vss $n_a $n_b
+    set y [expr {$y - 1.5 - [block_height vss $t_a $t_b]}]
+    tuning_block $y $x0 vss $t_a $t_b
+    set y [expr {$y - 1.5 - 18.4}]
+    dac_diode $y $x0
+    list $x0 $y
 }
 
 proc check {cell} {
