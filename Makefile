@@ -47,7 +47,7 @@ build/rtl/sar_tb: rtl/qshift_sar.sv tests/rtl/sar_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
-check: netlist test
+check: netlist test build/layout/core.gds build/layout/core.spice
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
@@ -77,8 +77,10 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 build/layout/core.gds: layout/core.tcl layout/extblock.py
 	@mkdir -p $(@D)
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1
 	@grep '^DRC' build/layout/magic.log
+	@if grep '^Error' build/layout/magic.log; then exit 1; fi
 	$(PYTHON) layout/extblock.py $@
 
 # the schematic without its estimated wire loads, which the drawing replaces

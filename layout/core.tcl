@@ -620,16 +620,16 @@ proc core {} {
         hwire m3 $pin($tap) [lindex $entry 1] $y 0.2
     }
 
-    # tuning cell below the limiters, its columns rising over the left dummy
-    set ::tuning(rail_end) [expr {$en_x + 0.6 * 40}]
-    tuning [expr {$en_x - 1.2}] -2.0
-    set order {en vss vdd vp_ring vp_li vp_lq vn_ring dac_i dac_q vtune vbp vn_dac icp knee}
+    # tuning cell below the row's left end, its columns rising over the left dummy
+    set external {en vss vdd vp_ring vp_li vp_lq vn_ring dac_i dac_q}
+    set ports {vtune vbp dac_i dac_q vn_dac icp knee}
+    lassign [tuning $en_x -2.0 $external $ports] column joins bottom
     set reach [list [list en $en_y m3 m2] {vss 0.25 m3 m1}]
     lappend reach [list vdd [expr {[lindex $grid(vdd) 0] + 0.25}] m4 m1]
     foreach net {vp_ring vp_li vp_lq} y $grid(pbus) { lappend reach [list $net $y m4 m2] }
     foreach net {vn_ring dac_i dac_q} y $grid(nbus) { lappend reach [list $net $y m3 m2] }
-    set ends [tuning_columns $en_x $order $reach]
-    foreach net {vtune vbp dac_i dac_q vn_dac icp knee} {
+    set ends [tuning_columns $column $joins $reach]
+    foreach net $ports {
         lassign [dict get $ends $net] x y
         label_at $net m3 $x [expr {min($y, -2.5)}]
     }
@@ -705,7 +705,7 @@ proc block_height {rail items_a items_b} {
 proc terminal {net x y_from track_y} {
     vwire m1 $x $y_from $track_y 0.3
     via1_bus $x $track_y
-    lappend ::tracks [list $net $track_y $x]
+    lappend ::tracks [list $net $track_y $x $::tuning(group)]
 }
 
 proc gate_contact {x length edge facing net track_y source_x} {
@@ -772,7 +772,7 @@ proc tuning_row {items x0 edge facing rail rail_y track} {
 }
 
 proc tuning_rail {net y x1 x2 tie} {
-    rect m1 $x1 $y $::tuning(rail_end) [expr {$y + 0.5}]
+    rect m1 $x1 $y $x2 [expr {$y + 0.5}]
     if {$tie eq "n"} {
         rect nsd [expr {$x1 + 0.25}] [expr {$y + 0.05}] [expr {$x2 - 0.25}] [expr {$y + 0.45}]
         rect nsc [expr {$x1 + 0.35}] [expr {$y + 0.12}] [expr {$x2 - 0.35}] [expr {$y + 0.38}]
@@ -780,7 +780,7 @@ proc tuning_rail {net y x1 x2 tie} {
         rect psd $x1 [expr {$y + 0.05}] $x2 [expr {$y + 0.45}]
         rect psc [expr {$x1 + 0.2}] [expr {$y + 0.12}] [expr {$x2 - 0.2}] [expr {$y + 0.38}]
     }
-    lappend ::rails [list $net [expr {$y + 0.25}]]
+    lappend ::rails [list $net [expr {$y + 0.25}] $::tuning(group) $x1 $x2]
 }
 
 # rails and rows of one block from y0 upwards; row a sits above the channel
@@ -840,82 +840,26 @@ proc dac_diode {y0 x0} {
     set stub [expr {$top + 0.6}]
     vwire m1 $middle [expr {$base - 1.1}] $stub 0.3
     via12 $middle $stub
-    lappend ::tracks [list vn_dac $stub $middle]
+    lappend ::tracks [list vn_dac $stub $middle $::tuning(group)]
     expr {$stub + 0.5}
 }
 
-# columns: each joins its net's tracks and rails on metal3, and external ones rise into the row
-# reach: {net y route landing}, route m3 or m4 (over the link tracks), landing m2 or m1
-proc tuning_columns {x0 order reach} {
-    global tuning tracks rails
+# nets of a block, counted once for each half of the channel and each rail
+proc block_nets {counts rail items_a items_b} {
+    foreach net [concat [row_nets $items_a $rail] [row_nets $items_b $rail]] { dict incr counts $net }
+    dict incr counts $rail 2
+    return $counts
+}
 
-    # one track per net and height, from its leftmost to its rightmost terminal
-    set span {}
-    foreach entry $tracks {
-        lassign $entry net y x
-        set key [list $net $y]
-        if {[dict exists $span $key]} {
-            lassign [dict get $span $key] lo hi
-            dict set span $key [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-        } else {
-            dict set span $key [list $x $x]
-        }
+# columns of one group: a net takes one where it has two tracks or rails, leaves the group,
+# or is a port; external nets take one in any case
+proc group_columns {counts other external ports} {
+    set nets $external
+    dict for {net n} $counts {
+        if {$net in $nets} continue
+        if {$n > 1 || [dict exists $other $net] || $net in $ports} { lappend nets $net }
     }
-    set nets $order
-    set count {}
-    foreach key [dict keys $span] { dict incr count [lindex $key 0] }
-    dict for {net n} $count {
-        if {$n > 1 && $net ni $nets} { lappend nets $net }
-    }
-    set column {}
-    foreach net $nets {
-        dict set column $net $x0
-        set x0 [expr {$x0 + $tuning(column)}]
-    }
-
-    dict for {key range} $span {
-        lassign $key net y
-        lassign $range lo hi
-        if {[dict exists $column $net]} {
-            set x [dict get $column $net]
-            set hi [expr {max($hi, $x)}]
-            via23 $x $y
-            lappend extent($net) $y
-        }
-        hwire m2 [expr {$lo - 0.15}] [expr {$hi + 0.15}] $y 0.28
-    }
-    foreach entry $rails {
-        lassign $entry net y
-        set x [dict get $column $net]
-        via12 $x $y
-        via23 $x $y
-        lappend extent($net) $y
-    }
-
-    # the turn onto metal4 has no metal2, which the force line passes under
-    foreach entry $reach {
-        lassign $entry net y route landing
-        set x [dict get $column $net]
-        if {$route eq "m4"} {
-            set turn 1.0
-            via34 $x $turn
-            vwire m4 $x $turn $y 0.3
-            via34 $x $y
-            lappend extent($net) $turn
-        } else {
-            lappend extent($net) $y
-        }
-        via23 $x $y
-        if {$landing eq "m1"} { via12 $x $y }
-    }
-    set ends {}
-    foreach net $nets {
-        set ys [lsort -real $extent($net)]
-        set lo [expr {min([lindex $ys 0], [lindex $ys end] - 0.5)}]
-        vwire m3 [dict get $column $net] $lo [lindex $ys end] 0.3
-        dict set ends $net [list [dict get $column $net] [lindex $ys end]]
-    }
-    return $ends
+    return $nets
 }
 
 proc via34 {x y} {
@@ -924,8 +868,87 @@ proc via34 {x y} {
     rect m4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
-proc tuning {x_right y_top} {
-    global grid
+# columns: metal3 verticals that join a group's tracks and rails; a net in both groups
+# is joined on metal4, and external nets rise into the row
+# reach: {net y route landing}, route m3 or m4 (over the link tracks), landing m2 or m1
+proc tuning_columns {column joins reach} {
+    global tracks rails
+
+    # one track per net and height, from its column to its farthest terminal
+    set span {}
+    foreach entry $tracks {
+        lassign $entry net y x group
+        set key [list $net $y $group]
+        if {[dict exists $span $key]} {
+            lassign [dict get $span $key] lo hi
+            dict set span $key [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+        } else {
+            dict set span $key [list $x $x]
+        }
+    }
+    dict for {key range} $span {
+        lassign $key net y group
+        lassign $range lo hi
+        if {[dict exists $column $group $net]} {
+            set x [dict get $column $group $net]
+            set lo [expr {min($lo, $x)}]
+            set hi [expr {max($hi, $x)}]
+            via23 $x $y
+            lappend extent($group.$net) $y
+        }
+        hwire m2 [expr {$lo - 0.15}] [expr {$hi + 0.15}] $y 0.28
+    }
+    foreach entry $rails {
+        lassign $entry net y group x1 x2
+        set x [dict get $column $group $net]
+        hwire m1 [expr {min($x1, $x - 0.3)}] [expr {max($x2, $x + 0.3)}] $y 0.5
+        via12 $x $y
+        via23 $x $y
+        lappend extent($group.$net) $y
+    }
+
+    foreach {net y} $joins {
+        set x1 [dict get $column left $net]
+        set x2 [dict get $column right $net]
+        via34 $x1 $y
+        via34 $x2 $y
+        hwire m4 $x1 $x2 $y 0.3
+        lappend extent(left.$net) $y
+        lappend extent(right.$net) $y
+    }
+
+    # the turn onto metal4 has no metal2, which the force line passes under
+    foreach entry $reach {
+        lassign $entry net y route landing
+        set x [dict get $column right $net]
+        if {$route eq "m4"} {
+            set turn 1.0
+            via34 $x $turn
+            vwire m4 $x $turn $y 0.3
+            via34 $x $y
+            lappend extent(right.$net) $turn
+        } else {
+            lappend extent(right.$net) $y
+        }
+        via23 $x $y
+        if {$landing eq "m1"} { via12 $x $y }
+    }
+
+    set ends {}
+    foreach group {left right} {
+        foreach net [dict keys [dict get $column $group]] {
+            set x [dict get $column $group $net]
+            set ys [lsort -real $extent($group.$net)]
+            set lo [expr {min([lindex $ys 0], [lindex $ys end] - 0.5)}]
+            vwire m3 $x $lo [lindex $ys end] 0.3
+            if {![dict exists $ends $net]} { dict set ends $net [list $x [lindex $ys end]] }
+        }
+    }
+    return $ends
+}
+
+proc tuning {x_spine y_top external ports} {
+    global tuning
     # pMOS masters: the ring's four units at the corners, line I and line Q point-symmetric
     set p_a {
         {p mp0_0 vdd vp_ring vp_ring 4.8 8} {p mp2 vdd vp_master dac_i 3.36 8} {p mp7 vdd vp_master vp_master 4.8 8}
@@ -956,20 +979,50 @@ proc tuning {x_right y_top} {
         {r rt0 tsrc0 net1 30} {r rt1 tsrc1 net1 30} {r rt2 tsrc2 net1 30} {r rt3 tsrc3 net1 30}
     }
 
-    set width 0
-    foreach items [list $p_a $p_b $n_a $n_b $t_a $t_b] { set width [expr {max($width, [row_length $items])}] }
-    set width [expr {max($width, 121.78)}]
-    set x0 [expr {$x_right - $width}]
+    # masters left of the columns, tuning units and the DAC diode right of them
+    set left [block_nets [block_nets {} vdd $p_a $p_b] vss $n_a $n_b]
+    set right [block_nets {} vss $t_a $t_b]
+    dict incr right vn_dac
+    dict incr right vss
+    set nets(left) [group_columns $left $right {} $ports]
+    set nets(right) [group_columns $right $left $external $ports]
+    set column {}
+    set x [expr {$x_spine - $tuning(column)}]
+    foreach net $nets(left) {
+        dict set column left $net $x
+        set x [expr {$x - $tuning(column)}]
+    }
+    set x_left [expr {$x - 1.0}]
+    set x $x_spine
+    foreach net $nets(right) {
+        dict set column right $net $x
+        set x [expr {$x + $tuning(column)}]
+    }
+    set x_right [expr {$x + 1.0}]
 
+    set tuning(group) left
     set y [expr {$y_top - [block_height vdd $p_a $p_b]}]
-    tuning_block $y $x0 vdd $p_a $p_b
+    tuning_block $y [expr {$x_left - max([row_length $p_a], [row_length $p_b])}] vdd $p_a $p_b
     set y [expr {$y - 2.0 - [block_height vss $n_a $n_b]}]
-    tuning_block $y $x0 vss $n_a $n_b
-    set y [expr {$y - 1.5 - [block_height vss $t_a $t_b]}]
-    tuning_block $y $x0 vss $t_a $t_b
+    tuning_block $y [expr {$x_left - max([row_length $n_a], [row_length $n_b])}] vss $n_a $n_b
+    set bottom $y
+
+    set tuning(group) right
+    set y [expr {$y_top - [block_height vss $t_a $t_b]}]
+    tuning_block $y $x_right vss $t_a $t_b
     set y [expr {$y - 1.5 - 18.4}]
-    dac_diode $y $x0
-    list $x0 $y
+    dac_diode $y $x_right
+    set bottom [expr {min($bottom, $y)}]
+
+    set joins {}
+    set y [expr {$y_top - 0.8}]
+    foreach net $nets(right) {
+        if {[dict exists $column left $net]} {
+            lappend joins $net $y
+            set y [expr {$y - $tuning(column)}]
+        }
+    }
+    list $column $joins $bottom
 }
 
 proc check {cell} {

@@ -1,6 +1,6 @@
 """Render part of a GDS to PNG with the kit's layer colours.
 
-$PYTHON_EXE layout/render.py build/layout/core.gds doc/core_layout.png -76,-1,56,11
+$PYTHON_EXE layout/render.py build/layout/core.gds doc/core_layout.png -131,-46,125,10 1600x350
 """
 import sys
 
@@ -18,4 +18,5 @@ if len(sys.argv) > 3:
     view.zoom_box(db.DBox(*map(float, sys.argv[3].split(","))))
 else:
     view.zoom_fit()
-view.save_image(png, 1600, 160)
+width, height = map(int, (sys.argv[4] if len(sys.argv) > 4 else "1600x160").split("x"))
+view.save_image(png, width, height)
