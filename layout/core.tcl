@@ -623,7 +623,7 @@ proc core {} {
     # tuning cell below the row's left end, its columns rising over the left dummy
     set external {en vss vdd vp_ring vp_li vp_lq vn_ring dac_i dac_q}
     set ports {vtune vbp dac_i dac_q vn_dac icp knee}
-    lassign [tuning $en_x -2.0 $external $ports] column joins bottom
+    lassign [tuning $en_x -2.0 $external $ports] column joins
     set reach [list [list en $en_y m3 m2] {vss 0.25 m3 m1}]
     lappend reach [list vdd [expr {[lindex $grid(vdd) 0] + 0.25}] m4 m1]
     foreach net {vp_ring vp_li vp_lq} y $grid(pbus) { lappend reach [list $net $y m4 m2] }
@@ -638,7 +638,7 @@ proc core {} {
     label_at vss m1 [expr {$x1 + 1}] 0.25
 }
 
-# tuning cell: blocks of two device rows facing one metal2 channel, below the row's left end
+# tuning cell: blocks of two device rows facing one metal2 channel, below the row
 # elements: {p|n name source gate drain width length} or {r name end end length}
 set tuning(gap) 0.8
 set tuning(res_gap) 1.5
@@ -742,6 +742,7 @@ proc tuning_row {items x0 edge facing rail rail_y track} {
             set l [expr {double($l)}]
         }
         if {$kind eq "r"} {
+            # heads as the kit's rppd with bar 0 draws them, one contact 0.2 from the body
             set body [expr {$x + 0.43}]
             rect ppolyres $body [expr {$y - 0.25}] [expr {$body + $c}] [expr {$y + 0.25}]
             foreach head [list [expr {$body - 0.43}] [expr {$body + $c}]] net [list $a $b] {
@@ -820,7 +821,7 @@ proc tuning_block {y0 x0 rail items_a items_b} {
 # DAC diode: 16 units of 1u by 60u, two to a strip about a shared drain, eight strips
 proc dac_diode {y0 x0} {
     set x1 [expr {$x0 - 0.6}]
-    set x2 [expr {$x0 + 121.78 + 0.6}]
+    set x2 [expr {$x0 + 121.18 + 0.6}]
     tuning_rail vss $y0 $x1 $x2 p
     set base [expr {$y0 + 2.1}]
     for {set i 0} {$i < 8} {incr i} {
@@ -1005,14 +1006,12 @@ proc tuning {x_spine y_top external ports} {
     tuning_block $y [expr {$x_left - max([row_length $p_a], [row_length $p_b])}] vdd $p_a $p_b
     set y [expr {$y - 2.0 - [block_height vss $n_a $n_b]}]
     tuning_block $y [expr {$x_left - max([row_length $n_a], [row_length $n_b])}] vss $n_a $n_b
-    set bottom $y
 
     set tuning(group) right
     set y [expr {$y_top - [block_height vss $t_a $t_b]}]
     tuning_block $y $x_right vss $t_a $t_b
     set y [expr {$y - 1.5 - 18.4}]
     dac_diode $y $x_right
-    set bottom [expr {min($bottom, $y)}]
 
     set joins {}
     set y [expr {$y_top - 0.8}]
@@ -1022,7 +1021,7 @@ proc tuning {x_spine y_top external ports} {
             set y [expr {$y - $tuning(column)}]
         }
     }
-    list $column $joins $bottom
+    list $column $joins
 }
 
 proc check {cell} {

@@ -1,10 +1,10 @@
 # Core layout
 
-The core is drawn by `layout/core.tcl`, a Magic script that paints every shape from a few procedures and writes `build/layout/core.gds`. `make layout` builds the GDS and runs DRC (the kit's KLayout deck) and LVS through `signoff/core.toml`, and `make pex` extracts the capacitance. The schematic that LVS reads is `build/spice/core.spice` without its `cparasitic` wire loads, written by make as `build/layout/core.spice`.
+The core is drawn by `layout/core.tcl`, a Magic script that paints every shape from a few procedures and writes `build/layout/core.gds`. `make layout` builds the GDS and runs DRC (the kit's KLayout deck) and LVS through `signoff/core.toml`, and `make pex` extracts the capacitance. The schematic that LVS reads is `build/spice/core.spice` without its `cparasitic` wire loads, written by make as `build/layout/core.spice`. `make check` builds both files before it runs the configurations.
 
-![left end of the core](core_layout.png)
+![left end of the core with the tuning cell](core_layout.png)
 
-The picture shows the left end: the line Q and line I limiters, the start force inverter, the left dummy and the first stages of the row. It is rendered by `layout/render.py`.
+The picture shows the left end of the row (limiters, start force inverter, left dummy and the first stages) with the tuning cell below it. It is rendered by `layout/render.py`.
 
 ## Floorplan
 
@@ -19,6 +19,7 @@ All stages sit in one row of pitch 16.97 um and height 9.4 um. Ring and line sta
 | 3, 7, ..., 23 | line Q stages 0 to 5 |
 | 24 | dummy stage |
 | right end | ring buffers and quad drivers |
+| below | tuning cell, from 56 um left of the limiters to under position 7 |
 
 Each stage holds one delay cell and the two tap inverters of its outputs. The force devices sit at the cell's ends and the tap inverters between them and the main devices, mirrored between the two halves.
 
@@ -32,10 +33,27 @@ Each stage holds one delay cell and the two tap inverters of its outputs. The fo
 
 Every input and output pin runs over the whole track range on Metal2, whichever track its link uses, so that every stage output carries the same drawn metal. The dummy stages keep the main devices of a stage with contacts in place of the shared nodes, and every node tied to its own rail, so LVS drops them.
 
+## Tuning cell
+
+The tuning cell sits below the row, on both sides of a group of metal3 columns over the left dummy. The masters are on the left, under the limiters and beyond them, and the tuning units, their resistors and the DAC diode are on the right, under the first stages. Each block holds two device rows that face one metal2 channel, with one track for each net of each row, and the tracks of a net meet on its column. A net used on both sides has a column on each, and the two are joined on metal4 just below the row. The columns of the external nets rise into the row: vn_ring, dac_i and dac_q on metal3 to their buses, vp_ring, vp_li, vp_lq and vdd on metal4 over the link tracks, vss to its rail and en to the gate of the start force inverter.
+
+| Block | Contents |
+|---|---|
+| pMOS masters | MP0 (four units), MP1, MP2, MP3, MP4, MP5 and MP7 in two rows of five, with MP6, MPB and MPK beside them |
+| nMOS masters | MN5, MN1, MN3, MN0, MN4, MN2 and MNB in one row, MCB, MC2, MC4, RR, RK and RG in the other |
+| tuning units | MT0 to MT3, MTR, MTK and the enable switches MEN, MENR and MENK in one row, RT0 to RT3 in the other |
+| DAC diode | MN6, 16 units of 1 by 60 um, two to a strip about a shared drain, in eight strips |
+
+In the pMOS group the ring's four diode units take the corners and MP7 and MP1 the centre. The line copies MP2 and MP4 are point-symmetric about the centre, as are the line diodes MP3 and MP5. In the nMOS row the diode and copy of line I (MN1, MN2) and those of line Q (MN3, MN4) are both centred on the ring's diode MN0. Every transistor is drawn as one finger of the schematic's size (the widest is 4.8 um), all with the same orientation.
+
+The rppd resistors are straight bars 0.5 um wide, with heads drawn as the kit's PCell draws them with `bar 0`. Magic writes them without EXTBlock (111/0), so `layout/extblock.py` adds it over each resistor's poly, 0.18 um beyond, once Magic has written the GDS.
+
 ## Junction areas
 
 The delay cell's devices carry `as`, `ad`, `ps` and `pd` from Magic's extraction of the drawn cell. Shared diffusion is split between the two devices as Magic splits it.
 
 ## Status
 
-The delay cell alone, and the ring and both lines with their limiters, taps, start force and drivers, are DRC clean and match their schematic (560 devices after parallel fingers are merged, 606 drawn transistors). The tuning cell is not drawn, so the core's LVS and extraction are open and its bias buses end at the row. The row is 509 um long and 9.6 um high (4,883 um2).
+The core is DRC clean and matches its schematic. It has 661 drawn devices (654 transistors and 7 rppd), which are 617 after parallel devices are merged. The extraction gives 2,832 fF of wiring capacitance. The core's bounding box is 564.7 by 55.2 um (31,169 um2), of which the row takes 509 by 9.6 um and the tuning cell 252.8 by 44.0 um.
+
+The core has no `layout` key in `signoff/qshift.toml` yet, so every bench still simulates its schematic with the estimated wire loads. The core's own row, the extracted ring over the tuning window, is not written.
