@@ -57,3 +57,5 @@ The delay cell's devices carry `as`, `ad`, `ps` and `pd` from Magic's extraction
 The core is DRC clean and matches its schematic. It has 661 drawn devices (654 transistors and 7 rppd), which are 617 after parallel devices are merged. The extraction gives 2,832 fF of wiring capacitance. The core's bounding box is 564.7 by 55.2 um (31,169 um2), of which the row takes 509 by 9.6 um and the tuning cell 252.8 by 44.0 um.
 
 The core has no `layout` key in `signoff/qshift.toml` yet, so every bench still simulates its schematic with the estimated wire loads. The core's own row, the extracted ring over the tuning window, is not written.
+
+The extraction shows that the row is not yet fit for the ring. Every ring and line stage output carries 22 to 34 fF of wiring, because each link spans four stage pitches of Metal3 and every pin runs the full height of the row in Metal2, where the schematic estimates 2 fF. On the extracted core at tt, with Vtune forced to 0.54 V, the ring runs at 1.20 MHz against 9.78 MHz on the schematic (the front-end ring deck of `python/qshift/frontend.py`, 1.5 us, run by hand). The stage links must be shortened, for example by stacking the three chains in adjacent rows so each link spans one pitch, before the core can carry its `layout` key.
