@@ -27,8 +27,8 @@ The runs were made on 2026-12-21 from commit f08cf57 (front-end decks as before 
 | startup (bias) | settling after the ramp | at most 10 us | 0 | 0 | 0 | 0 | 0 |
 | stability (cmfb) | common-mode loop margin | at least 45 deg | 74.4 | 79.1 | 75.6 | 79.2 | 72.2 |
 | stability (chargepump) | replica buffer margin | at least 45 deg | 89.6 | 90.4 | 89.7 | 88.3 | 91.4 |
-| span (line, dac) | span below 90 degrees | at least 20 deg | 29.89 | **19.81** | 25.34 | 22.23 | 27.94 |
-| span (line, dac) | span above 90 degrees | at least 20 deg | 39.17 | 41.53 | 37.11 | 43.68 | 34.60 |
+| span (line, dac) | span below 90 degrees | at least 20 deg | 29.89 | **19.81** | 25.34 | 22.23 | 26.69 |
+| span (line, dac) | span above 90 degrees | at least 20 deg | 39.17 | 41.53 | 37.11 | 43.68 | 35.88 |
 | ring (ring, tuning) | highest frequency | at least 12 MHz | 39.71 | 21.10 | stopped | 23.86 | stopped |
 | ring (ring, tuning) | lowest frequency | at most 2 MHz | 0 | 0 | stopped | 0 | stopped |
 | mixer (mixer, averager, comparator) | errors, phases -13, 0, 13, 45 with the quads 5 degrees late | 0 | 0 | 0 | 0 | 0 | 0 |
