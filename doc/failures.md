@@ -120,3 +120,12 @@ The first calpath run at tt looked for the calibration output's sign change one 
 ## calpath's search shadowed its own step function
 The slope-stepping search that replaced calpath's one-code steps named its jump `step`, the same name as the function that runs one calibration step, so once the search had moved more than one code the bench would have called a number and stopped before its step decks. The search of cal and calpath is now one function, frontend.highest_above, with tests (tests/test_search.py), and neither bench keeps a copy. Its reach is eight codes a try, so a crossing 115 codes from the fit needs 16 tries; cal allows 10 and calpath 12, and both stop with an error beyond that. Not yet rerun on transistors.
 
+
+## Operating point stalled on the lines' stages and on the PFD
+With the tuning voltage and code found at tt (0.5417 V, code 60), the prbs40 deck's operating point failed at carrier phase 45: gmin stepping failed, and source stepping stalled at a supply of 0.24 V with line Q's stages 4 and 5 at mid-rail and unconverged. Each delay stage's cross-coupled keepers fold its DC transfer, so a continuation that carries a stage's input through its switching point meets a turning point where Newton's method cannot go on. The front-end deck, once it instantiated `qshift`, failed the same way in the PFD, with both latches at mid-rail at a supply of 0.61 V. The decks now hold each line's limiter output in the sign of its input, and the PFD's outputs low, through the operating point, as the ring's stage 0 already was. These are the states the circuit is in at that instant, so releasing them at the start of the transient moves nothing. With them, 18 operating points of the prbs40 deck (codes 4 either side of the found code, both phases, at tt, ss_cold and ff_hot) all converged by gmin stepping.
+
+## Drawn ring eight times slower than the schematic
+The first full drawing of the core passed DRC and LVS, but its extraction put 22 to 34 fF of wiring on every ring and line stage output, where the schematic estimates 2 fF. Each link ran four stage pitches in Metal3, and every pin ran the full height of the row in Metal2. With Vtune at 0.54 V the extracted ring ran at 1.20 MHz against 9.78 MHz on the schematic. Not fixed yet; the row must be redrawn with short links.
+
+## Span below 90 degrees short at slow, hot and low supply
+At the crossing of slow transistors, 85 C and 1.08 V the span below 90 degrees at the 10 MHz tone is 19.81 degrees against 20, because the limiter and quad driver are slowest there and the DAC's full scale (1.5 times the ring's current at code 127) cannot take the extra delay back. Not fixed yet; a full scale of 1.6 times would give about 23 degrees.
