@@ -10,12 +10,21 @@ snap internal
 
 proc um {value} { format %.3f $value }
 
-# every shape goes through the placement of the block being drawn: x0 y0 and a mirror in x
-set place {0 0 0}
+# every shape goes through the placement of the block being drawn: x0 y0, a mirror in x, a flip in y
+set place {0 0 0 0}
 
 proc placed {x y} {
-    lassign $::place x0 y0 mirror
-    list [expr {$mirror ? $x0 - $x : $x0 + $x}] [expr {$y0 + $y}]
+    lassign $::place x0 y0 mirror flip
+    list [expr {$mirror ? $x0 - $x : $x0 + $x}] [expr {$flip ? $y0 - $y : $y0 + $y}]
+}
+
+# a point of a block placed elsewhere
+proc at {placement x y} {
+    set saved $::place
+    set ::place $placement
+    set point [placed $x $y]
+    set ::place $saved
+    return $point
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -38,9 +47,10 @@ set grid(nbus)   {1.45 1.95 2.45}
 set grid(npad)   {0.75 2.65}
 set grid(npc)    2.45
 set grid(yn)     3.3
-set grid(t1)     4.05
-set grid(t2)     4.55
-set grid(t3)     5.05
+# keeper tracks apart, the inputs between them
+set grid(t2)     3.95
+set grid(t1)     4.6
+set grid(t3)     5.25
 set grid(well)   5.35
 set grid(yp)     6.3
 set grid(ppc)    7.15
@@ -50,9 +60,11 @@ set grid(vdd)    {8.9 9.4}
 set grid(welltop) 9.6
 set grid(height) 9.4
 set grid(pins)   {2.85 6.83}
-# link tracks on metal3
-set grid(tracks) {}
-for {set k 0} {$k < 10} {incr k} { lappend grid(tracks) [expr {2.95 + 0.42 * $k}] }
+# stage links on metal3, one height for the p side and one for the n side
+set grid(plink)  3.7
+set grid(nlink)  5.9
+# metal5 lanes of the tap feeds
+set grid(lanes)  {1.0 8.2}
 
 # diffusion contact column centred on x
 proc contact {diff cont x y height} {
@@ -245,7 +257,7 @@ proc delaycell_draw {args} {
             pad1 $r $yn
             via12 $t $yp
             via12 $t $yn
-            vwire m2 $t {*}$grid(pins) 0.3
+            vwire m2 $t $yn $yp 0.3
         }
     }
 
@@ -279,12 +291,13 @@ proc delaycell_draw {args} {
     pad1 $f1_y $yn
     hwire m1 $at(yn) $f1_y $grid(t2)
 
-    # pins run over the whole track range, so every output and input carries the same metal
-    if {$option(taps)} {
-        foreach x [list $at(yp) $at(yn) $a_p $a_n] {
-            vwire m2 $x {*}$grid(pins) 0.3
-        }
-    }
+    # link pins: outputs on their straps, inputs by a short stub
+    via23 $at(yp) $grid(plink)
+    via23 $at(yn) $grid(nlink)
+    vwire m2 $a_p $grid(plink) $grid(t1) 0.3
+    via23 $a_p $grid(plink)
+    vwire m2 $a_n $grid(t1) $grid(nlink) 0.3
+    via23 $a_n $grid(nlink)
 
     # bias buses over the starved gates
     if {$option(buses) eq "none"} {
@@ -344,92 +357,150 @@ proc delaycell {} {
     label_at force m2 $force $grid(force)
     label_at vdd m1 0 [expr {[lindex $grid(vdd) 0] + 0.25}]
     label_at vss m1 0 0.25
+
+    # metal3 stubs on the link pins for the minimum area
+    foreach x [list $y_p $pin(a_p)] step {0.8 -0.8} { hwire m3 $x [expr {$x + $step}] $grid(plink) 0.2 }
+    foreach x [list $y_n $pin(a_n)] step {0.8 -0.8} { hwire m3 $x [expr {$x + $step}] $grid(nlink) 0.2 }
 }
 
-# row positions: ring stages on the even ones, folded once (r0 to r5 out, r6 to r11 back),
-# line I on 1, 5, 9 ..., line Q on 3, 7, 11 ..., a dummy at -1 and 24
-proc row_plan {} {
-    set plan {}
-    for {set i 0} {$i < 6} {incr i} {
-        lappend plan [list [expr {4 * $i}] ring $i 0]
-        lappend plan [list [expr {22 - 4 * $i}] ring [expr {6 + $i}] 1]
-        lappend plan [list [expr {4 * $i + 1}] li $i 0]
-        lappend plan [list [expr {4 * $i + 3}] lq $i 0]
+# rows from the bottom, as y offset, flip in y and mirror in x; neighbours share a rail
+set rows {lq {0 0 1} ringb {18.3 1 1} ringa {17.8 0 0} li {36.1 1 0}}
+
+# ring out on the second row from the top and back below it, each line beside its half
+proc stage_slot {kind index} {
+    switch $kind {
+        ring { expr {$index < 6 ? [list ringa $index] : [list ringb [expr {11 - $index}]]} }
+        li { list li $index }
+        lq { list lq [expr {5 - $index}] }
     }
-    return $plan
 }
 
-# stage pins, in core coordinates, by name such as ring.3.y_p
-proc draw_row {} {
-    global stage grid pin
-    set bus {ring 0 li 1 lq 2}
-    foreach entry [row_plan] {
-        lassign $entry position kind index mirror
-        set x0 [expr {$position * $stage(pitch) + ($mirror ? 11.8 : 0)}]
-        set ::place [list $x0 0 $mirror]
-        set force [expr {$kind eq "ring" && $index == 0 ? "wire" : "vss"}]
-        set b [dict get $bus $kind]
-        foreach {name x} [delaycell_draw taps 1 pbus $b nbus $b force $force buses none] {
-            set pin($kind.$index.$name) [lindex [placed $x 0] 0]
+proc row_place {row position} {
+    global rows stage
+    lassign [dict get $rows $row] y0 flip mirror
+    list [expr {$position * $stage(pitch) + ($mirror ? 11.8 : 0)}] $y0 $mirror $flip
+}
+
+# every stage with its taps, the dummies at positions -1 and 6, and each row's rails and buses
+# pin: the stage pins in the cell's own x; slot: the placement of every stage
+proc draw_rows {x_left x_right buses} {
+    global stage grid pin slot rows
+    foreach {kind count} {ring 12 li 6 lq 6} {
+        for {set i 0} {$i < $count} {incr i} {
+            set slot($kind.$i) [row_place {*}[stage_slot $kind $i]]
+            set ::place $slot($kind.$i)
+            set force [expr {$kind eq "ring" && $i == 0 ? "wire" : "vss"}]
+            array set pin [delaycell_draw taps 1 pbus 0 nbus 0 force $force buses none]
         }
     }
-    foreach position {-1 24} {
-        set ::place [list [expr {$position * $stage(pitch)}] 0 0]
-        dummy_draw
+    foreach row [dict keys $rows] {
+        foreach position {-1 6} {
+            set ::place [row_place $row $position]
+            dummy_draw
+        }
+        lassign [dict get $rows $row] y0 flip
+        set ::place [list 0 $y0 0 $flip]
+        rails $x_left $x_right
+        lassign [dict get $buses $row] x1 x2
+        hwire m2 $x1 $x2 [lindex $grid(pbus) 0] 0.28
+        hwire m2 $x1 $x2 [lindex $grid(nbus) 0] 0.28
     }
-    set ::place {0 0 0}
-
-    # bias buses along the whole row
-    set x1 [expr {-$stage(pitch) + $stage(left)}]
-    set x2 [expr {24 * $stage(pitch) + $stage(right)}]
-    foreach track [concat $grid(pbus) $grid(nbus)] { hwire m2 $x1 $x2 $track 0.28 }
-    return [list $x1 $x2]
+    set ::place {0 0 0 0}
 }
 
-# one wire on link track k from x1 to x2, with its pins; pad lengthens it past x2
-proc link {k x1 x2 {pad 0}} {
-    global grid
-    set y [lindex $grid(tracks) $k]
-    via23 $x1 $y
-    via23 $x2 $y
-    set end [expr {$x2 + ($x2 > $x1 ? $pad : -$pad)}]
-    hwire m3 $x1 $end $y 0.2
+# stage pin in core coordinates, such as [pin_at ring.3 y_p plink]
+proc pin_at {name side height} {
+    global pin slot grid
+    at $slot($name) $pin($side) $grid($height)
+}
+
+# wire through a list of points, each segment carried half a width past its ends
+proc path {layer width points} {
+    set half [expr {$width / 2}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+proc via45 {x y} {
+    rect m4 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m5 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# dead-end stub from a point of a link
+proc spur {layer point direction extra} {
+    lassign $point x y
+    lassign $direction dx dy
+    path $layer 0.2 [list $x $y [expr {$x + $dx * $extra}] [expr {$y + $dy * $extra}]]
 }
 
 proc draw_links {} {
-    global pin
-    set length [expr {abs($pin(ring.1.a_p) - $pin(ring.0.y_p))}]
-    for {set i 0} {$i < 5} {incr i} {
-        set j [expr {$i + 1}]
-        link 0 $pin(ring.$i.y_p) $pin(ring.$j.a_p)
-        link 1 $pin(ring.$i.y_n) $pin(ring.$j.a_n)
-        set i6 [expr {$i + 6}]
-        set j6 [expr {$i + 7}]
-        link 8 $pin(ring.$i6.y_p) $pin(ring.$j6.a_p)
-        link 9 $pin(ring.$i6.y_n) $pin(ring.$j6.a_n)
-        link 2 $pin(li.$i.y_p) $pin(li.$j.a_p)
-        link 3 $pin(li.$i.y_n) $pin(li.$j.a_n)
-        link 6 $pin(lq.$i.y_p) $pin(lq.$j.a_p)
-        link 7 $pin(lq.$i.y_n) $pin(lq.$j.a_n)
+    global grid pin slot stage
+    # neighbours in a row
+    foreach {kind count} {ring 12 li 6 lq 6} {
+        for {set i 0} {$i < $count - 1} {incr i} {
+            if {$kind eq "ring" && $i == 5} continue
+            set j [expr {$i + 1}]
+            foreach out {y_p y_n} in {a_p a_n} height {plink nlink} {
+                lassign [pin_at $kind.$i $out $height] x1 y
+                lassign [pin_at $kind.$j $in $height] x2
+                hwire m3 $x1 $x2 $y 0.2
+            }
+        }
     }
 
-    # turns, padded inwards to the length of every other link; the ring is crossed at r0
-    foreach {k from to} {4 ring.5.y_p ring.6.a_p 5 ring.5.y_n ring.6.a_n 4 ring.11.y_p ring.0.a_n 5 ring.11.y_n ring.0.a_p} {
-        set run [expr {abs($pin($to) - $pin($from))}]
-        set y [lindex $::grid(tracks) $k]
-        via23 $pin($from) $y
-        via23 $pin($to) $y
-        set inward [expr {$pin($from) > 100 ? -1 : 1}]
-        set start [expr {min($pin($from), $pin($to))}]
-        set stop [expr {max($pin($from), $pin($to))}]
-        if {$inward < 0} { set start [expr {$stop - $length}] } else { set stop [expr {$start + $length}] }
-        hwire m3 $start $stop $y 0.2
+    # the last line stages drive a link to an input pad on the dummy, carried 6 um further
+    # in place of the gate that a next stage would add
+    foreach kind {li lq} {
+        lassign $slot($kind.5) x0 y0 mirror flip
+        set next [list [expr {$mirror ? $x0 - $stage(pitch) : $x0 + $stage(pitch)}] $y0 $mirror $flip]
+        foreach out {y_p y_n} in {a_p a_n} height {plink nlink} {
+            lassign [pin_at $kind.5 $out $height] x1 y
+            lassign [at $next $pin($in) $grid($height)] x2
+            hwire m3 $x1 [expr {$x2 + ($x2 > $x1 ? 6.0 : -6.0)}] $y 0.2
+            set ::place $next
+            via23 $pin($in) $grid($height)
+            vwire m2 $pin($in) $grid($height) $grid(t1) 0.3
+            set ::place {0 0 0 0}
+        }
     }
+
+    # turns between the ring rows through their shared vss rail; the spurs are sized from the
+    # extraction, so every turn carries what a link in a row carries
+
+    # turn at the right end: r5 on the upper ring row to r6 below it
+    set rail [lindex [at $slot(ring.5) 0 0.25] 1]
+    lassign [pin_at ring.5 y_p plink] xa ya
+    lassign [pin_at ring.6 a_p plink] xb yb
+    set points [list $xa $ya $xa $rail $xb $rail $xb $yb]
+    path m3 0.2 $points
+    lassign [pin_at ring.5 y_n nlink] xa ya
+    lassign [pin_at ring.6 a_n nlink] xb yb
+    set bend [expr {$rail - 1.75}]
+    via34 $xa $ya
+    via34 $xb $yb
+    set points [list $xa $ya $xa $bend $xb $bend $xb $yb]
+    path m4 0.3 $points
+
+    # turn at the left end, where the ring is crossed: s11_n to a_p and s11_p to a_n of r0
+    lassign [pin_at ring.11 y_n nlink] xa ya
+    lassign [pin_at ring.0 a_p plink] xb yb
+    set points [list $xa $ya $xa $rail $xb $rail $xb $yb]
+    path m3 0.2 $points
+    spur m3 [list $xb $rail] {-1 0} 7.6
+    lassign [pin_at ring.11 y_p plink] xa ya
+    lassign [pin_at ring.0 a_n nlink] xb yb
+    via34 $xa $ya
+    via34 $xb $yb
+    set points [list $xa $ya $xa $rail $xb $rail $xb $yb]
+    path m4 0.3 $points
+    spur m4 [list $xa $rail] {1 0} 1.5
 }
 
 # inverters in the stage grid, 2 um apart from x0; each item is
-# {p_width n_width input_track output_name}, an input track of -1 leaves the gate at its contact
-# returns the x of every input and output
+# {p_width n_width input name}, input fed (a feed on metal5 lands at t1) or "" for the bare gate
+# returns the gate, input and output x of every inverter
 proc inverters {x0 items} {
     global grid
     set yn $grid(yn)
@@ -437,7 +508,7 @@ proc inverters {x0 items} {
     rails [expr {$x0 - 0.6}] [expr {$x0 + 2.0 * [llength $items]}]
     set pins {}
     foreach item $items {
-        lassign $item wp wn track name
+        lassign $item wp wn input name
         set gate [lindex [strip pdiff pdc $x0 $yp [list [list c $wp] [list g $wp 0.13] [list c $wp]]] 1]
         strip ndiff ndc $x0 $yn [list [list c $wn] [list g $wn 0.13] [list c $wn]]
         set out [expr {$x0 + 0.57}]
@@ -453,17 +524,34 @@ proc inverters {x0 items} {
         via12 $out $yp
         via12 $out $yn
         vwire m2 $out $yn $yp 0.3
-        if {$track >= 0} {
+        if {$input eq "fed"} {
             hwire m1 $gate $in $grid(t2)
             via12 $in $grid(t2)
-            vwire m2 $in {*}$grid(pins) 0.3
-            via23 $in [lindex $grid(tracks) $track]
+            vwire m2 $in $grid(t2) $grid(t1) 0.3
+            rise $in $grid(t1)
         }
         label_at $name m2 $out $grid(t2)
         lappend pins [list $gate $in $out]
         set x0 [expr {$x0 + 2.0}]
     }
     return $pins
+}
+
+# metal2 to metal5 at one point
+proc rise {x y} {
+    via23 $x $y
+    via34 $x $y
+    via45 $x $y
+}
+
+# tap output to a driver input on a metal5 lane; x in core, heights in the row's own grid
+proc feed {row x_tap x_in lane} {
+    global rows grid
+    lassign [dict get $rows $row] y0 flip
+    set ::place [list 0 $y0 0 $flip]
+    rise $x_tap $grid(t1)
+    path m5 0.2 [list $x_tap $grid(t1) $x_tap $lane $x_in $lane $x_in $grid(t1)]
+    set ::place {0 0 0 0}
 }
 
 # metal2 pad no taller than a channel wire
@@ -479,11 +567,13 @@ proc cover {x y height} {
     vwire m1 $x [expr {$y - $height / 2}] [expr {$y + $height / 2}]
 }
 
-# line limiter in the stage grid from x0: tail ML0 and loads ML5, ML7 in fingers of 1.2u,
-# input pair ML1, ML2 in two fingers each as A B B A; returns the x of lim_p and lim_n
-proc limiter {x0 bus in_p in_n} {
+# line limiter in the stage grid at a placement: tail ML0 and loads ML5, ML7 in fingers of 1.2u,
+# input pair ML1, ML2 in two fingers each as A B B A; returns the local x of lim_p and lim_n
+proc limiter {placement bus in_p in_n} {
     global grid
-    set ::place [list $x0 0 0]
+    set ::place $placement
+    # channel tracks in their own order, below the row's keeper tracks
+    array set track {1 4.05 2 4.55 3 5.05}
     set yn $grid(yn)
     set yp $grid(yp)
     set top [lindex $grid(vdd) 1]
@@ -531,20 +621,20 @@ proc limiter {x0 bus in_p in_n} {
     lassign [lmap i {0 2 4} {lindex $diodes $i}] da_n vss_n db_n
     foreach x [list $da_n $vss_n $db_n] { cover $x $yn 0.6 }
     vwire m1 $da1 $yn $yp
-    foreach x [list $da1 $da2] { via12_channel $x $grid(t3) }
-    vwire m1 $da2 $grid(t3) $yp
-    hwire m2 $da1 $da2 $grid(t3)
+    foreach x [list $da1 $da2] { via12_channel $x $track(3) }
+    vwire m1 $da2 $track(3) $yp
+    hwire m2 $da1 $da2 $track(3)
     foreach x [concat $t1 $t2 [lmap i {0 4 8} {lindex $tail $i}]] {
         if {$x > 9} { cover $x $yp 1.2 }
-        vwire m1 $x $grid(t2) $yp
-        via12_channel $x $grid(t2)
+        vwire m1 $x $track(2) $yp
+        via12_channel $x $track(2)
     }
-    hwire m2 $t1 [lindex $tail 8] $grid(t2)
-    vwire m1 $db $grid(t1) $yp
-    via12_channel $db $grid(t1)
-    hwire m2 $db $db_n $grid(t1)
-    via12_channel $db_n $grid(t1)
-    vwire m1 $db_n $yn $grid(t1)
+    hwire m2 $t1 [lindex $tail 8] $track(2)
+    vwire m1 $db $track(1) $yp
+    via12_channel $db $track(1)
+    hwire m2 $db $db_n $track(1)
+    via12_channel $db_n $track(1)
+    vwire m1 $db_n $yn $track(1)
 
     # loads and sinks
     set lim_p [lindex $load_p 2]
@@ -569,65 +659,86 @@ proc limiter {x0 bus in_p in_n} {
 
     # outputs to the link tracks
     foreach x [list $lim_p $lim_n] {
-        via12 $x $grid(t2)
+        via12 $x $track(2)
         vwire m2 $x {*}$grid(pins) 0.3
     }
-    set ::place {0 0 0}
-    list [expr {$x0 + $lim_p}] [expr {$x0 + $lim_n}]
+    set ::place {0 0 0 0}
+    list $lim_p $lim_n
+}
+
+proc row_y {row height} {
+    global rows
+    lassign [dict get $rows $row] y0 flip
+    expr {$flip ? $y0 - $height : $y0 + $height}
 }
 
 proc core {} {
-    global pin grid
+    global pin slot grid stage rows
     load core
-    lassign [draw_row] x1 x2
+    set x1 [expr {-$stage(pitch) + $stage(left)}]
+    set x2 [expr {6 * $stage(pitch) + $stage(right)}]
+    set limiter_width 25.5
+    set x_left [expr {$x1 - 2.6 - $limiter_width - 0.6}]
+    set x_right [expr {$x2 + 2.6 + $limiter_width}]
+    # the ring rows' buses stop short of the start force
+    draw_rows $x_left $x_right [list lq [list $x1 $x_right] ringb [list $x1 $x2] ringa [list $x1 $x2] li [list $x_left $x2]]
     draw_links
 
     # start force for the first ring stage, beside the left dummy
-    set x0 [expr {$x1 - 2.0}]
-    lassign [lindex [inverters $x0 {{0.3 0.15 -1 frc}}] 0] gate in out
+    set ::place [list 0 [lindex [dict get $rows ringa] 0] 0 0]
+    lassign [lindex [inverters [expr {$x1 - 2.0}] {{0.3 0.15 "" frc}}] 0] gate in out
     label_at en m1 $gate $grid(t2)
     vwire m2 $out $grid(force) $grid(yn) 0.3
-    hwire m2 $out $pin(ring.0.force) $grid(force) 0.28
-    # en continues down to the tuning cell's column
-    set en_x $in
-    set en_y 1.6
+    hwire m2 $out [lindex [at $slot(ring.0) $pin(force) 0] 0] $grid(force) 0.28
     hwire m1 $gate $in $grid(t2)
     via12 $in $grid(t2)
-    vwire m2 $in $en_y $grid(t2) 0.3
+    set ::place {0 0 0 0}
+    set en_x $in
 
-    # limiters, line Q outermost
-    set x0 [expr {$x1 - 2.6 - 25.5}]
-    foreach line {li lq} bus {1 2} in {{li_p li_n} {lq_p lq_n}} tracks {{2 3} {6 7}} {
-        lassign [limiter $x0 $bus {*}$in] lim_p lim_n
-        foreach x [list $lim_p $lim_n] k $tracks side {a_p a_n} {
-            set y [lindex $grid(tracks) $k]
-            via23 $x $y
-            via23 $pin($line.0.$side) $y
-            hwire m3 $x $pin($line.0.$side) $y 0.2
+    # limiters at the input end of each line
+    set x0 [expr {$x1 - 2.6 - $limiter_width}]
+    set placements [list li [list $x0 [lindex [dict get $rows li] 0] 0 1] lq [list [expr {$x2 + 2.6 + $limiter_width}] 0 1 0]]
+    foreach line {li lq} in {{li_p li_n} {lq_p lq_n}} {
+        set placement [dict get $placements $line]
+        foreach x [limiter $placement 0 {*}$in] side {a_p a_n} height {plink nlink} {
+            lassign [at $placement $x $grid($height)] x_lim y
+            set ::place $placement
+            via23 $x $grid($height)
+            set ::place {0 0 0 0}
+            hwire m3 $x_lim [lindex [pin_at $line.0 $side $height] 0] $y 0.2
         }
-        set x0 [expr {$x0 - 26.1}]
-    }
-    foreach track $grid(pbus) { hwire m2 [expr {$x0 + 26.1 - 0.6}] $x1 $track 0.28 }
-
-    # ring buffers and quad drivers after the right dummy, fed on free tracks from the taps
-    set taps {8 ring.6.t_p ring_p 0 ring.6.t_n ring_n 1 li.5.t_p loi_p 3 li.5.t_n loi_n 2 lq.5.t_p loq_p 7 lq.5.t_n loq_n}
-    set items {}
-    foreach {track tap name} $taps { lappend items [list 1.0 0.5 $track $name] }
-    set pins [inverters [expr {$x2 + 0.6}] $items]
-    foreach {track tap name} $taps entry $pins {
-        set y [lindex $grid(tracks) $track]
-        via23 $pin($tap) $y
-        hwire m3 $pin($tap) [lindex $entry 1] $y 0.2
     }
 
-    # tuning cell below the row's left end, its columns rising over the left dummy
+    # ring buffers and quad drivers, fed from the taps on metal5
+    set x0 [expr {$x1 - 6.4}]
+    foreach {row x stage_name lane_p lane_n names} [list \
+            ringb [expr {$x2 + 0.6}] ring.6 1 0 {ring_p ring_n} \
+            li [expr {$x2 + 0.6}] li.5 0 1 {loi_p loi_n} \
+            lq $x0 lq.5 0 1 {loq_p loq_n}] {
+        lassign [dict get $rows $row] y0 flip
+        set ::place [list 0 $y0 0 $flip]
+        set items [lmap name $names {list 1.0 0.5 fed $name}]
+        set drivers [inverters $x $items]
+        set ::place {0 0 0 0}
+        foreach tap {t_p t_n} lane [list $lane_p $lane_n] driver $drivers {
+            set x_tap [lindex [at $slot($stage_name) $pin($tap) 0] 0]
+            feed $row $x_tap [lindex $driver 1] [lindex $grid(lanes) $lane]
+        }
+    }
+
+    # tuning cell below the rows' left end, its columns rising over the left dummies on metal4
     set external {en vss vdd vp_ring vp_li vp_lq vn_ring dac_i dac_q}
     set ports {vtune vbp dac_i dac_q vn_dac icp knee}
     lassign [tuning $en_x -2.0 $external $ports] column joins
-    set reach [list [list en $en_y m3 m2] {vss 0.25 m3 m1}]
-    lappend reach [list vdd [expr {[lindex $grid(vdd) 0] + 0.25}] m4 m1]
-    foreach net {vp_ring vp_li vp_lq} y $grid(pbus) { lappend reach [list $net $y m4 m2] }
-    foreach net {vn_ring dac_i dac_q} y $grid(nbus) { lappend reach [list $net $y m3 m2] }
+    set reach [list [list en [row_y ringa $grid(t2)] m4 m2]]
+    foreach {row height} {lq 0.25 ringa 0.25 li 0.25} { lappend reach [list vss [row_y $row $height] m4 m1] }
+    foreach row {lq ringa} { lappend reach [list vdd [row_y $row [expr {[lindex $grid(vdd) 0] + 0.25}]] m4 m1] }
+    foreach {net row} {vp_ring ringb vp_ring ringa vp_li li vp_lq lq} {
+        lappend reach [list $net [row_y $row [lindex $grid(pbus) 0]] m4 m2]
+    }
+    foreach {net row} {vn_ring ringb vn_ring ringa dac_i li dac_q lq} {
+        lappend reach [list $net [row_y $row [lindex $grid(nbus) 0]] m4 m2]
+    }
     set ends [tuning_columns $column $joins $reach]
     foreach net $ports {
         lassign [dict get $ends $net] x y
