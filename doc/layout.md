@@ -2,40 +2,44 @@
 
 The core is drawn by `layout/core.tcl`, a Magic script that paints every shape from a few procedures and writes `build/layout/core.gds`. `make layout` builds the GDS and runs DRC (the kit's KLayout deck) and LVS through `signoff/core.toml`, and `make pex` extracts the capacitance. The schematic that LVS reads is `build/spice/core.spice` without its `cparasitic` wire loads, written by make as `build/layout/core.spice`. `make check` builds both files before it runs the configurations.
 
-![left end of the core with the tuning cell](core_layout.png)
+![the core with the tuning cell below the stage rows](core_layout.png)
 
-The picture shows the left end of the row (limiters, start force inverter, left dummy and the first stages) with the tuning cell below it. It is rendered by `layout/render.py`.
+The picture shows the whole core, the four stage rows above and the tuning cell below. It is rendered by `layout/render.py`.
 
 ## Floorplan
 
-All stages sit in one row of pitch 16.97 um and height 9.4 um. Ring and line stages alternate (ring, line I, ring, line Q, ...) over 24 positions, with a dummy stage at each end. The ring runs out on every other ring position (r0 to r5) and back on the others (r6 to r11), so that every ring and line link spans four positions. The two turn links are padded to the same length, and the crossing of the ring is made at r0. The stages of the return path are mirrored, so that each link track carries one link after the other without overlap.
+The stages sit in four rows of pitch 16.97 um and height 9.4 um. Neighbouring rows are flipped, so that each pair shares a rail. From the top, the rows hold line I, the ring's first half (r0 to r5, left to right), the ring's second half (r6 to r11, right to left) and line Q (right to left). Stage k of line I sits above r_k and stage k of line Q below r(6+k), so a gradient across the rows reaches each line and its half of the ring alike, and a gradient along the rows reaches all three chains alike because each of them covers all six positions. The second ring row and line Q are mirrored in x, so that every link runs from an output to the next input over one pitch.
 
-| Position | Contents |
-|---|---|
-| left end | line Q limiter, line I limiter, start force inverter |
-| -1 | dummy stage |
-| 0, 2, ..., 22 | ring stages r0 to r5 at 0, 4, ..., 20, and r6 to r11 at 22, 18, ..., 2 |
-| 1, 5, ..., 21 | line I stages 0 to 5 |
-| 3, 7, ..., 23 | line Q stages 0 to 5 |
-| 24 | dummy stage |
-| right end | ring buffers and quad drivers |
-| below | tuning cell, from 56 um left of the limiters to under position 7 |
+| Row (from the top) | Left end | Positions 0 to 5 | Right end |
+|---|---|---|---|
+| line I | limiter | stages 0 to 5 | quad drivers |
+| ring, first half | start force inverter | r0 to r5 | |
+| ring, second half | | r11 to r6 | ring buffers |
+| line Q | quad drivers | stages 5 to 0 | limiter |
 
-Each stage holds one delay cell and the two tap inverters of its outputs. The force devices sit at the cell's ends and the tap inverters between them and the main devices, mirrored between the two halves.
+Every row has a dummy stage at position -1 and at position 6. The tuning cell sits below the rows, from 82 um left of them to just past the right dummies, with its columns rising on metal4 over the left dummies.
+
+The plan's single row, with the three chains interleaved (ring, line I, ring, line Q), was given up. In one row each link spanned four pitches on packed metal3 tracks, and every output carried 22 to 34 fF of wiring, which slowed the ring from 9.78 MHz to 1.20 MHz at Vtune 0.54 V. The dummies at the chain ends, the mirrored return half of the ring, the equal load on every stage output and the common-centroid masters are kept.
 
 ## Stage grid
 
 | Layer | Use |
 |---|---|
-| Metal1 | rails at the bottom (vss) and top (vdd), devices, and three tracks between the rows for the keeper gates and the inputs |
-| Metal2 | bias buses (vp_ring, vp_li, vp_lq above the pMOS row; vn_ring, dac_i, dac_q below the nMOS row), the force line of r0, and the vertical pins of every input and output |
-| Metal3 | ten link tracks between the bias bands |
+| Metal1 | rails at the bottom (vss) and top (vdd), devices, and three tracks between the device rows: the y_n keeper track at 3.95 um, the inputs at 4.6 um and the y_p keeper track at 5.25 um |
+| Metal2 | one bias bus above the pMOS row (vp_ring, vp_li or vp_lq) and one below the nMOS row (vn_ring, dac_i or dac_q), the force line of r0, the output straps and the input stubs |
+| Metal3 | stage links, the p side at 3.7 um and the n side at 5.9 um |
+| Metal4 | the tuning cell's columns, and one side of each ring turn |
+| Metal5 | feeds from the tap inverters to the ring buffers and quad drivers |
 
-Every input and output pin runs over the whole track range on Metal2, whichever track its link uses, so that every stage output carries the same drawn metal. The dummy stages keep the main devices of a stage with contacts in place of the shared nodes, and every node tied to its own rail, so LVS drops them.
+Every output is picked up on its drain strap and every input by a short metal2 stub from its gate track, and each link runs straight along its row from one stage to the next. The two sides of a row are 2.2 um apart, so the links of one stage couple little to each other.
+
+The two turns of the ring pass through the vss rail that the ring rows share. At the right end r5 drives r6 directly below it. At the left end the ring is crossed (s11_n to a_p of r0, s11_p to a_n), which the x mirror of the second row keeps as short as the other turn. One side of each turn runs on metal3 and the other on metal4, so the two sides can cross. The turns are padded with dead-end spurs, and the last stage of each line drives a link to a pad on the dummy that is carried 6 um further in place of the next stage's gate, so every output carries about what a link in a row carries.
+
+The dummy stages keep the main devices of a stage with contacts in place of the shared nodes, and every node tied to its own rail, so LVS drops them.
 
 ## Tuning cell
 
-The tuning cell sits below the row, on both sides of a group of metal3 columns over the left dummy. The masters are on the left, under the limiters and beyond them, and the tuning units, their resistors and the DAC diode are on the right, under the first stages. Each block holds two device rows that face one metal2 channel, with one track for each net of each row, and the tracks of a net meet on its column. A net used on both sides has a column on each, and the two are joined on metal4 just below the row. The columns of the external nets rise into the row: vn_ring, dac_i and dac_q on metal3 to their buses, vp_ring, vp_li, vp_lq and vdd on metal4 over the link tracks, vss to its rail and en to the gate of the start force inverter.
+The tuning cell sits below the stage rows, on both sides of a group of metal3 columns under the left dummies. The masters are on the left, under the left ends of the rows and beyond them, and the tuning units, their resistors and the DAC diode are on the right, under the first stages. Each block holds two device rows that face one metal2 channel, with one track for each net of each row, and the tracks of a net meet on its column. A net used on both sides has a column on each, and the two are joined on metal4 just below the rows. The columns of the external nets turn onto metal4 just above the tuning cell and rise over the left dummies to their rows: vss and vdd to every rail of their net, vp_ring and vn_ring to the buses of both ring rows, vp_li and dac_i to line I, vp_lq and dac_q to line Q, and en to the gate of the start force inverter.
 
 | Block | Contents |
 |---|---|
@@ -54,8 +58,10 @@ The delay cell's devices carry `as`, `ad`, `ps` and `pd` from Magic's extraction
 
 ## Status
 
-The core is DRC clean and matches its schematic. It has 661 drawn devices (654 transistors and 7 rppd), which are 617 after parallel devices are merged. The extraction gives 2,832 fF of wiring capacitance. The core's bounding box is 564.7 by 55.2 um (31,169 um2), of which the row takes 509 by 9.6 um and the tuning cell 252.8 by 44.0 um.
+The core is DRC clean and matches its schematic (615 devices after parallel devices are merged and the dummies dropped). It has 757 drawn devices: 750 transistors, of which 128 sit in the eight dummy stages, and 7 rppd. The core's bounding box is 275.3 by 81.7 um (22,492 um2), of which the stage rows take 193.2 by 36.1 um and the tuning cell 252.7 by 43.5 um. The extraction gives 1,779 fF of wiring capacitance.
 
-The core has no `layout` key in `signoff/qshift.toml` yet, so every bench still simulates its schematic with the estimated wire loads. The core's own row, the extracted ring over the tuning window, is not written.
+`python3 layout/stage_caps.py` prints the wiring capacitance on every stage output of `build/extracted/core.spice`. Every ring and line stage output carries 4.88 to 5.12 fF (mean 4.95 fF), tap inverter input and link included. The limiter outputs carry 5.19 and 4.37 fF (line I, lim_p and lim_n) and 5.11 and 4.29 fF (line Q), because one limiter output sits 20 um further from its stage than the other.
 
-The extraction shows that the row is not yet fit for the ring. Every ring and line stage output carries 22 to 34 fF of wiring, because each link spans four stage pitches of Metal3 and every pin runs the full height of the row in Metal2, where the schematic estimates 2 fF. On the extracted core at tt, with Vtune forced to 0.54 V, the ring runs at 1.20 MHz against 9.78 MHz on the schematic (the front-end ring deck of `python/qshift/frontend.py`, 1.5 us, run by hand). The stage links must be shortened, for example by stacking the three chains in adjacent rows so each link spans one pitch, before the core can carry its `layout` key.
+On the extracted core at tt, with Vtune forced, the ring runs at 6.57 MHz at 0.54 V and at 25.38 MHz at 0.9 V, where the schematic runs at 9.78 and 38.69 MHz (the front-end ring deck of `python/qshift/frontend.py`, 1.5 us, run by hand). The corners have not been run on the extraction.
+
+The core has no `layout` key in `signoff/qshift.toml` yet, so every bench still simulates its schematic with the estimated wire loads of 2 fF on each stage output. The core's own row, the extracted ring over the tuning window, is not written.
