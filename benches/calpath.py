@@ -42,9 +42,9 @@ rref src_ref ref 100
 vbitclk src_bitclk 0 pulse(0 {vdd} {0.9 * BIT_TIME:.6e} 0.3n 0.3n {BIT_TIME / 2 - 0.3e-9:.6e} {BIT_TIME:.6e})
 rbitclk src_bitclk bitclk 100
 .ic {initial}
-{frontend.ring_start(vdd, "x1.")}
+{frontend.ring_start(corner, "x1.")}
 {frontend.pfd_start(vdd, "x1.")}
-{frontend.line_start(vdd, "x1.", i_high=False)}
+{frontend.line_start(corner, "x1.", i_high=False)}
 .control
 set num_threads=1
 * a failed operating point stops the run rather than fall back to a transient one without the .ic values

@@ -59,9 +59,9 @@ rref src_ref ref 100
 vbitclk src_bitclk 0 pulse(0 {vdd} {(SAMPLE_AT - SHIFT) * bit_time:.6e} 0.3n 0.3n {bit_time / 2 - 0.3e-9:.6e} {bit_time:.6e})
 rbitclk src_bitclk bitclk 100
 .ic {initial}
-{frontend.ring_start(vdd, "x1.")}
+{frontend.ring_start(corner, "x1.")}
 {frontend.pfd_start(vdd, "x1.")}
-{frontend.line_start(vdd, "x1.", i_high, q_high)}
+{frontend.line_start(corner, "x1.", i_high, q_high)}
 .control
 set num_threads=1
 * the transient fallback, which drops the .ic values, is off, so a failed operating point stops the run

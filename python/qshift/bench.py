@@ -27,6 +27,8 @@ class Corner:
         except KeyError as error:
             raise BenchError(f"not run by the sign-off tool: {error} is not set") from error
         self.name = environ.get("SIGNOFF_CORNER", "tt")
+        with open(self.netlist) as handle:
+            self.extracted = any(line.startswith("* core, extracted by") for line in handle)
         self.root = os.getcwd()
         self.options = options
 
@@ -38,6 +40,10 @@ class Corner:
             f".option {self.options}",
             "",
         ])
+
+    def core_net(self, path):
+        """A net inside the core, as the schematic names it (xring.s0_p) or the flat extraction does (xring_s0_p)."""
+        return path.replace(".", "_") if self.extracted else path
 
     def path(self, name):
         return os.path.join(self.folder, name)

@@ -6,17 +6,19 @@ import numpy as np
 from .measure import MeasureError, crossings, lag_deg, period, read_wrdata
 
 # one ring stage set apart at the operating point, which otherwise sits metastable and fails
-def ring_start(vdd, prefix=""):
-    return f".ic v({prefix}xcore.xring.s0_p)={vdd} v({prefix}xcore.xring.s0_n)=0"
+def ring_start(corner, prefix=""):
+    stage = f"{prefix}xcore.{corner.core_net('xring.s0')}"
+    return f".ic v({stage}_p)={corner.vdd} v({stage}_n)=0"
 
 
 # each line's limiter output held in the sign of its input at the operating point, because the
 # stages' keepers fold their DC transfer and gmin or source stepping stalls where a stage crosses it
-def line_start(vdd, prefix="", i_high=None, q_high=None):
+def line_start(corner, prefix="", i_high=None, q_high=None):
+    vdd = corner.vdd
     held = []
     for line, high in (("xli", i_high), ("xlq", q_high)):
         if high is not None:
-            node = f"{prefix}xcore.{line}.lim"
+            node = f"{prefix}xcore.{corner.core_net(line + '.lim')}"
             held.append(f"v({node}_p)={vdd if high else 0} v({node}_n)={0 if high else vdd}")
     return f".ic {' '.join(held)}" if held else ""
 
@@ -75,9 +77,9 @@ vvtune x1.vtune 0 {vtune}
 vref ref 0 0
 ven en 0 {vdd}
 {calibration_sources(calibrate, vdd, frequency, bit_time)}
-{ring_start(vdd, "x1.")}
+{ring_start(corner, "x1.")}
 {pfd_start(vdd, "x1.")}
-{line_start(vdd, "x1.", i_high=False, q_high=None if calibrate else False)}
+{line_start(corner, "x1.", i_high=False, q_high=None if calibrate else False)}
 {code_sources(code, vdd)}
 {tone_sources(frequency, amplitude=0.0 if calibrate else 0.15)}
 .control
@@ -115,7 +117,7 @@ rli_p li_p 0 1k
 vli_n li_n 0 0.45
 rlq_p lq_p 0 1k
 vlq_n lq_n 0 0.45
-{ring_start(vdd)}
+{ring_start(corner)}
 .control
 set num_threads=1
 set wr_vecnames
