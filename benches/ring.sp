@@ -3,11 +3,13 @@ ring frequency over the tuning window
 .param vt=0.25
 .csparam vddv={vdd}
 
-* supply, enable and bias
-vsup vdd 0 {vdd}
-ven en_source 0 {vdd}
+* supply ramp, then enable
+* The ring is started by its own force input, held by en low through the ramp, so the operating
+* point is the unpowered circuit and no stage needs an initial condition.
+vsup vdd 0 pwl(0 0 10n {vdd})
+ven en_source 0 pwl(0 0 12n 0 13n {vdd})
 ren en_source en 1k
-ibias vbp 0 1u
+ibias vbp 0 pwl(0 0 10n 1u)
 xmbias vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 
 vtune tune_source 0 {vt}
@@ -36,10 +38,7 @@ xqloq_p2 vdd loq_p vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=1
 xqloq_n1 vdd loq_n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=1
 xqloq_n2 vdd loq_n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=1
 
-* the ring starts from complementary stage 0 outputs, so the operating point cannot leave it latched
-.ic v(xcore.xring.s0_p)={vdd} v(xcore.xring.s0_n)=0
-
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .save v(ring_p) v(vtune) v(knee)
 
 .control
@@ -53,10 +52,14 @@ set top = "$&top"
 let steps = floor((top - 0.25) / 0.05 + 0.999)
 set steps = "$&steps"
 
-* one run per tuning step, each from its own operating point
-* A run lasts 2.8 periods of the previous step's frequency, because the frequency only rises
-* with vtune. A stopped step gets 2.4 us.
-set previous = 0
+* one run per tuning step, each from the unpowered circuit
+* The tuning mirrors settle after enable at the tuning current, which takes about two periods near
+* the knee and ten at 30 MHz, so a run lasts ten periods of the highest frequency yet, at least
+* 400 ns. A stopped step gets 2.4 us.
+* The step is held to a 300th of that period, at least 2 MHz. A longer step can span most of a
+* stage edge, and Newton then diverges without limiting on the PSP devices, leaving a NaN from
+* which every shorter retry starts until the step collapses.
+set highest = 0
 set index = 0
 while $index <= $steps
   let tune = min(0.25 + 0.05 * $index, $top)
@@ -64,26 +67,32 @@ while $index <= $steps
   alterparam vt = $tune
   reset
   let stop = 2.4e-6
-  if $previous > 0
-    let stop = min(2.8 / $previous, 2.4e-6)
+  let rate = 2e6
+  if $highest > 0
+    let stop = min(max(10 / $highest, 400e-9), 2.4e-6)
+    let rate = max($highest, 2e6)
   end
   let print_step = stop / 200
-  tran $&print_step $&stop
+  let max_step = 1 / (300 * rate)
+  tran $&print_step $&stop 0 $&max_step
   wrdata ring_{$index}.dat v(ring_p) v(vtune)
   if $index = 0
-    meas tran knee_v find v(knee) at=0
+    let knee_v = v(knee)[length(v(knee)) - 1]
     echo "knee_v = $&knee_v"
   end
+  * frequency over the second half of the run
   let rp = v(ring_p)
   let count = length(rp)
   let early = rp[0,count-2]
   let late = rp[1,count-1]
-  let rises = mean((early lt $half) * (late ge $half)) * (count - 1)
-  let frequency = 0
+  let after = time[1,count-1] ge (stop / 2)
+  let rises = mean((early lt $half) * (late ge $half) * after) * (count - 1)
+  let frequency = (rises + 0.5) / (stop / 2)
   if rises >= 2
-    let frequency = (rises + 0.5) / stop
+    if frequency > $highest
+      set highest = "$&frequency"
+    end
   end
-  set previous = "$&frequency"
   let next = $index + 1
   set index = "$&next"
 end

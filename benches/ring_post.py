@@ -19,11 +19,10 @@ def step_table(folder):
         data = read_wrdata(path)
         vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else max(data["v(ring_p)"])
         edges = crossings(data["time"], data["v(ring_p)"], vdd / 2, "rise")
-        # the first edge belongs to the start from the held state
-        if edges.size >= 3:
-            frequency = (edges.size - 2) / (edges[-1] - edges[1]) / 1e6
-        elif edges.size == 2:
-            frequency = 1.0 / (edges[1] - edges[0]) / 1e6
+        # the early edges come while the tuning mirrors settle after enable
+        steady = edges[-3:] if edges.size >= 4 else edges[1:]
+        if steady.size >= 2:
+            frequency = (steady.size - 1) / (steady[-1] - steady[0]) / 1e6
         else:
             frequency = 0.0
         table.append((float(data["v(vtune)"][-1]), frequency))

@@ -11,6 +11,9 @@ The plan estimated about 0.5 us of whole-circuit time a CPU-minute. The measured
 | Front end (core, DAC, switches, mixer, averager, comparator; tuning forced) | about 3.5 CPU-minutes per us at a 10 MHz ring | the line-delay deck of `prbs40` and `cal` |
 | Core alone, lines still | about 1 CPU-minute per us | the tuning search of `prbs40` |
 | Operating point of the whole core | 20 to 30 s, with gmin stepping | `dac` |
+| Whole circuit, `prbs40` main deck shortened to 33 bits (0.82 us) | 6.5 CPU-minutes per us at gear, reltol=1e-4 with the deck's 0.5 ns step (319 s of transient, 9,810 time points); 4.7 at gear, reltol=1e-3 with a 0.33 ns step (233 s, 5,926 points) | tt, carrier phase 0, Vtune 0.5416 V, code 96; both runs 0 errors in 16 bits with a 102.9 mV margin |
+
+The first cut's 11 CPU-minutes per us came from 40 PWL points a bit on a loaded machine. The same deck now runs at 6.5, and gear at 1e-3 with the step bound brings it to 4.7, 2.3 times the first cut's rate and 1.4 times today's, short of the aim of 3. The rest must come from devices and run length.
 
 The ring and lines switch somewhere in almost every 0.15 ns, so the step count is set by the ring's edges rather than by the run's length. About 900 PSP devices are evaluated at each step.
 
@@ -31,23 +34,53 @@ The ring and lines switch somewhere in almost every 0.15 ns, so the step count i
 
 CI runs about 400 CPU-minutes of benches on 8 workers, so it exceeds the 30-minute aim. The reason is the simulation rate above. The benches outside CI would add about 1,700 CPU-minutes, and with them CI would pass its 120-minute limit. Their rows stand in `signoff/pending` until they are made cheaper or the model carries them.
 
+## Time-step collapse
+
+Every 'timestep too small' stop of the ring, front-end and line decks is one Newton failure that ngspice cannot recover from. When one time step spans most of a stage edge, Newton diverges, because the PSP model loaded through OSDI has no voltage limiting. The diverged iterate holds NaN in every node voltage (read back with `show all` after the stop), and ngspice starts each shorter retry from that iterate rather than from the last accepted point. Every retry then runs its 100 iterations without converging, whatever `itl4` is set to, and the step is cut by 8 each time down to about 1e-20 s. The node named in the message is the first unknown in matrix order and not the cause: `en` in the ring deck, `xbias.kick` in the front-end deck and the first cell's `sp_p` in a four-cell chain.
+
+The step control lets a step grow that long near the knee, where a stage edge takes 10 to 20 ns, and at reltol of 3e-4 or looser at every rate. The experiments behind this were run at tt with gear and reltol=1e-3 (decks in `/work/exp/rate`, not kept):
+
+| Deck | Largest step | Result |
+|---|---|---|
+| ring deck, Vtune 0.40 V (3.3 MHz) | 12 ns (the bench's own) | stops at 18.4 ns, stage 1 halfway through its edge |
+| ring deck, Vtune 0.40 V | 0.5 ns | runs |
+| front-end deck, 10 MHz | 1 ns | stops at 29.9 ns |
+| front-end deck, 10 MHz | 0.5 ns and 0.33 ns | runs |
+| four delay cells driven by a ramp at the 3.3 MHz bias, 25 ramp timings | 50 ns | 6 stop |
+| the same | 4 ns | 4 stop |
+| the same | 2 ns and 1 ns | none stops |
+
+Capacitance is not the cause. The kit computes junction areas from the width when `as`, `ad`, `ps` and `pd` are not given (0.051 pm2 on a 0.15 um device, read back from the instance), and a drain given `as=1e-49` draws 35% less charging current than one left at the default, so the delay cell's internal nodes carry their junctions. Extra capacitance did not stop the failures in the four-cell chain at a 50 ns largest step: 0.3 fF on every `sp` and `sn` node left 3 of 25 runs stopping, 1 fF on every `kp` and `kn` node 6, and 2 fF more on both outputs 7. Without the cross-coupled keepers none of the 25 stopped, but the ring deck without keepers still stopped at 149.5 ns with the bench's 12 ns step, so the keeper latch makes a stop likelier without being needed for one.
+
+The cure is in the decks. The largest step is held to a 300th of a ring period, about a twelfth of a stage delay, so that no step spans a stage edge. No device was changed. The ring bench takes the period from the highest frequency of the steps before, at least 2 MHz. The front-end decks of `python/qshift/frontend.py` and the prbs decks run at 10 MHz with a largest step of 1 ns and 0.5 ns, which must become 0.33 ns before they can run at a looser setting.
+
+The ring bench also no longer holds stage 0 with `.ic`. Its operating point is the unpowered circuit, the supply ramps in 10 ns, and en rises after the ramp, so the ring is started by its own force input. Without `.ic` the operating point at the full supply failed with en high at tt and ss_cold (the ring sits at its metastable point) and with en low at ss_cold. The tuning mirrors then settle at the tuning current, about two periods near the knee and ten at 30 MHz, so a run lasts ten periods at the highest frequency yet, at least 400 ns, and the frequency is taken from the last two periods.
+
 ## Integration settings
 
-The front-end deck of the line-delay bench (whole front end with the tuning voltage forced at 0.5416 V, code 96, 10 MHz tones, 520 ns at tt, one core) was run under several settings on 2026-12-21, on the netlists of commit d1a2bd8. The ring period is the mean over the periods after 200 ns, and each line's phase is timed from both sides of its quad drive (see below).
+The front-end deck of `python/qshift/frontend.py` (whole front end, tuning voltage forced at 0.5416 V, code 96, 10 MHz tones, 520 ns at tt) was run under each setting with the step bound above. The ring period is the mean after 200 ns, and line Q's phase is timed from both sides of its quad drive at vdd/2. CPU time is for the whole run, one core, netlists of this commit.
 
-| Setting | Ring period | Against gear at 1e-4 | Line Q phase | Against gear at 1e-4 | Time points | Analysis time |
-|---|---|---|---|---|---|---|
-| gear, reltol=1e-5 | 99.457 ns | -0.39% | 75.441 deg | +0.13 | 7,223 | 345 s |
-| trap, reltol=1e-5 | 99.403 ns | -0.45% | 75.454 deg | +0.14 | 5,128 | 274 s |
-| gear, reltol=1e-4 | 99.849 ns | | 75.313 deg | | 2,797 | 191 s |
-| trap, reltol=1e-4 | 100.050 ns | +0.20% (0.2013) | 75.305 deg | -0.01 | 1,710 | 122 s |
-| trap, reltol=3e-4 | 100.196 ns | +0.35% | 76.195 deg | +0.88 | 1,019 | 79 s |
-| trap, reltol=1e-3 | 100.171 ns | +0.32% | 75.386 deg | +0.07 | 663 | 74 s |
+| Setting | Largest step | Ring period | Against gear at 1e-4 | Line Q phase | Against gear at 1e-4 | Time points | CPU |
+|---|---|---|---|---|---|---|---|
+| gear, reltol=1e-5 | 1 ns | 99.473 ns | -0.18% | 75.437 deg | -0.06 | 7,175 | 253 s |
+| gear, reltol=1e-4 | 1 ns | 99.865 ns | +0.22% | 75.308 deg | -0.19 | 2,769 | 111 s |
+| gear, reltol=1e-4 | 0.33 ns | 99.649 ns | | 75.501 deg | | 2,785 | 108 s |
+| gear, reltol=3e-4 | 0.33 ns | 99.673 ns | +0.02% | 75.479 deg | -0.02 | 2,151 | 95 s |
+| gear, reltol=1e-3 | 0.33 ns | 99.662 ns | +0.01% | 75.429 deg | -0.07 | 1,797 | 74 s |
+| trap, reltol=3e-4 | 0.33 ns | 99.434 ns | -0.22% | 75.515 deg | +0.01 | 1,870 | 84 s |
+| trap, reltol=1e-3 | 0.33 ns | 99.413 ns | -0.24% | 75.512 deg | +0.01 | 1,629 | 71 s |
+| gear, reltol=1e-3 | 0.5 ns | 99.997 ns | +0.35% | 75.335 deg | -0.17 | 1,347 | 58 s |
+| gear, reltol=1e-3 | 0.25 ns | 99.548 ns | -0.10% | 75.422 deg | -0.08 | 2,261 | 82 s |
+| gear, reltol=1e-3 | 1 ns | stops at 29.9 ns | | | | | |
 
-Both methods converge on a ring period near 99.43 ns at reltol=1e-5, so gear at 1e-4 itself reads the period 0.4% long. Against gear at 1e-4, trap at 1e-4 misses the 0.2% bound by 0.0013%, and the looser settings miss it by more, so every bench stays at gear with reltol=1e-4. The line phase, a ratio of two delays of the same run, moves far less than the period. At trap with 3e-4 the line delay was still drifting by 0.35 ns over the last four periods. An earlier comparison on the core deck with the lines held (600 ns, three periods after 170 ns) gave the same picture, with trap 0.4 to 0.6% long. A plain five-stage inverter ring on the same models takes about 4 Newton iterations a time point, the core deck 7 to 8.
+With the step bound, gear at reltol=1e-3 agrees with gear at 1e-4 within 0.01% and 0.07 degrees, and it is the loosest setting that does. Trap is closer to the converged period (gear at 1e-5) but 0.22 to 0.24% short of gear at 1e-4, so it misses the bound. The bound matters more than the tolerance: gear at 1e-4 itself moves by 0.22% between a 1 ns and a 0.33 ns step, and gear at 1e-3 by 0.35% at 0.5 ns. Gear at 1e-3 runs the deck in 74 s against 111 s for gear at 1e-4 with the decks' present 1 ns step, 1.5 times faster.
 
 The first comparison timed the lines from the zero crossings of lo_p - lo_n, and the phase then moved by 2.9 degrees between gear at 1e-4 and at 1e-5. The two sides of a line's output are 1.45 ns apart at tt, so both stay high for that time and their difference crosses zero several times within it, wherever the integration error puts it. Timing each side at vdd/2 and taking the midpoint removed that. The benches' own front-end decks still time the lines from the difference, which is listed as open.
 
 ## Stimulus breakpoints
 
 The prbs decks drive the tones with PWL sources, and each point is a breakpoint after which the time step is cut. The prbs40 deck at tt (400 ns, gear at reltol=1e-4, netlists of commit d1a2bd8) took 6,246 time points and 315 s of transient analysis with 40 points a bit, and 5,033 points and 271 s with 10, which keep the tone within 0.3% of its amplitude. The benches now use 10. A run with the tones computed by B sources from a carrier phase that bends only at bit boundaries took 3,034 points, but its operating point failed and the transient fallback dropped the initial tuning voltage, so the ring did not run as in the other two and the figure is no comparison. With the fallback off, the same B-source tones made the operating point fail at tt where the PWL tones converge, so they were not kept.
+
+## Commands
+
+The comparison decks were built from the project's own functions with the tt header of the sign-off tool and the netlists of `make netlist`, and each was run alone as `ngspice -b DECK` with `set num_threads=1`. The front-end deck is `frontend.deck(corner, 0.5416, 96, 10e6, 520e-9)` with its largest step and `.option` line changed, and the prbs deck is `prbs.deck` over 33 bits of PRBS7 at 25 ns with the reference's first edge at 77.8 ns. CPU time was read with `/usr/bin/time`, and time points from `rusage all`. The ring bench runs with `signoff sim signoff/qshift.toml ring --corner CORNER --samples 0 -j 1 --out build/runs/NAME`.
