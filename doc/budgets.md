@@ -23,7 +23,7 @@ The ring and lines switch somewhere in almost every 0.15 ns, so the step count i
 |---|---|---|---|
 | `prbs40` | 6 (three corners, two carrier phases) | about 50 minutes: tuning search 4, line-code fit 3, main deck 41 | yes |
 | `lock` | 6 (three corners, two references) | 19 minutes at 2.5 MHz; about 50 minutes at 10 MHz, where it gives up 22 us after enable | no, `benches/long.toml` |
-| `ring` | 3 | 11 to 13 minutes | yes |
+| `ring` | 3 | 11 to 26 minutes at gear, reltol=1e-3 with the step bound (runs of this commit), most of it in the 2.4 us steps near the knee | yes |
 | `span` | 3 | about 14 minutes | yes |
 | `stability`, `startup` | 3 each | under 1 minute | yes |
 | `prbs10` | 6 | about 57 minutes at tt: 20 for the tuning and code search, 37 for the PRBS deck (run T1) | no, `benches/long.toml` |
@@ -38,7 +38,7 @@ CI runs about 400 CPU-minutes of benches on 8 workers, so it exceeds the 30-minu
 
 Every 'timestep too small' stop of the ring, front-end and line decks is one Newton failure that ngspice cannot recover from. When one time step spans most of a stage edge, Newton diverges, because the PSP model loaded through OSDI has no voltage limiting. The diverged iterate holds NaN in every node voltage (read back with `show all` after the stop), and ngspice starts each shorter retry from that iterate rather than from the last accepted point. Every retry then runs its 100 iterations without converging, whatever `itl4` is set to, and the step is cut by 8 each time down to about 1e-20 s. The node named in the message is the first unknown in matrix order and not the cause: `en` in the ring deck, `xbias.kick` in the front-end deck and the first cell's `sp_p` in a four-cell chain.
 
-The step control lets a step grow that long near the knee, where a stage edge takes 10 to 20 ns, and at reltol of 3e-4 or looser at every rate. The experiments behind this were run at tt with gear and reltol=1e-3 (decks in `/work/exp/rate`, not kept):
+The step control lets a step grow that long near the knee, where a stage edge takes 10 to 20 ns, and at reltol of 3e-4 or looser at every rate. The experiments behind this were run at tt with gear and reltol=1e-3, on decks built for them and not kept:
 
 | Deck | Largest step | Result |
 |---|---|---|
@@ -55,6 +55,16 @@ Capacitance is not the cause. The kit computes junction areas from the width whe
 The cure is in the decks. The largest step is held to a 300th of a ring period, about a twelfth of a stage delay, so that no step spans a stage edge. No device was changed. The ring bench takes the period from the highest frequency of the steps before, at least 2 MHz. The front-end decks of `python/qshift/frontend.py` and the prbs decks run at 10 MHz with a largest step of 1 ns and 0.5 ns, which must become 0.33 ns before they can run at a looser setting.
 
 The ring bench also no longer holds stage 0 with `.ic`. Its operating point is the unpowered circuit, the supply ramps in 10 ns, and en rises after the ramp, so the ring is started by its own force input. Without `.ic` the operating point at the full supply failed with en high at tt and ss_cold (the ring sits at its metastable point) and with en low at ss_cold. The tuning mirrors then settle at the tuning current, about two periods near the knee and ten at 30 MHz, so a run lasts ten periods at the highest frequency yet, at least 400 ns, and the frequency is taken from the last two periods.
+
+The ring bench now runs at gear with reltol=1e-3 and the bound, without `rshunt` and without `.ic`:
+
+| Corner | Lowest steady | Lowest running | Highest | Vtune at 10 MHz | Falls | CPU |
+|---|---|---|---|---|---|---|
+| tt | 0 MHz | 1.056 MHz | 41.70 MHz | 0.5407 V | 0 | 16.2 minutes |
+| ss_cold | 0 MHz | 1.957 MHz | 21.31 MHz | 0.6338 V | 0 | 11.1 minutes |
+| ff_hot | 1.355 MHz | 1.355 MHz | 57.12 MHz | 0.5071 V | 0 | 25.9 minutes |
+
+At tt the frequencies of the steps that ran before agree with the old bench at gear, reltol=1e-4 within 0.4% (3.353 against 3.345 MHz at 0.40 V, 10.551 against 10.531 at 0.55 V, 41.70 against 41.86 at 0.95 V). The old bench stopped at 0.35 V at tt, which now runs at 1.99 MHz. At ff_hot the ring already runs at the bottom of the window (1.36 MHz at 0.25 V). The bench costs more than before, because the steps near the knee now run 2.4 us at a step of at most 1.7 ns and every step waits for the mirrors to settle.
 
 ## Integration settings
 
