@@ -36,9 +36,9 @@ CI runs about 400 CPU-minutes of benches on 8 workers, so it exceeds the 30-minu
 
 ## Time-step collapse
 
-Every 'timestep too small' stop of the ring, front-end and line decks is one Newton failure that ngspice cannot recover from. When one time step spans most of a stage edge, Newton diverges, because the PSP model loaded through OSDI has no voltage limiting. The diverged iterate holds NaN in every node voltage (read back with `show all` after the stop), and ngspice starts each shorter retry from that iterate rather than from the last accepted point. Every retry then runs its 100 iterations without converging, whatever `itl4` is set to, and the step is cut by 8 each time down to about 1e-20 s. The node named in the message is the first unknown in matrix order and not the cause: `en` in the ring deck, `xbias.kick` in the front-end deck and the first cell's `sp_p` in a four-cell chain.
+Each 'timestep too small' stop examined (ring deck, front-end deck and a chain of four delay cells) is one Newton failure that ngspice cannot recover from. When one time step spans most of a stage edge, Newton diverges, because the PSP model loaded through OSDI has no voltage limiting. The diverged iterate holds NaN in every node voltage (read back with `show all` after the stop), and ngspice starts each shorter retry from that iterate rather than from the last accepted point. Every retry then runs its 100 iterations without converging, whatever `itl4` is set to, and the step is cut by 8 each time down to about 1e-20 s. The node named in the message is the first unknown in matrix order and not the cause: `en` in the ring deck, `xbias.kick` in the front-end deck and the first cell's `sp_p` in a four-cell chain.
 
-The step control lets a step grow that long near the knee, where a stage edge takes 10 to 20 ns, and at reltol of 3e-4 or looser at every rate. The experiments behind this were run at tt with gear and reltol=1e-3, on decks built for them and not kept:
+The step control lets a step grow that long near the knee, where a stage edge takes 10 to 20 ns, and at 10 MHz once reltol is 1e-3. The experiments behind this were run at tt with gear and reltol=1e-3, on decks built for them and not kept:
 
 | Deck | Largest step | Result |
 |---|---|---|
@@ -85,7 +85,7 @@ The front-end deck of `python/qshift/frontend.py` (whole front end, tuning volta
 
 With the step bound, gear at reltol=1e-3 agrees with gear at 1e-4 within 0.01% and 0.07 degrees, and it is the loosest setting that does. Trap is closer to the converged period (gear at 1e-5) but 0.22 to 0.24% short of gear at 1e-4, so it misses the bound. The bound matters more than the tolerance: gear at 1e-4 itself moves by 0.22% between a 1 ns and a 0.33 ns step, and gear at 1e-3 by 0.35% at 0.5 ns. Gear at 1e-3 runs the deck in 74 s against 111 s for gear at 1e-4 with the decks' present 1 ns step, 1.5 times faster.
 
-The first comparison timed the lines from the zero crossings of lo_p - lo_n, and the phase then moved by 2.9 degrees between gear at 1e-4 and at 1e-5. The two sides of a line's output are 1.45 ns apart at tt, so both stay high for that time and their difference crosses zero several times within it, wherever the integration error puts it. Timing each side at vdd/2 and taking the midpoint removed that. The benches' own front-end decks still time the lines from the difference, which is listed as open.
+An earlier comparison timed the lines from the zero crossings of lo_p - lo_n, and the phase then moved by 2.9 degrees between gear at 1e-4 and at 1e-5. The two sides of a line's output are 1.45 ns apart at tt, so both stay high for that time and their difference crosses zero several times within it, wherever the integration error puts it. Timing each side at vdd/2 and taking the midpoint removed that. The benches' own front-end decks still time the lines from the difference, which is listed as open.
 
 ## Stimulus breakpoints
 
