@@ -8,7 +8,7 @@ xdecap_n vbn vss cap_cmim w=12e-6 l=12e-6 m=1
 * loop
 xpfd ref ring_p en up upb dn dnb vdd vss pfd
 xpump up upb dn dnb icp vbn vtune vdd vss chargepump
-xfilter vtune knee en vdd vss loopfilter
+xfilter vtune knee en up upb dn dnb icp vdd vss loopfilter
 
 * ring, lines and trim
 xcore vtune en vbp li_p li_n lq_p lq_n loi_p loi_n loq_p loq_n ring_p ring_n dac_i dac_q vn_dac icp knee vdd vss core
