@@ -5,8 +5,13 @@ pll lock from a supply ramp
 .csparam tref={tref}
 .csparam vhalf={vdd/2}
 
+.include $ROOT/spice/mixer.spice
+.include $ROOT/spice/qshift.spice
+x1 vdd 0 ip in qp qn ref bitclk en cal code0 code1 code2 code3 code4 code5 code6 clear dout qshift
+cdout dout 0 10f
+
 * supply and enable
-* en rises 1.5 us after the ramp because the knee follower needs that long to bring C1 to the knee.
+* en rises 1.5 us after the ramp, by which time the knee follower has brought C1 to the knee.
 vsup vdd 0 pwl(0 0 1.5u {vdd})
 ven en_source 0 pwl(0 0 {t_enable} 0 {t_enable+1n} {vdd})
 ren en_source en 1k
@@ -15,47 +20,36 @@ ren en_source en 1k
 vref ref_source 0 pulse(0 {vdd} {t_enable+0.3*tref} 1n 1n {tref/2-1n} {tref})
 rref ref_source ref 1k
 
-* pll
-xbias vbp vbn vdd 0 bias
-xpfd ref ring_p en up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb icp vbn vtune vdd 0 chargepump
-xfilter vtune knee en vdd 0 loopfilter
-xcore vtune en vbp li_p li_n lq_p lq_n loi_p loi_n loq_p loq_n ring_p ring_n dac_i dac_q vn_dac icp_core knee vdd 0 core
+* tones held 100 mV apart, so the limiters rest away from their balance point
+vtone_p tone_p 0 0.40
+vtone_n tone_n 0 0.30
+rip tone_p ip 1k
+rin tone_n in 1k
+rqp tone_p qp 1k
+rqn tone_n qn 1k
 
-* pump current probes, the ring current and a copy of the pump floor device
-vicp icp icp_core 0
-xfloor floor vbn 0 0 sg13_lv_nmos w=0.5u l=2u ng=1 m=1
-vfloor vdd floor 0
+* data mode, code 64, bit clock low
+vcal cal 0 0
+vclear clear 0 0
+vbitclk bitclk 0 0
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 0
+vcode4 code4 0 0
+vcode5 code5 0 0
+vcode6 code6 vdd 0
 
-* line inputs held 100 mV apart, so the limiters rest away from their balance point
-vin_p in_p 0 0.40
-vin_n in_n 0 0.30
-rli_p in_p li_p 1k
-rli_n in_n li_n 1k
-rlq_p in_p lq_p 1k
-rlq_n in_n lq_n 1k
+* pump current probe, a copy of the up source on the pump's mirror node
+xprobe probe x1.icp vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1
+vprobe probe 0 0.55
 
-* quad loads, two gates per output
-xqi_p1 vdd loi_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xqi_p2 vdd loi_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xqi_n1 vdd loi_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xqi_n2 vdd loi_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xqq_p1 vdd loq_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xqq_p2 vdd loq_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xqq_n1 vdd loq_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xqq_n2 vdd loq_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-
-* ring_n feeds the calibration sine, about one inverter
-xrn_p vdd ring_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xrn_n 0 ring_n 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-
-* rshunt gives every node a 1 TOhm path to ground, because without it the time step can collapse at node en.
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(ref) v(ring_p) v(vtune) v(en) i(vicp) i(vfloor)
+save v(ref) v(en) v(x1.ring_p) v(x1.vtune) v(x1.xfilter.zero) v(x1.knee) v(x1.up) v(x1.dn) i(vprobe)
 
 * The run is cut into 1 us pieces and stops once the last feedback edge has stayed within 1 ns of
 * the reference for three pieces, plus eight reference cycles for the post script.
@@ -69,7 +63,7 @@ while t_next < t_stop
   let ref_edge = -1
   let fb_edge = -1
   meas tran ref_edge when v(ref)=$&vhalf rise=last
-  meas tran fb_edge when v(ring_p)=$&vhalf rise=last
+  meas tran fb_edge when v(x1.ring_p)=$&vhalf rise=last
   let error = fb_edge - ref_edge
   if error > tref / 2
     let error = error - tref
@@ -100,6 +94,14 @@ while t_next < t_stop
   stop when time > $&t_next
   resume
 end
-wrdata lock.dat v(ref) v(ring_p) v(vtune) v(en) i(vicp) i(vfloor)
+let fb = v(x1.ring_p)
+let v_tune = v(x1.vtune)
+let v_zero = v(x1.xfilter.zero)
+let v_knee = v(x1.knee)
+let v_up = v(x1.up)
+let v_dn = v(x1.dn)
+let icp = i(vprobe)
+wrdata lock.dat v(ref) v(en) fb v_tune v_zero v_knee v_up v_dn icp
+rusage time totiter tranpoints
 .endc
 .end
