@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 import numpy as np
 
-from qshift.measure import MeasureError, crossings, read_wrdata
+from qshift.measure import MeasureError, crossings, longest_high, read_wrdata
 
 LOCK_NS = 2.0
 LAST_CYCLES = 8
@@ -29,7 +29,7 @@ def lock_figures(data):
     start = enable[0]
     refs = crossings(t, data["v(ref)"], vdd / 2, "rise")
     refs = refs[refs > start]
-    feedback = crossings(t, data["v(ring_p)"], vdd / 2, "rise")
+    feedback = crossings(t, data["fb"], vdd / 2, "rise")
     if refs.size < 2 * LAST_CYCLES or feedback.size == 0:
         raise MeasureError("too few edges after en")
     reference_period = float(np.mean(np.diff(refs)))
@@ -48,28 +48,47 @@ def lock_figures(data):
         raise MeasureError("phase error never stays under %g ns" % LOCK_NS)
     lock_time = refs[first_locked] - start
 
-    vtune = data["v(vtune)"]
-    final = float(np.mean(vtune[t >= refs[-LAST_CYCLES]]))
+    # longest pump pulse once locked, so that a chattering aid shows
+    locked_from = refs[-LAST_CYCLES]
+    pulse = max(longest_high(t, data[name], vdd / 2, locked_from, t[-1]) for name in ("v_up", "v_dn"))
+
+    vtune = data["v_tune"]
+    final = float(np.mean(vtune[t >= locked_from]))
     peak = float(np.max(vtune[t >= start]))
     return {
         "time_us": lock_time * 1e6,
         "phase_error_ns": float(np.max(errors[-LAST_CYCLES:])),
+        "pulse_ns": pulse * 1e9,
         "overshoot_mv": max(peak - final, 0.0) * 1e3,
         "vtune_mv": final * 1e3,
         "reference_period": reference_period,
-        "locked_from": refs[-LAST_CYCLES],
+        "locked_from": locked_from,
     }
+
+
+def acquisition(data):
+    """Highest ring frequency after enable, and how far C1 sits under the knee when en rises."""
+    t = data["time"]
+    vdd = float(np.max(data["v(en)"]))
+    enable = crossings(t, data["v(en)"], vdd / 2, "rise")
+    if enable.size == 0:
+        raise MeasureError("en never rises")
+    feedback = crossings(t, data["fb"], vdd / 2, "rise")
+    feedback = feedback[feedback > enable[0]]
+    peak = float(np.max(1.0 / np.diff(feedback))) if feedback.size > 1 else 0.0
+    under = float(np.interp(enable[0], t, data["v_knee"] - data["v_zero"]))
+    return {"peak_mhz": peak / 1e6, "c1_under_knee_mv": under * 1e3}
 
 
 def ring_gain(data, reference_period, start):
     """Ring gain in Hz/V from cycles within 30% of the reference frequency."""
     t = data["time"]
     vdd = float(np.max(data["v(en)"]))
-    edges = crossings(t, data["v(ring_p)"], vdd / 2, "rise")
+    edges = crossings(t, data["fb"], vdd / 2, "rise")
     edges = edges[edges > start]
     if edges.size < 4:
         raise MeasureError("too few ring edges for the ring gain")
-    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * 0.5 * (data["v(vtune)"][1:] + data["v(vtune)"][:-1]))))
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * 0.5 * (data["v_tune"][1:] + data["v_tune"][:-1]))))
     at_edges = np.interp(edges, t, area)
     frequency = 1.0 / np.diff(edges)
     vtune = np.diff(at_edges) / np.diff(edges)
@@ -132,24 +151,32 @@ def loop_margin(pump, gain, resistance, c1, c2, reference_period):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    failed = {"time_us": 1000.0, "phase_error_ns": 1000.0, "overshoot_mv": 1000.0}
     try:
         data = read_wrdata(os.path.join(folder, "lock.dat"))
+        start = acquisition(data)
+    except MeasureError as error:
+        print("lock: %s" % error, file=sys.stderr)
+        for name, value in failed.items():
+            print("%s = %.4g" % (name, value))
+        return
+    for name, value in start.items():
+        print("%s = %.4g" % (name, value))
+    try:
         lock = lock_figures(data)
     except MeasureError as error:
         print("lock: %s" % error, file=sys.stderr)
-        data, lock = None, {"time_us": 1000.0, "phase_error_ns": 1000.0, "overshoot_mv": 1000.0}
-    print("time_us = %.4g" % lock["time_us"])
-    print("phase_error_ns = %.4g" % lock["phase_error_ns"])
-    print("overshoot_mv = %.4g" % lock["overshoot_mv"])
-    if data is None:
+        for name, value in failed.items():
+            print("%s = %.4g" % (name, value))
         return
-    print("vtune_mv = %.4g" % lock["vtune_mv"])
+    for name in ("time_us", "phase_error_ns", "overshoot_mv", "pulse_ns", "vtune_mv"):
+        print("%s = %.4g" % (name, lock[name]))
 
     # loop estimate from the ring gain and pump current seen in this run
     try:
         t = data["time"]
         locked = t >= lock["locked_from"]
-        pump = abs(float(np.mean(data["i(vicp)"][locked]))) + abs(float(np.mean(data["i(vfloor)"][locked])))
+        pump = float(np.mean(data["icp"][locked]))
         enable = crossings(t, data["v(en)"], float(np.max(data["v(en)"])) / 2, "rise")[0]
         gain = ring_gain(data, lock["reference_period"], enable)
         resistance, c1, c2 = filter_values(folder)
