@@ -37,7 +37,8 @@ T {long channel sets about 1 uA} 1380 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 0 0 0 {name=MQT l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {about 24 uA, slews C1 at 0.6 V/us} 1620 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=MQA l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pmos pair for a knee near 0.35 V} 1860 40 0 0 0.2 0.2 {}
+T {pmos pair for a knee near 0.35 V,} 1860 40 0 0 0.2 0.2 {}
+T {8u for the 24 uA tail} 1860 56 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2120 0 0 0 {name=MQB l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2360 0 0 0 {name=MQC l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MQD l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -45,6 +46,7 @@ C {sg13g2_pr/cap_cpara.sym} 2840 0 0 0 {name=C5 model=cparasitic C=2f spiceprefi
 C {sg13g2_pr/cap_cpara.sym} 3080 0 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 3320 0 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3760 0 0 0 {name=MH1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u, because only the nmos half conducts at the knee} 3740 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=MH2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4240 0 0 0 {name=MI1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4480 0 0 0 {name=MI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -72,9 +74,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 7760 0 0 0 {name=MUIP l=0.13u w=0.3u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 8000 0 0 0 {name=MUIN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 8240 0 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 8480 0 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8920 0 0 0 {name=MUB l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {4 pump currents, fingers as MPD because a single} 8900 40 0 0 0.2 0.2 {}
-T {pmos finger wider than about 16 um carries far less} 8900 56 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8920 0 0 0 {name=MUB l=4u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3 pump currents, because 4 overshot to 12.4 MHz at ff_hot} 8900 40 0 0 0.2 0.2 {}
+T {fingers as MPD, because a single pmos finger wider} 8900 56 0 0 0.2 0.2 {}
+T {than about 16 um carries far less} 8900 72 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 9160 0 0 0 {name=MUS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 9400 0 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 9840 0 0 0 {name=MDT l=8u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -94,8 +97,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 12680 0 0 0 {name=MSP l=4u w=4u ng=1 m=1 model=sg
 T {as MPD} 12660 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 12920 0 0 0 {name=MSN l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as MNR} 12900 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 13160 0 0 0 {name=MDB l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {4 pump currents, fingers as MNR} 13140 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 13160 0 0 0 {name=MDB l=4u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MUB, fingers as MNR} 13140 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 13400 0 0 0 {name=MDS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 13640 0 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 13880 0 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
