@@ -110,12 +110,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - C1
      - The whole circuit runs at about 11 CPU-minutes per us, and decks need gear at reltol=1e-4 to pass time-step collapses.
      - high
-     - Not mended. Trap at reltol=1e-4 misses the 0.2% ring-period bound against gear at 1e-4 by 0.0013%, and looser settings by more, so the benches stay at gear with 1e-4. Ten PWL points a bit in place of forty save about 14% of a prbs run. The ring bench's stop named at node en is a matrix-order artefact of a fault near the knee that is not yet found.
-     - ``doc/budgets.md`` (the integration comparison and the stimulus comparison); ``ring`` at every corner.
+     - Cause found: a time step that spans most of a stage edge makes Newton's method diverge, because the PSP models reach ngspice without voltage limiting, and every shorter retry starts from the diverged iterate, so the step collapses. The ring bench now bounds its step to a 300th of a ring period and starts from the unpowered circuit, and runs at every corner without rshunt or .ic. With the bound, gear at reltol=1e-3 agrees with gear at 1e-4 within 0.01% and 0.07 degrees; the prbs40 main deck runs at 4.7 CPU-minutes per us that way, 2.3 times the first cut's rate, short of 3. The prbs and front-end decks are not yet moved to the looser setting.
+     - ``doc/budgets.md`` (cause, integration comparison with the bound, rates); ``ring`` at every corner; listed as ``review``.
    * - C2
      - No lock at a 10 MHz reference from the knee.
      - high
-     - An aid that charges C1 while a PFD pulse outlasts a threshold was designed and locked short decks at tt at both references, but not at ss_cold, and it made the prbs40 operating point fail at tt, so it is not in this version.
+     - An aid that charges C1 directly while a PFD pulse outlasts about 6 ns at 10 MHz, with a faster knee follower, locked the lock bench on ``qshift`` at tt in 7.93 us at 10 MHz and a short loop deck at ss_cold in 12.2 us. It is kept on commit 3d807bd and is not in this version, because the prbs decks have not been run with it (listed as ``lock_time``).
      - ``lock`` (outside CI); listed.
    * - C8
      - ``calpath`` as first planned passes a path of the wrong polarity.
@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The prbs benches start the loop out of phase.
      - medium
      - The reference's first edge is placed on the ring's first edge, taken from the ring deck that starts from the same state, and the bench prints the longest PFD pulse and the Vtune swing over the counted bits.
-     - Row ``pfd_pulse`` (at most 2 ns) of ``prbs40`` in ``signoff/qshift.toml``; it misses at every corner and is listed.
+     - Row ``pfd_pulse`` (at most 2 ns) of ``prbs40``; on the extracted core it is met at ff_hot and missed at tt (2.6 ns) and ss_cold (18.8 ns), listed.
    * - C13
      - The decision margin is known at two carrier phases only.
      - medium
@@ -145,8 +145,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - C7
      - The delay stages run on a few fF, so drawn wiring moves the ring's range and the lines' phase.
      - medium
-     - Not mended yet: the core has no layout. The plan's equal drawn load on every stage output is the rule for it.
-     - The extracted ``ring`` row once the core is drawn (listed as ``layout``).
+     - The core is drawn (``layout/core.tcl``) with the three chains in adjacent rows, so every ring and line stage output carries 4.88 to 5.12 fF of drawn wiring. The benches of ``signoff/qshift.toml`` run on its extraction.
+     - ``ring`` and ``span`` on the extracted core at every corner; ``layout/stage_caps.py`` prints each stage output's wiring.
    * - C9
      - The loop zero stays put while the crossover scales with the reference, and no row measured the margin.
      - medium
@@ -155,5 +155,5 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - C11
      - The extracted core was to be checked for ring frequency only, while longer line links would slow the lines against the ring.
      - medium
-     - Not mended yet: the core has no layout. The plan folds the ring and pads its turn links so every link has the same length.
-     - ``span``, ``cal`` and ``prbs`` on the extracted core, and the layout fault (listed as ``layout`` and ``fault_layout``).
+     - Every ring and line link spans one stage pitch, so their loads agree within 0.24 fF, and ``prbs40``, ``span`` and ``ring`` run on the extraction. On it the span below 90 degrees is 16.95 degrees at ss_cold, under the 20 of the row (listed); the layout fault is not yet written.
+     - ``span``, ``prbs40`` and ``ring`` on the extracted core; ``fault_layout`` listed.

@@ -28,26 +28,30 @@ whose sign is the bit at any carrier phase. A clocked comparator slices it on th
 
 ## Results
 
-Figures come from runs of the project's benches, named under the table. "Schematic" means the xschem and SPICE netlists with estimated wire loads, simulated in ngspice 45 on the PDK's models. No figure below comes from the model, which is not built yet. Until it is, the prbs benches take the line code from a delay-against-code fit at their own corner and start the loop from the tuning voltage at which the ring runs at the tone frequency, both found by the bench itself.
+Figures come from runs of the project's benches, named under the table. "Schematic" means the xschem and SPICE netlists with estimated wire loads; "extracted" means the core (ring, both lines and the tuning cell) as drawn in `layout/core.tcl` and extracted by Magic (capacitance only), with every other block still schematic. All are simulated in ngspice 45 on the PDK's models. No figure below comes from the model, which is not built yet. Until it is, the prbs benches take the line code from a delay-against-code fit at their own corner and start the loop from the tuning voltage at which the ring runs at the tone frequency, both found by the bench itself.
 
 ### Sign-off rows
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Run |
 |---|---|---|---|---|---|---|
-| prbs40 errors, phase 0 / 45 (`main_tt`, `prbs40`) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | C2 |
-| prbs40 bits compared | at least 127 | 127 / 127 | 127 / 127 | 127 / 127 | schematic | C2 |
-| power at 40 Mb/s, phase 0 / 45 | at most 450 uW | 166.5 / 170.6 uW | 125.7 / 127.8 uW | 258.0 / 266.8 uW | schematic | C2 |
-| smallest decision margin at 40 Mb/s, phase 0 / 45 (printed) | | 102.9 / 236.1 mV | 95.7 / 227.8 mV | 100.1 / 221.7 mV | schematic | C2 |
-| longest PFD pulse / Vtune swing over the counted bits, phase 0 / 45 (printed) | | 2.40 / 2.51 ns, 10.5 / 10.9 mV | 3.35 / 16.9 ns, 8.8 / 32.0 mV | 26.2 / 26.2 ns, 67.6 / 67.6 mV | schematic | C2 |
-| line code and tuning voltage found by the prbs40 bench (printed) | | 59, 0.542 V | 70, 0.633 V | 60, 0.508 V | schematic | C1 |
-| trim span below / above 90 degrees | at least 20 / 20 | 27.0 / 36.1 | 20.9 / 44.5 | 27.1 / 35.2 | schematic | C2 |
-| ring tuning, lowest steady / highest | at most 2 / at least 12 MHz | bench stops (timestep too small) | 0 / 21.35 | bench stops (timestep too small) | schematic | C2 |
-| Kvco at the 2.5 and 10 MHz points (printed) | | | 30.1 / 59.3 MHz/V | | schematic | C2 |
+| prbs40 errors, phase 0 / 45 (`main_tt`, `prbs40`) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted | E1 |
+| prbs40 bits compared | at least 127 | 127 / 127 | 127 / 127 | 127 / 127 | extracted | E1 |
+| power at 40 Mb/s, phase 0 / 45 | at most 450 uW | 191.5 / 196.3 uW | 148.6 / 151.0 uW | 287.7 / 297.5 uW | extracted | E1 |
+| smallest decision margin at 40 Mb/s, phase 0 / 45 (printed) | | 102.9 / 236.0 mV | 95.7 / 227.6 mV | 100.1 / 224.2 mV | extracted | E1 |
+| longest PFD pulse over the counted bits, phase 0 / 45 (`pfd_pulse`, own row) | at most 2 ns | 2.57 / 2.60 ns (missed) | 18.8 / 18.7 ns (missed) | 1.68 / 1.73 ns | extracted | E1 |
+| Vtune swing over the counted bits, phase 0 / 45 (printed) | | 11.4 / 11.5 mV | 35.7 / 35.3 mV | 11.5 / 11.8 mV | extracted | E1 |
+| line code and tuning voltage found by the prbs40 bench (printed) | | 65, 0.616 V | 79, 0.706 V | 66, 0.591 V | extracted | E1 |
+| the same on the schematic | | 60, 0.544 V | 71, 0.634 V | 60, 0.508 V | schematic | P2; F1 |
+| trim span below / above 90 degrees | at least 20 / 20 | 23.68 / 37.73 | 16.95 (missed) / 46.6 | 23.97 / 38.82 | extracted | E2 |
+| the same on the schematic | at least 20 / 20 | 27.0 / 36.1 | 20.9 / 44.5 | 27.1 / 35.2 | schematic | C2 |
+| ring tuning, lowest steady / highest | at most 2 / at least 12 MHz | RING_TT | RING_SS | RING_FF | extracted | E2 |
+| the same on the schematic | at most 2 / at least 12 MHz | 0 / 41.70 | 0 / 21.31 | 1.355 / 57.12 | schematic | R2 |
 | charge-pump buffer phase margin | at least 45 deg | 89.6 | 89.3 | 90.2 | schematic | C2 |
 | mixer common-mode loop phase margin | at least 45 deg | 75.1 | 79.2 | 72.5 | schematic | C2 |
 | bias start-up: settling after a 10 us ramp / current | at most 10 us / at least 0.1 uA | 0 / 0.999 | 0 / 0.674 | 0 / 1.507 | schematic | C2 |
+| mixer bench: errors / smallest margin over carrier phases 0 to 90 in 15 degree steps and +/-13, quads on time and 5 degrees late (own rows) | 0 / at least 10 mV | 0 / 52.8 mV at +13 degrees, 5 late | 0 / 48.6 mV | 0 / 50.5 mV | schematic | M2; C2 |
 | lock at 2.5 MHz: time / phase error | at most 20 us / 2 ns | 16.9 / 0.62 | not run | not run | schematic | L1 |
-| lock at 10 MHz | at most 20 us / 2 ns | not run on the mended loop | | | | |
+| lock at 10 MHz | at most 20 us / 2 ns | no lock without the aid; 7.93 us / 0.49 ns with the aid of commit 3d807bd | | | schematic | A1 |
 | DAC DNL | at most 0.5 LSB | 0.18 (seed 1); 0.14 / 0.17 before the loop changes | | | schematic | D2; D1 |
 | DAC reversals | 0 | 0 (seed 1); 2 / 2 from the earlier bench, see below | | | schematic | D2; D1 |
 | line delay at code 0 / 127, 2.5 MHz current, line I / Q (printed) | | 139.4 / 59.1, 130.1 / 54.9 ns (seed 1) | | | schematic | D2 |
@@ -55,12 +59,22 @@ Figures come from runs of the project's benches, named under the table. "Schemat
 | prbs10 bits / power / smallest margin, phase 0 / 45 | at least 63 / stretch at most 200 uW | 63 / 63, 123.4 / 125.4 uW, 129.7 / 243.0 mV | | | schematic | T1 |
 | residual phase of line I / Q after the search at 10 MHz (`residual_i`, `residual_q`) | within 5 deg | 14.32 / 14.31 (missed) | not run | not run | schematic | K1 |
 | searched code / best code by the delay fit / error before trim at code 64 (printed) | | 40 / 63 / -0.80 deg | | | schematic | K1 |
-| mixer bench: errors / smallest margin over carrier phases 0 to 90 in 15 degree steps and +/-13, quads on time and 5 degrees late | 0 / at least 10 mV (own rows) | 0 / 52.8 mV | 0 / 48.6 mV | 0 / 50.5 mV | schematic | C2 |
+| core: DRC / LVS / area / stage-output wiring | 0 errors / match | 0 / match / 22,492 um2 / 4.88 to 5.12 fF | | | drawn | G1 |
 | model code, jitter, logic bench, flow | | not built | | | | |
+
+The drawn core slows the ring: its stage outputs carry about 5 fF of wiring against the 2 fF the schematic estimates, so the ring needs a higher Vtune for 10 MHz (0.616 V at tt against 0.544 V) and the lines lose part of their trim range. At ss_cold the span below 90 degrees falls to 16.95 degrees on the extraction, which is listed. The crossings of the specification's ranges are in `doc/crossings.md`.
 
 In run C1 at ss_cold and carrier phase 0 the operating point failed, and ngspice fell back to a transient one that dropped the initial tuning voltage. The ring and both lines then ran without current, and both lines' quad drives sat at 0 V for the whole run. The cause was the loop filter's knee follower, whose tail and output were held only by leakage while en is high. They are now clamped, the prbs deck stops on a failed operating point instead of falling back, and run C2 gives 0 errors at every corner and phase. The prbs benches now start the reference on the ring's first edge and print the longest PFD pulse over the counted bits: it stays near 2.5 ns at tt but reaches 17 ns at ss_cold and 26 ns at ff_hot, where Vtune swings by 68 mV, so the loop is not yet quiet there (listed). The DAC reversals of run D1 fall at codes 0, 7 and 8, where the bench stepped codes 400 ns apart, faster than the line bias settles at the 2.5 MHz current. The bench now starts each code from its own operating point, and run D2 finds no reversal on seed 1. The same seed shows line I 9.3 ns slower than line Q at code 0, about 8 degrees of the 2.5 MHz tone, which is listed until the residual rows bound it.
 
 Runs:
+- E1: `signoff sim signoff/qshift.toml prbs40 --corner tt` and `--corner ss_cold,ff_hot` (`--samples 0 -j 2` and `-j 4`) on 2026-12-21, on the benches and netlists of commit 6fcd307 with the core's layout key set in a scratch copy of the configuration, as this version sets it in `signoff/qshift.toml`, on a machine running up to twelve simulations.
+- E2: `signoff sim signoff/qshift.toml span ring --corner tt,ss_cold,ff_hot --samples 0 -j 3` the same way, with the ring bench of commit e52209e.
+- P2: `signoff sim signoff/qshift.toml prbs40 --corner tt --samples 0 -j 2` on commit 48eea91 (schematic), the first run with the front-end decks on `qshift` and the limiter and PFD states held through the operating point.
+- F1: the front-end fit and 18 operating points of the prbs40 deck at tt, ss_cold and ff_hot, run by hand from the project's own functions on the same commit; every operating point converged by gmin stepping.
+- R2: `signoff sim signoff/qshift.toml ring --corner C --samples 0 -j 1` at each corner on commit e52209e (schematic), 16.2, 11.1 and 25.9 CPU-minutes at tt, ss_cold and ff_hot.
+- M2: `signoff sim signoff/qshift.toml mixer --corner tt --samples 0 -j 3` on commit f08cf57, the first run with one run per carrier case (18 runs), which gave the same margins as C2.
+- A1: the lock bench on `qshift` with the acquisition aid, on commit 3d807bd, `signoff sim benches/long.toml lock --corner tt --at fref_mhz=10` (54.6 CPU-minutes); that commit is in the history but its changes are not in this version.
+- G1: `make layout` and `make pex` on commit 8ef802e, then `python3 layout/stage_caps.py`.
 - C2: `.ci/run` (`make check`) in a clean clone of commit df1024b on 2026-12-21 with an empty HOME, which ran `signoff run signoff/qshift.toml` at all three corners and ended SIGNOFF OPEN with every failed row listed.
 - C1: `make check` in a clean clone of commit 73140e6 on 2026-12-21, which ran `signoff run signoff/qshift.toml` at all three corners (72.6 minutes of wall time, 381 CPU-minutes, on a machine that also ran three other simulations). Its verdict was SIGNOFF FAIL only because the bias fault's patch no longer applied to the redrawn bias schematic; every failed row was listed.
 - P1: `signoff sim signoff/qshift.toml prbs40 --corner ss_cold --out build/runs/prbs40_ss -j 2` on commit e7f3113 on 2026-12-21, the first run with the follower clamps.
