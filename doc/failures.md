@@ -129,3 +129,9 @@ The first full drawing of the core passed DRC and LVS, but its extraction put 22
 
 ## Span below 90 degrees short at slow, hot and low supply
 At the crossing of slow transistors, 85 C and 1.08 V the span below 90 degrees at the 10 MHz tone is 19.81 degrees against 20, because the limiter and quad driver are slowest there and the DAC's full scale (1.5 times the ring's current at code 127) cannot take the extra delay back. Not fixed yet; a full scale of 1.6 times would give about 23 degrees.
+
+## Time-step collapse found
+The stops named at node en, at xcore.vp_ring and at xbias.kick had one cause. When a time step spans most of a stage edge, Newton's method diverges, because the PSP models reach ngspice without voltage limiting, and ngspice starts every shorter retry from the diverged iterate, which holds NaN, so the step shrinks to about 1e-20 s. Near the knee a stage edge takes 10 to 20 ns and the step control let steps grow to 5 to 12 ns. The ring bench now bounds its step to a 300th of a ring period and starts from the unpowered circuit through its own force input, and it runs at tt, ss_cold and ff_hot without rshunt or .ic. The same bound lets gear at reltol=1e-3 match gear at 1e-4 within 0.01% of the ring period; the prbs and front-end decks still run at 1e-4 with a 0.5 and 1 ns bound.
+
+## Acquisition aid rebuilt
+The aid was rebuilt with a timer that either pump pulse resets, a threshold of about 6 ns at 10 MHz, a boost of three pump currents into C1 and the faster knee follower. Four pump currents reached 12.38 MHz at ff_hot, so the boost was cut to three. The lock bench on qshift locked at tt in 7.93 us at 10 MHz, and a short loop deck locked at ss_cold in 12.2 us at both references. Its operating-point grid then converged in 8 of 12 cases, the failures stalling in the PFD with both latches at mid-rail, and at ff_hot and 10 MHz the short deck stopped with timestep too small at 4.49 us on an ordinary ring edge, a stop that moved when the bias cell was placed last in the netlist. The aid is kept on commit 3d807bd and is not in this version until the prbs decks have run with it.
