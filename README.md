@@ -126,8 +126,10 @@ Two commands set up and run everything on a fresh machine of this kind (Debian w
 | `make test` | the measurement tests (pytest) and the search logic's testbench (Icarus) |
 | `make system` | the whole sequence on transistors with the search logic co-simulated through d_cosim and Verilator; `OPTIONS="method=trap reltol=1e-3"` sets the run's integration |
 | `make cal CORNER=ss_cold` | the calibration bench at one corner |
+| `make layout` | draws the core in Magic (`layout/core.tcl`) and runs DRC and LVS through `signoff run signoff/core.toml` |
+| `make pex` | extracts the drawn core's capacitance to `build/extracted/core.spice`; `python3 layout/stage_caps.py` prints each stage output's wiring |
 
-`make cal`, `make layout`, `make pex`, `make model` and `make datasheet` of the specification are partly or not yet built; `signoff/pending` lists what is missing.
+`make cal` is built but its rows still miss, and `make model` and `make datasheet` of the specification are not yet built; `signoff/pending` lists what is missing.
 
 ## Sign-off
 
@@ -143,7 +145,8 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 | `benches/` | ngspice decks, their post scripts, and the command benches `prbs.py`, `cal.py`, `system.py` |
 | `python/qshift/` | phase and delay measurement, bench helpers |
 | `tests/` | tests of the measurement code and the search logic; inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, the locked limits, the pending list |
-| `doc/` | design review table, failure log, budgets |
+| `layout/` | the core's Magic script, the EXTBlock step for its GDS, the stage-load report and the layout picture's generator |
+| `signoff/` | sign-off configurations (`qshift.toml` for the whole macro, `core.toml` for the drawn core's DRC, LVS and extraction), the locked limits, the pending list |
+| `doc/` | design review table, failure log, budgets, crossings, layout notes and picture (`core_layout.png`, made by `layout/render.py`) |
 
 The leaf schematics of bias, delaycell, gilbert, cmfb, averager, comparator, calsine and calmux are drawn with wires between their devices. Those of tuning, chargepump, loopfilter, pfd and dac still join their devices by net labels, which is listed as open.
