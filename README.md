@@ -34,22 +34,22 @@ Figures come from runs of the project's benches, named under the table. "Schemat
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Run |
 |---|---|---|---|---|---|---|
-| prbs40 errors, phase 0 / 45 (`main_tt`, `prbs40`) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted | E1 |
+| prbs40 errors, phase 0 / 45 (`main_tt`, `prbs40`) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted | C3; E1 |
 | prbs40 bits compared | at least 127 | 127 / 127 | 127 / 127 | 127 / 127 | extracted | E1 |
 | power at 40 Mb/s, phase 0 / 45 | at most 450 uW | 191.5 / 196.3 uW | 148.6 / 151.0 uW | 287.7 / 297.5 uW | extracted | E1 |
 | smallest decision margin at 40 Mb/s, phase 0 / 45 (printed) | | 102.9 / 236.0 mV | 95.7 / 227.6 mV | 100.1 / 224.2 mV | extracted | E1 |
-| longest PFD pulse over the counted bits, phase 0 / 45 (`pfd_pulse`, own row) | at most 2 ns | 2.57 / 2.60 ns (missed) | 18.8 / 18.7 ns (missed) | 1.68 / 1.73 ns | extracted | E1 |
+| longest PFD pulse over the counted bits, phase 0 / 45 (`pfd_pulse`, own row) | at most 2 ns | 2.57 / 2.60 ns (missed) | 18.8 / 18.7 ns (missed) | 1.68 / 1.73 ns | extracted | C3; E1 |
 | Vtune swing over the counted bits, phase 0 / 45 (printed) | | 11.4 / 11.5 mV | 35.7 / 35.3 mV | 11.5 / 11.8 mV | extracted | E1 |
 | line code and tuning voltage found by the prbs40 bench (printed) | | 65, 0.616 V | 79, 0.706 V | 66, 0.591 V | extracted | E1 |
 | the same on the schematic | | 60, 0.544 V | 71, 0.634 V | 60, 0.508 V | schematic | P2; F1 |
-| trim span below / above 90 degrees | at least 20 / 20 | 23.68 / 37.73 | 16.95 (missed) / 46.6 | 23.97 / 38.82 | extracted | E2 |
+| trim span below / above 90 degrees | at least 20 / 20 | 23.68 / 37.73 | 16.95 (missed) / 46.6 | 23.97 / 38.82 | extracted | C3; E2 |
 | the same on the schematic | at least 20 / 20 | 27.0 / 36.1 | 20.9 / 44.5 | 27.1 / 35.2 | schematic | C2 |
-| ring tuning, lowest steady / highest | at most 2 / at least 12 MHz | RING_TT | RING_SS | RING_FF | extracted | E2 |
+| ring tuning, lowest steady / highest | at most 2 / at least 12 MHz | 0 / 27.19 | 0 / 14.55 | 0.895 / 35.94 | extracted | C3 |
 | the same on the schematic | at most 2 / at least 12 MHz | 0 / 41.70 | 0 / 21.31 | 1.355 / 57.12 | schematic | R2 |
-| charge-pump buffer phase margin | at least 45 deg | 89.6 | 89.3 | 90.2 | schematic | C2 |
-| mixer common-mode loop phase margin | at least 45 deg | 75.1 | 79.2 | 72.5 | schematic | C2 |
-| bias start-up: settling after a 10 us ramp / current | at most 10 us / at least 0.1 uA | 0 / 0.999 | 0 / 0.674 | 0 / 1.507 | schematic | C2 |
-| mixer bench: errors / smallest margin over carrier phases 0 to 90 in 15 degree steps and +/-13, quads on time and 5 degrees late (own rows) | 0 / at least 10 mV | 0 / 52.8 mV at +13 degrees, 5 late | 0 / 48.6 mV | 0 / 50.5 mV | schematic | M2; C2 |
+| charge-pump buffer phase margin | at least 45 deg | 89.6 | 89.3 | 90.2 | schematic | C3 |
+| mixer common-mode loop phase margin | at least 45 deg | 75.1 | 79.2 | 72.5 | schematic | C3 |
+| bias start-up: settling after a 10 us ramp / current | at most 10 us / at least 0.1 uA | 0 / 0.999 | 0 / 0.674 | 0 / 1.507 | schematic | C3 |
+| mixer bench: errors / smallest margin over carrier phases 0 to 90 in 15 degree steps and +/-13, quads on time and 5 degrees late (own rows) | 0 / at least 10 mV | 0 / 52.8 mV at +13 degrees, 5 late | 0 / 48.6 mV | 0 / 50.5 mV | schematic | C3 |
 | lock at 2.5 MHz: time / phase error | at most 20 us / 2 ns | 16.9 / 0.62 | not run | not run | schematic | L1 |
 | lock at 10 MHz | at most 20 us / 2 ns | no lock without the aid; 7.93 us / 0.49 ns with the aid of commit 3d807bd | | | schematic | A1 |
 | DAC DNL | at most 0.5 LSB | 0.18 (seed 1); 0.14 / 0.17 before the loop changes | | | schematic | D2; D1 |
@@ -67,6 +67,7 @@ The drawn core slows the ring: its stage outputs carry about 5 fF of wiring agai
 In run C1 at ss_cold and carrier phase 0 the operating point failed, and ngspice fell back to a transient one that dropped the initial tuning voltage. The ring and both lines then ran without current, and both lines' quad drives sat at 0 V for the whole run. The cause was the loop filter's knee follower, whose tail and output were held only by leakage while en is high. They are now clamped, the prbs deck stops on a failed operating point instead of falling back, and run C2 gives 0 errors at every corner and phase. The prbs benches now start the reference on the ring's first edge and print the longest PFD pulse over the counted bits: it stays near 2.5 ns at tt but reaches 17 ns at ss_cold and 26 ns at ff_hot, where Vtune swings by 68 mV, so the loop is not yet quiet there (listed). The DAC reversals of run D1 fall at codes 0, 7 and 8, where the bench stepped codes 400 ns apart, faster than the line bias settles at the 2.5 MHz current. The bench now starts each code from its own operating point, and run D2 finds no reversal on seed 1. The same seed shows line I 9.3 ns slower than line Q at code 0, about 8 degrees of the 2.5 MHz tone, which is listed until the residual rows bound it.
 
 Runs:
+- C3: `.ci/run` (`make check`) in a clean clone of commit 2c10774 on 2026-12-21 with an empty HOME and no other simulation on the machine: 3433 s, SIGNOFF OPEN for `signoff/core.toml` and `signoff/qshift.toml`, every failed row listed. Its prbs40 and span figures agree with runs E1 and E2 to the printed digit.
 - E1: `signoff sim signoff/qshift.toml prbs40 --corner tt` and `--corner ss_cold,ff_hot` (`--samples 0 -j 2` and `-j 4`) on 2026-12-21, on the benches and netlists of commit 6fcd307 with the core's layout key set in a scratch copy of the configuration, as this version sets it in `signoff/qshift.toml`, on a machine running up to twelve simulations.
 - E2: `signoff sim signoff/qshift.toml span ring --corner tt,ss_cold,ff_hot --samples 0 -j 3` the same way, with the ring bench of commit e52209e.
 - P2: `signoff sim signoff/qshift.toml prbs40 --corner tt --samples 0 -j 2` on commit 48eea91 (schematic), the first run with the front-end decks on `qshift` and the limiter and PFD states held through the operating point.
@@ -110,7 +111,7 @@ The loop did not lock within 20 us, because the acquisition aid is not in this v
 
 ### CI time
 
-`.ci/run` in a clean clone of commit df1024b with an empty HOME took 4835 s (81 minutes) on 2026-12-21 and ended SIGNOFF OPEN, with every failed row listed (run C2). For its first hour the machine also ran the end of the whole-sequence run, a second prbs40 run at tt and one short deck, so up to eleven simulations shared the 8 cores. The run before it, on commit 1175eb5, took 4086 s. Both are over the 30-minute aim because a whole-circuit PRBS run costs 30 to 45 CPU-minutes and `prbs40` runs six of them, and the mixer bench, now 18 carrier cases a corner, adds about 36 minutes a corner after them. `.ci/run` prints its wall time as its last line.
+`.ci/run` in a clean clone of commit 2c10774 with an empty HOME took 3433 s (57 minutes) on 2026-12-21, with nothing else running on the 8 cores, and ended SIGNOFF OPEN (run C3). That meets the 60-minute bound and misses the 30-minute aim, because the six whole-circuit PRBS runs cost 37 to 41 CPU-minutes each (235 of the run's 371 CPU-minutes) and the ring bench at ff_hot, the longest of the rest at 24 minutes, started late enough to finish last. The longest single bench is `prbs40` at tt, phase 45: 40.9 CPU-minutes. `doc/budgets.md` lists every bench's cost. The earlier runs C2 (4835 s) and C1 ran with other simulations on the machine. `.ci/run` prints its wall time as its last line.
 
 ## Using it
 

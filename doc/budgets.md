@@ -19,20 +19,23 @@ The ring and lines switch somewhere in almost every 0.15 ns, so the step count i
 
 ## Per-bench cost
 
+The CI column gives the CPU time of each run in the clean-clone CI run of commit 2c10774 (run C3 of the README), where the sign-off tool ran one simulation a core on an otherwise idle machine, so a run's wall time is its CPU time. The core is the extraction there.
+
 | Bench | Runs in sign-off | CPU a run | In CI |
 |---|---|---|---|
-| `prbs40` | 6 (three corners, two carrier phases) | about 50 minutes: tuning search 4, line-code fit 3, main deck 41 | yes |
-| `lock` | 6 (three corners, two references) | 19 minutes at 2.5 MHz; about 50 minutes at 10 MHz, where it gives up 22 us after enable | no, `benches/long.toml` |
-| `ring` | 3 | 11 to 26 minutes at gear, reltol=1e-3 with the step bound (runs of this commit), most of it in the 2.4 us steps near the knee | yes |
-| `span` | 3 | about 14 minutes | yes |
-| `stability`, `startup` | 3 each | under 1 minute | yes |
+| `prbs40` | 6 (three corners, two carrier phases) | 37.3 to 40.9 minutes (235 in all): tuning search, line-code fit, operating point and the PRBS deck | yes |
+| `ring` | 3 | 18.6 (tt), 14.0 (ss_cold), 24.0 (ff_hot) minutes at gear, reltol=1e-3 with the step bound | yes |
+| `span` | 3 | 9.3 (tt), 14.3 (ss_cold), 11.6 (ff_hot) minutes | yes |
+| `mixer` | 54 (three corners, 18 carrier cases) | 0.7 to 0.9 minutes (44 in all) | yes |
+| `stability`, `startup` | 3 each | a few seconds | yes |
+| `signoff/core.toml` | DRC, LVS, extraction | 13 s | yes |
+| `lock` | 6 (three corners, two references) | 19 minutes at 2.5 MHz; 55 minutes at 10 MHz at tt with the aid of commit 3d807bd | no, `benches/long.toml` |
 | `prbs10` | 6 | about 57 minutes at tt: 20 for the tuning and code search, 37 for the PRBS deck (run T1) | no, `benches/long.toml` |
 | `cal` | 23 (three corners and 20 seeds) | about 70 minutes at tt (run K1) | no, `benches/long.toml` |
 | `dac` | 23 | 30 minutes or more | no, `benches/long.toml` |
 | `system` | outside sign-off | 227 minutes at trap, reltol=1e-3 (run S1) | no, `make system` |
-| `mixer` | 3 | about 36 minutes at tt (18 carrier cases of 825 ns) | yes |
 
-CI runs about 400 CPU-minutes of benches on 8 workers, so it exceeds the 30-minute aim. The reason is the simulation rate above. The benches outside CI would add about 1,700 CPU-minutes, and with them CI would pass its 120-minute limit. Their rows stand in `signoff/pending` until they are made cheaper or the model carries them.
+CI runs 371 CPU-minutes of benches on 8 workers in 57 minutes of wall time, so it meets the 60-minute bound and exceeds the 30-minute aim. The benches outside CI would add about 1,700 CPU-minutes, and with them CI would pass its 120-minute limit. Their rows stand in `signoff/pending` until they are made cheaper or the model carries them.
 
 ## Time-step collapse
 
