@@ -150,4 +150,4 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 | `signoff/` | sign-off configurations (`qshift.toml` for the whole macro, `core.toml` for the drawn core's DRC, LVS and extraction), the locked limits, the pending list |
 | `doc/` | design review table, failure log, budgets, crossings, layout notes and picture (`core_layout.png`, made by `layout/render.py`) |
 
-The leaf schematics of bias, delaycell, gilbert, cmfb, averager, comparator, calsine and calmux are drawn with wires between their devices. Those of tuning, chargepump, loopfilter, pfd and dac still join their devices by net labels, which is listed as open.
+The leaf schematics of bias, delaycell, tuning, dac, gilbert, cmfb, averager, comparator, calsine and calmux are drawn with wires between their devices. Those of chargepump, loopfilter and pfd still join their devices by net labels, which is listed as open.
