@@ -34,8 +34,10 @@ xdac code0 code1 code2 code3 code4 code5 code6 vn_dac dac_i dac_q vdd 0 dac
 xmicp icp icp vdd vdd sg13_lv_pmos w=4.8u l=8u ng=1 m=1
 
 * one tone into both lines, 300 mV peak differential at 0.35 V, 1 kOhm per side
-vtone_p tone_p 0 sin(0.35 0.15 {ftone})
-vtone_n tone_n 0 sin(0.35 -0.15 {ftone})
+* It starts at its peak, because a balanced limiter holds its line at the stages' switching point,
+* where the operating point does not converge.
+vtone_p tone_p 0 sin(0.35 0.15 {ftone} 0 0 90)
+vtone_n tone_n 0 sin(0.35 -0.15 {ftone} 0 0 90)
 rli_p tone_p li_p 1k
 rli_n tone_n li_n 1k
 rlq_p tone_p lq_p 1k
