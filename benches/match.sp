@@ -5,13 +5,15 @@ line I against line Q at the 10 MHz tuning point and code 64
 .csparam fv={ftone}
 .csparam vt_first={vt}
 
-* supply and enable from the operating point, en pulsed low to start the ring
+* supply and enable from the operating point
 * The DAC's diode and the line masters settle from enable over more than 10 us at their few uA,
 * so this bench starts from the operating point with en high, not from the unpowered circuit.
-* Its 4 ns low pulse starts the ring through its own force input.
+* Ring stage 0 is held complementary through the operating point, which otherwise fails on the
+* ring's balanced state at some mismatch seeds, and the ring starts from there.
 vsup vdd 0 {vdd}
-ven en_source 0 pwl(0 {vdd} 1n {vdd} 2n 0 6n 0 7n {vdd})
+ven en_source 0 {vdd}
 ren en_source en 1k
+.ic v(xcore.xring.s0_p)={vdd} v(xcore.xring.s0_n)=0
 xbias vbp vbn vdd 0 bias
 
 vtune tune_source 0 {vt}
