@@ -14,14 +14,20 @@ with open(path) as netlist:
             total[a] += float(value)
             total[b] += float(value)
 
-values = []
+values = {}
 print(f"{'stage':8} {'p fF':>6} {'n fF':>6}")
 for chain, count in (("ring", 12), ("li", 6), ("lq", 6)):
+    values[chain] = []
     for k in range(count):
         pair = [total[f"x{chain}_s{k}_{side}"] * 1e15 for side in "pn"]
-        values += pair
+        values[chain] += pair
         print(f"{chain}.{k:<5} {pair[0]:6.2f} {pair[1]:6.2f}")
 for chain in ("li", "lq"):
     pair = [total[f"x{chain}_lim_{side}"] * 1e15 for side in "pn"]
     print(f"{chain}.lim  {pair[0]:6.2f} {pair[1]:6.2f}")
-print(f"stage outputs: {min(values):.2f} to {max(values):.2f} fF, mean {sum(values) / len(values):.2f} fF")
+print()
+for chain, name in (("ring", "ring"), ("li", "line I"), ("lq", "line Q")):
+    chain_values = values[chain]
+    print(f"{name:7} mean {sum(chain_values) / len(chain_values):.3f} fF, {min(chain_values):.2f} to {max(chain_values):.2f} fF")
+every = sum(values.values(), [])
+print(f"stage outputs: {min(every):.2f} to {max(every):.2f} fF, mean {sum(every) / len(every):.2f} fF")
