@@ -25,8 +25,9 @@ array set size {
     RT {0.5 30}  RR {0.5 30}  RK {0.5 30}  RG {0.5 19.2}
 }
 
-# the ring taps that drive a buffer pair, and the names of the buffer outputs
-set buffered {ring.6 {ring_p ring_n} li.5 {loi_p loi_n} lq.5 {loq_p loq_n}}
+# the stages whose taps drive a buffer pair, and the names of the buffer outputs
+set buffered {li.5 {loi_p loi_n} lq.5 {loq_p loq_n}}
+for {set k 0} {$k < 12} {incr k} { dict set buffered ring.$k [list tap${k}_p tap${k}_n] }
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
@@ -163,15 +164,15 @@ proc geometry {} {
     set x(k1) [expr {$x(y_p) + 0.22 + $column(k) / 2}]
     set x(ks1) [expr {$x(y_p) + 0.6 + $column(k) + $column(ks) / 2}]
     set x(mid) [expr {$x(y_p) + 0.82 + $column(k) + $column(ks)}]
-    # outside the main devices: tap inverter, start force and tap buffer, contacts 0.51 apart
+    # outside the main devices: tap inverter, tap buffer and start force, contacts 0.51 apart
     set x(t_p) -0.51
     set x(tap_p) [expr {$x(t_p) - 0.44 - $column(tap)}]
-    set x(f2_y) [expr {$x(tap_p) - 0.51}]
+    set x(buffer_p) [expr {$x(tap_p) - 0.51}]
+    set x(b_p) [expr {$x(buffer_p) - 0.44 - $column(buffer)}]
+    set x(f2_y) [expr {$x(b_p) - 0.51}]
     set x(f2_vdd) [expr {$x(f2_y) - 0.44 - [l MF]}]
     set x(f2_pc) [expr {$x(f2_vdd) + 0.42 + [l MF] / 2}]
-    set x(buffer_p) [expr {$x(f2_vdd) - 0.51}]
-    set x(b_p) [expr {$x(buffer_p) - 0.44 - $column(buffer)}]
-    set x(left) [expr {$x(b_p) - 0.255}]
+    set x(left) [expr {$x(f2_vdd) - 0.255}]
     foreach {a b} {rail_l rail_r s1 s2 i1 i2 y_p y_n k1 k2 ks1 ks2 t_p t_n tap_p tap_n f2_y f1_y f2_vdd f1_vss
                    f2_pc f1_pc buffer_p buffer_n b_p b_n left right} {
         set x($b) [expr {2 * $x(mid) - $x($a)}]
@@ -334,8 +335,8 @@ proc stage {args} {
     vwire m1 $x(f1_y) $yn $grid(t2)
     hwire m1 $x(y_n) $x(f1_y) $grid(t2)
 
-    # tap buffers, fed from the tap outputs on metal2; the feed lands over the rail contact, clear
-    # of the output strap
+    # tap buffers, output outwards, fed on metal2 from the tap output; the feed lands beside the
+    # buffer's rail contact, clear of its output strap
     foreach start [list $x(b_p) $x(buffer_n)] tap [list $x(t_p) $x(t_n)] track {t2 t3} name $option(buffers) {
         if {$name eq ""} continue
         lassign [strip pdiff pdc $start $yp [device BP $column(buffer)]] first xg last
@@ -608,16 +609,18 @@ proc shield {row height x0 x2 gap1 gap2} {
 # padding: every output is brought to the largest drawn load by a dead-end spur on metal4 over its
 # row's bias bus. Wiring counts in um of track, about 0.06 fF each on metal3 and metal5 here; the
 # offsets are what the extraction finds beyond that: the y_n side's own strap and tracks, a turn's
-# ends and crossings, and the next stage's input that a line end lacks. A um of spur counts 1.46,
-# its jog and vias 2.5.
-set offset {y_n 0.75 ring.5.y_p 5.9 ring.5.y_n 4.6 ring.11.y_p 5.9 ring.11.y_n -3.0 end.y_p -7.2 end.y_n -9.25}
+# ends and crossings, the next stage's input that a line end lacks, and the tap feed and buffer
+# that a stage without buffers lacks. A um of spur counts 1.46, its jog and vias 2.5.
+set offset {y_n 0.75 bare -4.15 ring.5.y_p 5.9 ring.5.y_n 4.6 ring.11.y_p 5.4 ring.11.y_n -5.3 end.y_p -8.4 end.y_n -10.1}
 
 proc pad {} {
-    global offset
+    global offset buffered
     set length {}
     foreach entry $::wiring {
         lassign $entry stage side m3 m5 kind
-        set extra [expr {($side eq "y_n" ? [dict get $offset y_n] : 0) + ($kind eq "link" ? 0 : [dict get $offset $kind])}]
+        set extra [expr {$side eq "y_n" ? [dict get $offset y_n] : 0}]
+        if {$kind ne "link"} { set extra [expr {$extra + [dict get $offset $kind]}] }
+        if {![dict exists $buffered $stage]} { set extra [expr {$extra + [dict get $offset bare]}] }
         dict set length [list $stage $side] [expr {$m3 + $m5 + $extra}]
     }
     set most [tcl::mathfunc::max {*}[dict values $length]]
