@@ -609,9 +609,10 @@ proc shield {row height x0 x2 gap1 gap2} {
 # padding: every output is brought to the largest drawn load by a dead-end spur on metal4 over its
 # row's bias bus. Wiring counts in um of track, about 0.06 fF each on metal3 and metal5 here; the
 # offsets are what the extraction finds beyond that: the y_n side's own strap and tracks, a turn's
-# ends and crossings, the next stage's input that a line end lacks, and the tap feed and buffer
-# that a stage without buffers lacks. A um of spur counts 1.46, its jog and vias 2.5.
-set offset {y_n 0.75 bare -4.15 ring.5.y_p 5.9 ring.5.y_n 4.6 ring.11.y_p 5.4 ring.11.y_n -5.3 end.y_p -8.4 end.y_n -10.1}
+# ends and crossings, the next stage's input that a line end lacks (growing by 3.9 for each um2
+# of that input's gate between the device rows), and the tap feed and buffer that a stage without
+# buffers lacks. A um of spur counts 1.46, its jog and vias 2.5.
+set offset {y_n 0.75 bare -4.15 ring.5.y_p 5.9 ring.5.y_n 4.6 ring.11.y_p 5.4 ring.11.y_n -5.3 end.y_p -7.0 end.y_n -8.7}
 
 proc pad {} {
     global offset buffered
@@ -620,6 +621,10 @@ proc pad {} {
         lassign $entry stage side m3 m5 kind
         set extra [expr {$side eq "y_n" ? [dict get $offset y_n] : 0}]
         if {$kind ne "link"} { set extra [expr {$extra + [dict get $offset $kind]}] }
+        if {[string match end.* $kind]} {
+            set poly [expr {$::column(i) * ($::grid(yp) - $::grid(yn) - [w MIP] / 2 - [w MIN] / 2)}]
+            set extra [expr {$extra - 3.9 * $poly}]
+        }
         if {![dict exists $buffered $stage]} { set extra [expr {$extra + [dict get $offset bare]}] }
         dict set length [list $stage $side] [expr {$m3 + $m5 + $extra}]
     }
