@@ -9,10 +9,11 @@ array set size {
     MFP {0.3 0.13}  MFN {0.15 0.13}
 }
 
-# limiter as in spice/line.spice, with its fingers
+# limiter as in spice/line.spice, with the fingers of the tail and loads; the pair is drawn as
+# A B B A, so ML1 and ML2 keep two
 array set size {
-    ML0 {4.8 2 4}   ML1 {2 0.5 2}    ML2 {2 0.5 2}    ML3 {0.6 1 1}  ML4 {0.6 1 1}
-    ML5 {2.4 2 2}   ML6 {0.6 1 1}    ML7 {2.4 2 2}    ML8 {0.6 1 1}
+    ML0 {4.8 2 4}   ML1 {2 0.5 2}    ML2 {2 0.5 2}    ML3 {0.6 1}    ML4 {0.6 1}
+    ML5 {2.4 2 2}   ML6 {0.6 1}      ML7 {2.4 2 2}    ML8 {0.6 1}
 }
 
 # tuning cell as in xschem/tuning.sch; MT and RT stand for each of their four units, MN6 has 16
@@ -557,7 +558,7 @@ proc line_end {line} {
     }
 }
 
-# limiter with its left end at x, linked to the line's first stage
+# limiter from x0, linked to the line's first stage
 proc line_start {line x0} {
     global grid
     set placement [lreplace [dict get $::rows $line] 0 0 $x0]

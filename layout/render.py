@@ -1,7 +1,8 @@
 """Render part of a GDS to PNG with the kit's layer colours.
 
-$PYTHON_EXE layout/render.py build/layout/core.gds doc/core_layout.png -131,-46,125,10 1600x350
+python3 layout/render.py build/layout/core.gds doc/core_layout.png -135,-47,132,32 1600x473
 """
+import os
 import sys
 
 import klayout.db as db
@@ -13,7 +14,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.load_layout(gds, True)
 view.max_hier()
-view.load_layer_props("/opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 if len(sys.argv) > 3:
     view.zoom_box(db.DBox(*map(float, sys.argv[3].split(","))))
 else:

@@ -1,45 +1,55 @@
 # Core layout
 
-The core is drawn by `layout/core.tcl`, a Magic script that paints every shape from a few procedures and writes `build/layout/core.gds`. `make layout` builds the GDS and runs DRC (the kit's KLayout deck) and LVS through `signoff/core.toml`, and `make pex` extracts the capacitance. The schematic that LVS reads is `build/spice/core.spice` without its `cparasitic` wire loads, written by make as `build/layout/core.spice`. `make check` builds both files before it runs the configurations.
+The core is drawn by `layout/core.tcl`, a Magic script that paints every shape from a few procedures and writes `build/layout/core.gds`. Every device size comes from the tables at the top of the script, named as in `xschem/delaycell.sch`, `spice/ring.spice`, `spice/line.spice` and `xschem/tuning.sch`. The stage's columns, the row grid, the stage pitch, the limiter and the tuning cell's blocks all follow from those tables, so a change of the schematic's sizes is a change of the tables alone. `make layout` builds the GDS and runs DRC (the kit's KLayout deck) and LVS through `signoff/core.toml`, and `make pex` extracts the capacitance to `build/extracted/core.spice`. The schematic that LVS reads is `build/spice/core.spice` without its `cparasitic` wire loads, written by make as `build/layout/core.spice`.
 
 ![the core with the tuning cell below the stage rows](core_layout.png)
 
-The picture shows the whole core, the four stage rows above and the tuning cell below. It is rendered by `layout/render.py`.
+The picture shows the whole core, the four stage rows above and the tuning cell below. It was made with `python3 layout/render.py build/layout/core.gds doc/core_layout.png -135,-47,132,32 1600x473`.
 
 ## Floorplan
 
-The stages sit in four rows of pitch 16.97 um and height 9.4 um. Neighbouring rows are flipped, so that each pair shares a rail. From the top, the rows hold line I, the ring's first half (r0 to r5, left to right), the ring's second half (r6 to r11, right to left) and line Q (right to left). Stage k of line I sits above r_k and stage k of line Q below r(6+k), so a gradient across the rows reaches each line and its half of the ring alike, and a gradient along the rows reaches all three chains alike because each of them covers all six positions. The second ring row and line Q are mirrored in x, so that every link runs from an output to the next input over one pitch.
+The stages sit in four rows, each six stages between two dummies. Neighbouring rows are flipped, so that each pair shares a rail. Line I and line Q sit side by side between the two halves of the ring, mirrored about the vdd rail they share, so a gradient across the rows reaches both lines alike and stage k of one line sits next to stage k of the other. Both lines run left to right, as does the ring's first half. The ring's second half runs right to left and is the only row mirrored in x, so that each of its links also runs from an output to the next input over one pitch.
 
 | Row (from the top) | Left end | Positions 0 to 5 | Right end |
 |---|---|---|---|
-| line I | limiter | stages 0 to 5 | quad drivers |
 | ring, first half | start force inverter | r0 to r5 | |
-| ring, second half | | r11 to r6 | ring buffers |
-| line Q | quad drivers | stages 5 to 0 | limiter |
+| line I | limiter | stages 0 to 5 | |
+| line Q | limiter | stages 0 to 5 | |
+| ring, second half | | r11 to r6 | |
 
-Every row has a dummy stage at position -1 and at position 6. The tuning cell sits below the rows, from 82 um left of them to just past the right dummies, with its columns rising on metal4 over the left dummies.
+Every row has a dummy stage at position -1 and at position 6. The dummies keep the main devices of a stage with contacts in place of the shared nodes and every node tied to its own rail, so LVS drops them. The quad drivers of each line sit in the buffer slots of its stage 5. The tuning cell sits below the rows and its columns rise on metal4 over the left dummies.
 
-The plan's single row, with the three chains interleaved (ring, line I, ring, line Q), was given up. In one row each link spanned four pitches on packed metal3 tracks, and every output carried 22 to 34 fF of wiring, which slowed the ring from 9.78 MHz to 1.20 MHz at Vtune 0.54 V. The dummies at the chain ends, the mirrored return half of the ring, the equal load on every stage output and the common-centroid masters are kept.
+## Stage
 
-## Stage grid
+A stage's main devices form one pMOS and one nMOS row on common columns: starve device, inverter, the output contact, keeper, keeper's starve device and the middle rail contact, then the same mirrored for the other side. Each column is as long as the longer of its pMOS and nMOS device, and a shorter gate is centred in it. Outside the main devices each side holds the tap inverter, a slot for a tap buffer and the start force device, with diffusion contacts 0.51 um apart. At the present sizes the stage pitch is 19.13 um.
+
+The row grid is derived from the widest device of each type in the stage, the tap inverter, the buffer and the limiter. The nMOS row is centred 0.55 um plus half that width above the nMOS gate contacts, and the keeper and input tracks, the nwell edge, the pMOS row, its gate contacts, the p bias bus and the vdd rail follow upwards at fixed spacings. At the present sizes a row is 8.05 um high and the row pitch is 7.55 um.
 
 | Layer | Use |
 |---|---|
-| Metal1 | rails at the bottom (vss) and top (vdd), devices, and three tracks between the device rows: the y_n keeper track at 3.95 um, the inputs at 4.6 um and the y_p keeper track at 5.25 um |
-| Metal2 | one bias bus above the pMOS row (vp_ring, vp_li or vp_lq) and one below the nMOS row (vn_ring, dac_i or dac_q), the force line of r0, the output straps and the input stubs |
-| Metal3 | stage links, the p side at 3.7 um and the n side at 5.9 um |
-| Metal4 | the tuning cell's columns, and one side of each ring turn |
-| Metal5 | feeds from the tap inverters to the ring buffers and quad drivers |
+| Metal1 | rails at the bottom (vss) and top (vdd), devices, and three tracks between the device rows: the y_n keeper track, the inputs and the y_p keeper track |
+| Metal2 | one bias bus above the pMOS row (vp_ring, vp_li or vp_lq) and one below the nMOS row (vn_ring, dac_i or dac_q), the force line of r0, the output straps, the input stubs and the buffer feeds |
+| Metal3 | stage links, the p side above the nMOS row and the n side below the pMOS row, and a shield over every rail |
+| Metal4 | padding spurs, a shield over every rail, and the tuning cell's columns |
+| Metal5 | the columns of the ring's turns |
 
-Every output is picked up on its drain strap and every input by a short metal2 stub from its gate track, and each link runs straight along its row from one stage to the next. The two sides of a row are 2.2 um apart, so the links of one stage couple little to each other.
+Every output is picked up on its drain strap and every input by a short metal2 stub from its gate track, and each link runs straight along its row from one stage to the next. Metal3 and metal4 over every rail, joined to it at three points along the row, keep the links and spurs of neighbouring rows from coupling to each other. Line I and line Q couple by 0.03 fF in all; without the metal3 shield and before padding they coupled by 0.96 fF.
 
-The two turns of the ring pass through the vss rail that the ring rows share. At the right end r5 drives r6 directly below it. At the left end the ring is crossed (s11_n to a_p of r0, s11_p to a_n), which the x mirror of the second row keeps as short as the other turn. One side of each turn runs on metal3 and the other on metal4, so the two sides can cross. The turns are padded with dead-end spurs, and the last stage of each line drives a link to a pad on the dummy that is carried 6 um further in place of the next stage's gate, so every output carries about what a link in a row carries.
+## Turns and padding
 
-The dummy stages keep the main devices of a stage with contacts in place of the shared nodes, and every node tied to its own rail, so LVS drops them.
+The ring's two turns cross both lines. Each side of a turn runs along its own link track in the two ring rows to a column on metal5. At the right end r5 drives r6 uncrossed: the y_n column stands on r5's output and the y_p column 2.5 um to its right, because closer columns couple more than the longer track adds. At the left end the ring is crossed (s11_n to a_p of r0, s11_p to a_n), with each column 0.6 um left of r0's input. The columns cross stage 0 and stage 5 of both lines at the same places, so the outputs of those stages couple 0.09 to 0.12 fF to the ring, the same in line I and line Q.
+
+A turn carries more wiring than a link in a row, so every other output is padded to the longest turn (r5's y_p). Each gets a dead-end spur on metal4 that leaves its output pin and runs along its own link over the row's bias bus. The script computes each spur from the output's drawn track lengths and a few offsets taken from the extraction: the y_n side's own straps, the ends of each turn, the next stage's input that a line end lacks, and the tap feed and buffer that a line stage without buffers lacks. The last stage of each line drives a link to an input pad on the dummy and is padded like the others. Without the spurs the outputs in the rows carry 5.10 to 5.42 fF and the turns up to 6.39 fF.
+
+## Taps and buffers
+
+Every ring stage drives a tap inverter on each output, and each tap inverter drives a buffer pair of 1u and 0.5u by 0.13u, the size of the lines' quad drivers. The buffers sit in the stage's slots between the tap inverter and the start force device, with the output outwards, and are fed on metal2 from the tap output. Their outputs are the core's ports `tap0_p` to `tap11_n`, labelled on metal2 on the output straps (tap6 is the former `ring_p` and `ring_n`). Stages 0 to 4 of the lines leave their slots empty.
+
+The tap inverter outputs carry 1.33 to 1.36 fF of wiring and the buffer outputs 0.88 to 0.90 fF. The four of each that face a dummy at a row end (t0_p, t6_p, t5_n, t11_n and their buffers) carry 0.06 to 0.08 fF less.
 
 ## Tuning cell
 
-The tuning cell sits below the stage rows, on both sides of a group of metal3 columns under the left dummies. The masters are on the left, under the left ends of the rows and beyond them, and the tuning units, their resistors and the DAC diode are on the right, under the first stages. Each block holds two device rows that face one metal2 channel, with one track for each net of each row, and the tracks of a net meet on its column. A net used on both sides has a column on each, and the two are joined on metal4 just below the rows. The columns of the external nets turn onto metal4 just above the tuning cell and rise over the left dummies to their rows: vss and vdd to every rail of their net, vp_ring and vn_ring to the buses of both ring rows, vp_li and dac_i to line I, vp_lq and dac_q to line Q, and en to the gate of the start force inverter.
+The tuning cell sits below the stage rows, on both sides of a group of metal3 columns under the left dummies. The masters are on the left, under the left ends of the rows and beyond them, and the tuning units, their resistors and the DAC diode are on the right, under the first stages. Each block holds two device rows that face one metal2 channel, with one track for each net of each row, and the tracks of a net meet on its column. A net used on both sides has a column on each, and the two are joined on metal4 just below the rows. The columns of the external nets turn onto metal4 below the rows and rise over the left dummies: vss and vdd to every rail of their net, vp_ring and vn_ring to the buses of both ring rows, vp_li and dac_i to line I, vp_lq and dac_q to line Q, and en to the gate of the start force inverter.
 
 | Block | Contents |
 |---|---|
@@ -54,14 +64,22 @@ The rppd resistors are straight bars 0.5 um wide, with heads drawn as the kit's 
 
 ## Junction areas
 
-The delay cell's devices carry `as`, `ad`, `ps` and `pd` from Magic's extraction of the drawn cell. Shared diffusion is split between the two devices as Magic splits it.
+The delay cell's devices carry `as`, `ad`, `ps` and `pd` from Magic's extraction of the drawn cell, which the script writes alone as `build/layout/delaycell.gds` (`extract all` and `ext2spice` on that cell). Shared diffusion is split between the two devices as Magic splits it.
 
 ## Status
 
-The core is DRC clean and matches its schematic (615 devices after parallel devices are merged and the dummies dropped). It has 757 drawn devices: 750 transistors, of which 128 sit in the eight dummy stages, and 7 rppd. The core's bounding box is 275.3 by 81.7 um (22,492 um2), of which the stage rows take 193.2 by 36.1 um and the tuning cell 252.7 by 43.5 um. The extraction gives 1,779 fF of wiring capacitance.
+The core is DRC clean and matches its schematic. LVS compares 641 devices after parallel devices are merged and the dummies dropped. The drawing holds 801 devices: 794 transistors, of which 128 sit in the eight dummy stages, and 7 rppd. The core's bounding box is 263.9 by 76.5 um (20,187 um2), of which the stage rows take 181.7 by 30.7 um and the tuning cell 252.7 by 43.6 um. The extraction gives 1,901 fF of wiring capacitance.
 
-`python3 layout/stage_caps.py` prints the wiring capacitance on every stage output of `build/extracted/core.spice`. Every ring and line stage output carries 4.88 to 5.12 fF (mean 4.95 fF), tap inverter input and link included. The limiter outputs carry 5.19 and 4.37 fF (line I, lim_p and lim_n) and 5.11 and 4.29 fF (line Q), because one limiter output sits 20 um further from its stage than the other.
+`python3 layout/stage_caps.py` prints the wiring capacitance on every stage output of `build/extracted/core.spice`, tap inverter input and link included, and the mean of each chain.
 
-On the extracted core at tt, with Vtune forced, the ring runs at 6.57 MHz at 0.54 V and at 25.38 MHz at 0.9 V, where the schematic runs at 9.78 and 38.69 MHz (the front-end ring deck of `python/qshift/frontend.py`, 1.5 us, run by hand). The corners have not been run on the extraction.
+| Outputs | Mean | Lowest | Highest |
+|---|---|---|---|
+| ring | 6.471 fF | 6.45 fF | 6.53 fF |
+| line I | 6.492 fF | 6.47 fF | 6.56 fF |
+| line Q | 6.492 fF | 6.47 fF | 6.56 fF |
 
-The core has no `layout` key in `signoff/qshift.toml` yet, so every bench still simulates its schematic with the estimated wire loads of 2 fF on each stage output. The core's own row, the extracted ring over the tuning window, is not written.
+The limiter outputs carry 5.08 and 4.51 fF (line I, lim_p and lim_n) and 5.12 and 4.55 fF (line Q), because lim_p sits about 20 um further from its stage than lim_n.
+
+The tables were also drawn with a trial delay cell (MIP 0.8/0.4, MIN 0.5/0.4, MKP 0.4/0.4, MKN 0.3/0.4 and every starve device twice as wide), in a copy of the script, against a copy of `xschem/delaycell.sch` with the same sizes. That drawing is DRC clean and matches, and its stage outputs carry 7.53 to 7.66 fF (ring mean 7.559 fF, each line 7.596 fF).
+
+The ring's frequency on this extraction has not been measured, and no bench has been run on it.
