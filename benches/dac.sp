@@ -37,7 +37,7 @@ ccode4 code4 0 1p
 ccode5 code5 0 1p
 ccode6 code6 0 1p
 
-xcore vtune en vbp li_p li_n lq_p lq_n loi_p loi_n loq_p loq_n ring_p ring_n dac_i dac_q vn_dac icp knee vdd 0 core
+xcore vtune en vbp li_p li_n lq_p lq_n loi_p loi_n loq_p loq_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n tap5_p tap5_n ring_p ring_n tap7_p tap7_n tap8_p tap8_n tap9_p tap9_n tap10_p tap10_n tap11_p tap11_n dac_i dac_q vn_dac icp knee vdd 0 core
 xdac code0 code1 code2 code3 code4 code5 code6 vn_dac out_i out_q vdd 0 dac
 vmi out_i dac_i 0
 vmq out_q dac_q 0

@@ -20,7 +20,7 @@ xbias vbp vbn vdd 0 bias
 xpfd ref ring_p en up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb icp vbn vtune vdd 0 chargepump
 xfilter vtune knee en vdd 0 loopfilter
-xcore vtune en vbp li_p li_n lq_p lq_n loi_p loi_n loq_p loq_n ring_p ring_n dac_i dac_q vn_dac icp_core knee vdd 0 core
+xcore vtune en vbp li_p li_n lq_p lq_n loi_p loi_n loq_p loq_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n tap5_p tap5_n ring_p ring_n tap7_p tap7_n tap8_p tap8_n tap9_p tap9_n tap10_p tap10_n tap11_p tap11_n dac_i dac_q vn_dac icp_core knee vdd 0 core
 
 * pump current probes, the ring current and a copy of the pump floor device
 vicp icp icp_core 0

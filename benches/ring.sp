@@ -15,7 +15,7 @@ xmbias vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 vtune tune_source 0 {vt}
 rtune tune_source vtune 10k
 
-xcore vtune en vbp li_p li_n lq_p lq_n loi_p loi_n loq_p loq_n ring_p ring_n dac_i dac_q vn_dac icp knee vdd 0 core
+xcore vtune en vbp li_p li_n lq_p lq_n loi_p loi_n loq_p loq_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n tap5_p tap5_n ring_p ring_n tap7_p tap7_n tap8_p tap8_n tap9_p tap9_n tap10_p tap10_n tap11_p tap11_n dac_i dac_q vn_dac icp knee vdd 0 core
 
 * pump diode on icp
 xmicp icp icp vdd vdd sg13_lv_pmos w=4.8u l=8u ng=1 m=1

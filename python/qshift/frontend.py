@@ -107,7 +107,7 @@ def ring_deck(corner, vtune, stop_s):
 xm icp icp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 .ends pumpload
 xbias vbp vbn vdd 0 bias
-xcore vtune en vbp li_p li_n lq_p lq_n loi_p loi_n loq_p loq_n ring_p ring_n dac_i dac_q vn_dac icp knee vdd 0 core
+xcore vtune en vbp li_p li_n lq_p lq_n loi_p loi_n loq_p loq_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n tap5_p tap5_n ring_p ring_n tap7_p tap7_n tap8_p tap8_n tap9_p tap9_n tap10_p tap10_n tap11_p tap11_n dac_i dac_q vn_dac icp knee vdd 0 core
 xpumpload icp vdd 0 pumpload
 vdd vdd 0 {vdd}
 vvtune vtune 0 {vtune}
