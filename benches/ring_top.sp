@@ -44,9 +44,10 @@ xqloq_n2 vdd loq_n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=1
 set num_threads=1
 let half = vddv / 2
 set half = "$&half"
-tran 0.1n 500n 0 0.083n
+tran 0.1n 600n 0 0.083n
 
-* frequency over the last 200 ns, after the tuning mirrors have settled
+* frequency over the last 300 ns, after the tuning mirrors have settled (about 250 ns at ss_cold),
+* so that a 12 MHz ring still gives three rises
 let count = length(v(ring_p))
 let early = v(ring_p)[0,count-2]
 let late = v(ring_p)[1,count-1]

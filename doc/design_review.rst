@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked cases by hand from the kit's model files and reported the faults below, each with its failing case. A second reading of the plan later added the cases S1 to S3. Nothing in either reading was simulated. A review of the first cut later added the cases C1 to C13. Those not yet mended stand open in the sign-off pending list as well. The table keeps each finding with its fix and the bench or test that covers it in this project.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked cases by hand from the kit's model files and reported the faults below, each with its failing case. A second reading of the plan later added the cases S1 to S3. Nothing in either reading was simulated. A review of the first cut later added the cases C1 to C13, and a review of the drawn core the cases D1 to D7, which were worked on short review decks at tt. Those not yet mended stand open in the sign-off pending list as well. The table keeps each finding with its fix and the bench or test that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,38 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - Every ring and line link spans one stage pitch, so their loads agree within 0.24 fF, and ``prbs40``, ``span`` and ``ring`` run on the extraction. On it the span below 90 degrees is 16.95 degrees at ss_cold, under the 20 of the row (listed); the layout fault is not yet written.
      - ``span``, ``prbs40`` and ``ring`` on the extracted core; ``fault_layout`` listed.
+   * - D1
+     - The calibration at 10 MHz settled on code 40, 14.3 degrees from line Q's target. Cell A is linear on its input, so the averaged product nulls at a quarter period only for a source whose lobes are symmetric, and the ring's square through one RC nulls 8.4 degrees late. The cell's own lag of 3.4 degrees is the same in both modes and is not an error.
+     - high
+     - Not yet mended. The source becomes the twelve differential ring taps, each through an identical buffer, weighted cos(15k degrees) and summed. The residual and the best code are referenced to each cell's pure-sine null at the same corner and seed.
+     - A calibration-source bench with its own row within 1 degree, then ``cal`` and the residual rows; none is built yet (``calsource`` in the pending list).
+   * - D2
+     - Line I against line Q at 10 MHz and code 64 on the extracted core: sigma 3.52 degrees over 20 seeds, worst -8.35 degrees, four times what the residual rows allow, because both lines take one code and only line Q is calibrated.
+     - high
+     - The delay stage, limiter and line masters are sized for matching, and the two lines are drawn side by side between the ring's halves.
+     - ``match`` at 20 seeds (rows ``match_iq``, every seed within 3 degrees, and ``match_iq_sigma``, printed), ``layout/stage_caps.py`` (each line's mean stage load), then ``residual_i_mc`` and ``residual_q_mc``.
+   * - D3
+     - Every whole-circuit deck rested on continuation, which stalls where a keeper-latched stage or the PFD passes its fold, so the prbs decks hold stage and PFD nodes by ``.ic`` and the acquisition aid was kept out of the product.
+     - high
+     - Decks start from the unpowered circuit with ``en`` raised after the supply ramp, as ``ring`` and ``ring_top`` do. ``match`` starts from its operating point with ``en`` high instead, because the DAC's diode settles over more than 10 us from enable, and it starts its tone at a peak so that no limiter sits at its balance point. The prbs and front-end decks are not yet changed.
+     - ``ring``, ``ring_top`` and ``match``; the rest is listed as ``op_fragile`` and ``bench_workarounds``.
+   * - D4
+     - The ``pfd_pulse`` row reads the PFD's own reset pulse, which lasts 2.27 to 2.39 ns at ss_cold with the loop locked, so the row cannot be met whatever the loop does.
+     - medium
+     - Not yet mended. The reset is to be cut to about 1.5 ns at every corner with the pump still fully on, and a second row is to judge the time between the rising edges of UP and DN.
+     - ``pfd_pulse`` (listed) and a phase row of ``prbs40`` and ``prbs10`` that is not yet built.
+   * - D5
+     - ``signoff/core.toml`` had no row, so it could never pass.
+     - medium
+     - The row ``ring_top``: the extracted ring with Vtune at vdd - 0.25 V must run at 12 MHz or more, one transient a corner.
+     - ``signoff/core.toml``.
+   * - D6
+     - The span below 90 degrees on the extraction is 16.95 degrees at ss_cold, and a full scale of 1.6 times the ring's current leaves only 0.6 degrees of margin.
+     - medium
+     - Not yet mended. The aim is at least 22 degrees on the extraction at every corner and at the crossing of slow transistors, 85 C and 1.08 V.
+     - ``span`` on the extraction (row ``span_minus``, listed) and the crossing rerun once.
+   * - D7
+     - CI's CPU time (371 CPU-minutes for 13 of 33 locked rows) would take over three hours on a 2-core machine.
+     - medium
+     - Not yet mended. The budget is stated in CPU-minutes, at most 480 for every locked row, with cheaper structures for the prbs, lock and calpath benches.
+     - ``doc/budgets.md`` and CI's printed total.

@@ -138,3 +138,6 @@ The aid was rebuilt with a timer that either pump pulse resets, a threshold of a
 
 ## Span below 90 degrees short on the extracted core
 On the extraction the span below 90 degrees at the 10 MHz tone fell to 16.95 degrees at ss_cold (20.9 on the schematic), because the drawn stage loads slow the lines with the ring while the limiter and quad driver's fixed delay grows against the period. A scratch copy of the extraction with the DAC bias mirror MP6 at 5.4u in place of 4.8u (a full scale of 1.6 times the ring's current) gave 20.59 degrees at ss_cold and 27.0 and 27.54 at tt and ff_hot, with the span above 90 degrees unchanged. Not yet carried into the schematic and the layout.
+
+## Match bench: operating point on a balanced limiter, and the DAC's slow start
+The first line I against line Q deck started from the unpowered circuit. Its lines never switched within 800 ns, because the DAC's diode (16 units of 1 by 60 um) and the line masters charge from enable at a few uA: 3 us after enable vn_dac stood at 0.054 V against 0.246 V at the operating point. The deck now starts from the operating point with en high, and a 4 ns low pulse on en starts the ring through its force input. That operating point converged on the nominal circuit but failed on mismatch seed 1, because the tone started at zero, which balanced both limiters and held every line stage at its switching point. The tone now starts at its peak, and seed 1 converges by gmin stepping. The DAC's settling after enable is listed, because the search may start on lines that have not settled.
