@@ -12,8 +12,8 @@ array set size {
 # limiter as in spice/line.spice, with the fingers of the tail and loads; the pair is drawn as
 # A B B A, so ML1 and ML2 keep two
 array set size {
-    ML0 {4.8 2 4}   ML1 {2 0.5 2}    ML2 {2 0.5 2}    ML3 {0.6 1}    ML4 {0.6 1}
-    ML5 {2.4 2 2}   ML6 {0.6 1}      ML7 {2.4 2 2}    ML8 {0.6 1}
+    ML0 {9.6 2 8}   ML1 {8 1 2}      ML2 {8 1 2}      ML3 {1.2 2}    ML4 {1.2 2}
+    ML5 {4.8 2 4}   ML6 {1.2 2}      ML7 {4.8 2 4}    ML8 {1.2 2}
 }
 
 # tuning cell as in xschem/tuning.sch; MT and RT stand for each of their four units, MN6 has 16
@@ -184,8 +184,10 @@ proc geometry {} {
 
     set wn 0.3
     set wp 0.3
-    foreach device {MSN MIN MKN MKSN MF TN BN MFN ML3 ML4 ML6 ML8} { set wn [expr {max($wn, [w $device] / [fingers $device])}] }
-    foreach device {MSP MIP MKP MKSP TP BP MFP ML0 ML1 ML2 ML5 ML7} { set wp [expr {max($wp, [w $device] / [fingers $device])}] }
+    foreach device {MSN MIN MKN MKSN MF TN BN MFN} { set wn [expr {max($wn, [w $device] / [fingers $device])}] }
+    foreach device {MSP MIP MKP MKSP TP BP MFP} { set wp [expr {max($wp, [w $device] / [fingers $device])}] }
+    set grid(wn) $wn
+    set grid(wp) $wp
     set grid(force) 0.95
     set grid(nbus) 1.45
     set grid(npc) 1.95
@@ -361,12 +363,58 @@ proc stage {args} {
 }
 
 # line limiter in the stage grid at the current placement; returns the x of lim_p and lim_n
-# pMOS row: load ML5, pair ML1 ML2 in two fingers each as A B B A, tail ML0, load ML7
-# nMOS row: sink ML6 under the first load, diodes ML3 ML4 under the pair, sink ML8 under the other load
+# pMOS row: tail ML0, pair ML1 ML2 as A B B A, loads ML5 and ML7 about a shared vdd contact
+# nMOS row: diodes ML3 ML4 under the pair, sinks ML6 and ML8 under their loads
+# a finger wider than its row is drawn as strips side by side, so the row grid follows the stage alone
+proc strips {device widest {count ""}} {
+    if {$count eq ""} { set count [fingers $device] }
+    set finger [expr {[w $device] / [fingers $device]}]
+    set parts [expr {int(ceil($finger / $widest - 1e-6))}]
+    lrepeat [expr {$count * $parts}] [list $device [expr {$finger / $parts}] [l $device]]
+}
+
+proc run {gates} {
+    set length 0
+    foreach gate $gates { set length [expr {$length + [lindex $gate 2] + 0.44}] }
+    return $length
+}
+
+# strip items for a list of gates, every contact as high as its wider neighbour
+proc gate_items {gates} {
+    set items {}
+    set previous 0
+    foreach gate $gates {
+        lassign $gate - width length
+        lappend items [list c [expr {max($previous, $width)}]] [list g $width $length]
+        set previous $width
+    }
+    lappend items [list c $previous]
+}
+
+# net of every contact of a strip: a source net first, then alternating with each gate's drain
+proc contact_nets {gates source drains first} {
+    set nets [list $first]
+    foreach gate $gates {
+        set drain [dict get $drains [lindex $gate 0]]
+        set before [lindex $nets end]
+        if {$before ne $source && $before ne $drain} { error "limiter: [lindex $gate 0] meets $before" }
+        lappend nets [expr {$before eq $source ? $drain : $source}]
+    }
+    return $nets
+}
+
+# the pair's strips are kept 0.2 narrower than the row, so its gate lines clear the contacts
+proc limiter_gates {} {
+    global grid
+    set pair {}
+    foreach device {ML1 ML2 ML2 ML1} { set pair [concat $pair [strips $device [expr {$grid(wp) - 0.2}] 1]] }
+    list [strips ML0 $grid(wp)] $pair [concat [strips ML5 $grid(wp)] [strips ML7 $grid(wp)]] \
+        [concat [strips ML3 $grid(wn)] [strips ML4 $grid(wn)]]
+}
+
 proc limiter_span {} {
-    set span 3.98
-    foreach device {ML5 ML0 ML7} { set span [expr {$span + [fingers $device] * (0.44 + [l $device])}] }
-    expr {$span + 2 * ([l ML1] + [l ML2])}
+    lassign [limiter_gates] tail pair loads
+    expr {[run $tail] + [run $pair] + [run $loads] + 2 * 0.51 + 0.7}
 }
 
 proc limiter {in_p in_n} {
@@ -375,107 +423,147 @@ proc limiter {in_p in_n} {
     set yp $grid(yp)
     set ppc $grid(ppc)
     set npc $grid(npc)
-    # channel tracks of its own between the device rows
+    # channel tracks of its own between the device rows: db and the load drains, tail, da
     set track1 [expr {$grid(t2) + 0.1}]
     set track2 [expr {$track1 + 0.5}]
     set track3 [expr {$track2 + 0.5}]
+    lassign [limiter_gates] tail pair loads diodes
+    if {[llength [strips ML5 $grid(wp)]] % 2} { error "limiter: ML5 needs an even number of strips" }
 
-    set load_p [strip pdiff pdc 0 $yp [device ML5]]
-    set c [list c [expr {max([w ML1], [w ML2]) / 2}]]
-    set a [list g [expr {[w ML1] / 2}] [l ML1]]
-    set b [list g [expr {[w ML2] / 2}] [l ML2]]
-    set pair [strip pdiff pdc [expr {[lindex $load_p end] + 0.51}] $yp [list $c $a $c $b $c $b $c $a $c]]
-    set tail [strip pdiff pdc [expr {[lindex $pair end] + 0.51}] $yp [device ML0]]
-    set load_n [strip pdiff pdc [expr {[lindex $tail end] + 0.51}] $yp [device ML7]]
-    set lim_p [lindex $load_p 2]
-    set lim_n [lindex $load_n 2]
-    set sink_p [strip ndiff ndc [expr {$lim_p - 0.44 - [l ML6]}] $yn [device ML6]]
-    set wd [expr {max([w ML3], [w ML4])}]
-    set diodes [strip ndiff ndc [lindex $pair 0] $yn [list [list c $wd] [list g [w ML3] [l ML3]] [list c $wd] [list g [w ML4] [l ML4]] [list c $wd]]]
-    set sink_n [strip ndiff ndc $lim_n $yn [device ML8]]
+    # pMOS row
+    set x_pair [expr {[run $tail] + 0.51}]
+    set x_loads [expr {$x_pair + [run $pair] + 0.51}]
+    set drains {ML0 tail ML1 da ML2 db ML5 lim_p ML7 lim_n ML3 da ML4 db ML6 lim_p ML8 lim_n}
+    set first_pair [expr {[llength $pair] / 4 % 2 ? "da" : "tail"}]
+    set xs(tail) [strip pdiff pdc 0 $yp [gate_items $tail]]
+    set xs(pair) [strip pdiff pdc $x_pair $yp [gate_items $pair]]
+    set xs(loads) [strip pdiff pdc $x_loads $yp [gate_items $loads]]
+    set nets(tail) [contact_nets $tail vdd $drains vdd]
+    set nets(pair) [contact_nets $pair tail $drains $first_pair]
+    set nets(loads) [contact_nets $loads vdd $drains vdd]
 
-    # bias gates to the p bus; sources to vdd, every other contact from the outer ones
-    set tails {}
-    foreach group [list $load_p $tail $load_n] device {ML5 ML0 ML7} offset {0 1 0} {
-        set height [expr {[w $device] / [fingers $device]}]
-        set drains {}
-        for {set i 0} {$i < [llength $group]} {incr i} {
-            set xi [lindex $group $i]
-            if {$i % 2} {
-                rect poly [expr {$xi - [l $device] / 2}] [expr {$yp - $height / 2 - 0.18}] [expr {$xi + [l $device] / 2}] $ppc
-                polycontact $xi $ppc
-                vwire m1 $xi [expr {$ppc - 0.15}] [expr {$grid(pbus) + 0.15}] 0.3
-                via1_bus $xi $grid(pbus)
+    # gates: bias to the p bus, the pair's A gates on one line and its B gates above
+    set y_b [expr {$ppc + 0.5}]
+    foreach group {tail pair loads} {
+        set gates [set $group]
+        for {set i 0} {$i < [llength $gates]} {incr i} {
+            lassign [lindex $gates $i] device width length
+            set xg [lindex $xs($group) [expr {2 * $i + 1}]]
+            set y [expr {$device eq "ML2" ? $y_b : $ppc}]
+            rect poly [expr {$xg - $length / 2}] [expr {$yp - $width / 2 - 0.18}] [expr {$xg + $length / 2}] $y
+            polycontact $xg $y
+            lappend gate_x($device) $xg
+            if {$group eq "pair"} continue
+            vwire m1 $xg [expr {$ppc - 0.15}] [expr {$grid(pbus) + 0.15}] 0.3
+            via1_bus $xg $grid(pbus)
+        }
+    }
+    hwire m1 [lindex $gate_x(ML1) 0] [lindex $gate_x(ML1) end] $ppc 0.3
+    hwire m1 [lindex $gate_x(ML2) 0] [lindex $gate_x(ML2) end] $y_b 0.3
+    label_at $in_p m1 [lindex $gate_x(ML1) 0] $ppc
+    label_at $in_n m1 [lindex $gate_x(ML2) 0] $y_b
+
+    # contacts: vdd up to the rail, the rest down to their tracks
+    array set track [list tail $track2 da $track3 db $track1 lim_p $track1 lim_n $track1]
+    foreach group {tail pair loads} {
+        set items [gate_items [set $group]]
+        foreach net $nets($group) {xc -} $xs($group) {height -} [lmap item $items {lindex $item 1}] {
+            cover $xc $yp $height
+            if {$net eq "vdd"} {
+                vwire m1 $xc $yp $grid(height)
                 continue
             }
-            cover $xi $yp $height
-            if {($i / 2 + $offset) % 2 == 0} {
-                vwire m1 $xi $yp $grid(height)
-            } elseif {$device eq "ML0"} {
-                lappend tails $xi
-            } else {
-                lappend drains $xi
-            }
-        }
-        # further load fingers join the first on metal2
-        if {[llength $drains] > 1} {
-            foreach xi $drains { vwire m1 $xi $track1 $yp; via12_channel $xi $track1 }
-            hwire m2 [lindex $drains 0] [lindex $drains end] $track1
+            vwire m1 $xc $track($net) $yp
+            via12_channel $xc $track($net)
+            lappend at($net) $xc
         }
     }
+    set lim_p [lindex $at(lim_p) end]
+    set lim_n [lindex $at(lim_n) 0]
 
-    # input pair, gates joined above the row
-    lassign [lmap i {1 3 5 7} {lindex $pair $i}] a1 b1 b2 a2
-    set y_b [expr {$ppc + 0.5}]
-    foreach xg [list $a1 $a2 $b1 $b2] device {ML1 ML1 ML2 ML2} y [list $ppc $ppc $y_b $y_b] {
-        rect poly [expr {$xg - [l $device] / 2}] [expr {$yp - [w $device] / 4 - 0.18}] [expr {$xg + [l $device] / 2}] $y
-        polycontact $xg $y
+    # diodes under the pair: db's drain right under a db contact of the pair, so it joins on metal1,
+    # da's drain clear of every pair contact, as near the pair's centre as that allows
+    set wd [lindex $diodes 0 1]
+    set dnets [contact_nets $diodes vss $drains vss]
+    set run_d 0
+    foreach gate $diodes net [lrange $dnets 0 end-1] {
+        if {$net eq "db"} break
+        set run_d [expr {$run_d + [lindex $gate 2] + 0.44}]
     }
-    hwire m1 $a1 $a2 $ppc 0.3
-    hwire m1 $b1 $b2 $y_b 0.3
-    label_at $in_p m1 $a1 $ppc
-    label_at $in_n m1 $b1 $y_b
+    set centre_pair [expr {$x_pair + [run $pair] / 2}]
+    set best ""
+    foreach xd $at(db) {
+        set x_d [expr {$xd - $run_d}]
+        set x_da [expr {$x_d + [lindex $diodes 0 2] + 0.44}]
+        set clear 1
+        foreach group {tail pair} {
+            foreach {xc -} $xs($group) { if {abs($xc - $x_da) < 0.5} { set clear 0 } }
+        }
+        set distance [expr {abs($x_d + [run $diodes] / 2 - $centre_pair)}]
+        if {$clear && ($best eq "" || $distance < [lindex $best 1])} { set best [list $x_d $distance] }
+    }
+    if {$best eq ""} { error "limiter: no place for the diodes" }
+    set xs(diodes) [strip ndiff ndc [lindex $best 0] $yn [gate_items $diodes]]
+    set xs(sinks) {}
+    foreach device {ML6 ML8} lim [list $lim_p $lim_n] {
+        set gates [strips $device $grid(wn)]
+        if {[llength $gates] > 2} { error "limiter: $device needs more than two strips" }
+        set start [expr {$lim - [l $device] - 0.44}]
+        set sink($device) [strip ndiff ndc $start $yn [gate_items $gates]]
+        set sink_gates($device) $gates
+    }
 
-    # pair drains and tail, down into the channel
-    lassign [lmap i {0 2 4 6 8} {lindex $pair $i}] da1 t1 db t2 da2
-    foreach xc [list $da1 $t1 $db $t2 $da2] { cover $xc $yp [lindex $c 1] }
-    lassign $diodes da_n g3 vss_n g4 db_n
-    foreach xc [list $da_n $vss_n $db_n] { cover $xc $yn $wd }
-    vwire m1 $da1 $yn $yp
-    foreach xc [list $da1 $da2] { via12_channel $xc $track3 }
-    vwire m1 $da2 $track3 $yp
-    hwire m2 $da1 $da2 $track3
-    foreach xc [concat $t1 $t2 $tails] {
-        vwire m1 $xc $track2 $yp
-        via12_channel $xc $track2
-    }
-    hwire m2 $t1 [lindex $tails end] $track2
-    foreach xc [list $db $db_n] y [list $yp $yn] {
-        vwire m1 $xc $track1 $y
-        via12_channel $xc $track1
-    }
-    hwire m2 $db $db_n $track1
-
-    # loads to sinks, sinks to vss, sink gates from the diodes below the row
-    foreach xc [list $lim_p $lim_n] { vwire m1 $xc $yn $yp }
-    foreach xc [list [lindex $sink_p 0] [lindex $sink_p end] [lindex $sink_n 0] [lindex $sink_n end]] device {ML6 ML6 ML8 ML8} {
-        cover $xc $yn [w $device]
-    }
-    foreach xc [list [lindex $sink_p 0] $vss_n [lindex $sink_n end]] { vwire m1 $xc 0 $yn }
-    foreach xg [list [lindex $sink_p 1] $g3 $g4 [lindex $sink_n 1]] device {ML6 ML3 ML4 ML8} {
-        rect poly [expr {$xg - [l $device] / 2}] [expr {$npc - 0.15}] [expr {$xg + [l $device] / 2}] [expr {$yn + [w $device] / 2 + 0.18}]
+    # diodes: sources to vss, gates to their own drain below the row, db up to its pair contact
+    foreach net $dnets {xc xg} $xs(diodes) gate $diodes {
+        cover $xc $yn $wd
+        switch $net {
+            vss { vwire m1 $xc 0 $yn }
+            da { vwire m1 $xc $npc $track3; via12_channel $xc $track3; lappend at(da) $xc }
+            db { vwire m1 $xc $npc $yp }
+        }
+        if {$gate eq ""} continue
+        lassign $gate device width length
+        rect poly [expr {$xg - $length / 2}] [expr {$npc - 0.15}] [expr {$xg + $length / 2}] [expr {$yn + $width / 2 + 0.18}]
         polycontact $xg $npc
-        via12_channel $xg $npc
+        lappend gate_x($device) $xg
     }
-    hwire m2 [lindex $sink_p 1] $g3 $npc
-    hwire m2 $g4 [lindex $sink_n 1] $npc
-    foreach diode [list $da_n $db_n] gate [list $g3 $g4] {
-        hwire m1 $diode $gate $npc 0.3
-        vwire m1 $diode $npc $yn
+    foreach device {ML3 ML4} { hwire m1 [lindex $gate_x($device) 0] [lindex $gate_x($device) end] $npc 0.3 }
+
+    # sinks: sources to vss, drains on the load's pickup, gates joined below the row; ML6 takes da
+    # from the channel's da track, ML8 takes db on metal2 below the row
+    foreach device {ML6 ML8} {
+        set gates $sink_gates($device)
+        set xg_all {}
+        foreach net [contact_nets $gates vss $drains vss] {xc xg} $sink($device) gate $gates {
+            cover $xc $yn [lindex $gates 0 1]
+            if {$net eq "vss"} { vwire m1 $xc 0 $yn }
+            if {$gate eq ""} continue
+            lassign $gate - width length
+            rect poly [expr {$xg - $length / 2}] [expr {$npc - 0.15}] [expr {$xg + $length / 2}] [expr {$yn + $width / 2 + 0.18}]
+            polycontact $xg $npc
+            lappend xg_all $xg
+        }
+        hwire m1 [lindex $xg_all 0] [lindex $xg_all end] $npc 0.3
+        set sink_gate($device) [lindex $xg_all 0]
+    }
+    set xg $sink_gate(ML6)
+    rect poly [expr {$xg - [l ML6] / 2}] [expr {$yn + [lindex $sink_gates(ML6) 0 1] / 2}] [expr {$xg + [l ML6] / 2}] [expr {$track3 + 0.15}]
+    polycontact $xg $track3
+    via12_channel $xg $track3
+    lappend at(da) $xg
+    via12_channel [lindex $gate_x(ML4) end] $npc
+    via12_channel $sink_gate(ML8) $npc
+    hwire m2 [lindex $gate_x(ML4) end] $sink_gate(ML8) $npc
+
+    # channel tracks
+    foreach net {tail da db lim_p lim_n} {
+        set sorted [lsort -real $at($net)]
+        if {[llength $sorted] > 1} { hwire m2 [lindex $sorted 0] [lindex $sorted end] $track($net) }
     }
 
-    # outputs to the link tracks
+    # outputs: load to sink on metal1, then up to the link tracks
     foreach xc [list $lim_p $lim_n] {
+        vwire m1 $xc $yn $yp
         via12 $xc $track2
         vwire m2 $xc [expr {$grid(plink) - 0.25}] [expr {$grid(nlink) + 0.25}] 0.3
     }
