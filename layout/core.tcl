@@ -646,14 +646,17 @@ proc line_end {line} {
     }
 }
 
-# limiter from x0, linked to the line's first stage
+# limiter from x0, linked to the line's first stage; lim_p's link starts in a dead end, because the
+# a_n side of stage 0 carries more than a_p (length from the extraction)
+set lim_spur 4.0
+
 proc line_start {line x0} {
     global grid
     set placement [lreplace [dict get $::rows $line] 0 0 $x0]
     set ::place $placement
-    foreach xo [limiter ${line}_p ${line}_n] side {a_p a_n} height {plink nlink} {
+    foreach xo [limiter ${line}_p ${line}_n] side {a_p a_n} height {plink nlink} spur [list $::lim_spur 0] {
         via23 $xo $grid($height)
-        lassign [at $placement $xo $grid($height)] x1 y
+        lassign [at $placement [expr {$xo - $spur}] $grid($height)] x1 y
         set ::place {0 0 0 0}
         hwire m3 $x1 [lindex [pin $line.0 $side] 0] $y
         set ::place $placement
