@@ -52,10 +52,15 @@ proc at {placement x y} {
     list [expr {$mirror ? $x0 - $x : $x0 + $x}] [expr {$flip ? $y0 - $y : $y0 + $y}]
 }
 
+# edges go to the nearest point of the 5 nm grid, halves downwards, so a centred size of an odd
+# number of grid steps keeps its size
+proc on_grid {value} { expr {floor($value / 0.005 + 0.5 - 1e-6) * 0.005} }
+
 proc rect {layer x1 y1 x2 y2} {
     lassign [placed $x1 $y1] x1 y1
     lassign [placed $x2 $y2] x2 y2
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    box values [um [on_grid [expr {min($x1, $x2)}]]] [um [on_grid [expr {min($y1, $y2)}]]] \
+        [um [on_grid [expr {max($x1, $x2)}]]] [um [on_grid [expr {max($y1, $y2)}]]]
     paint $layer
 }
 
@@ -282,10 +287,13 @@ proc stage {args} {
     }
 
     if {$option(dummy)} {
-        foreach index {3 5 11 13} p {MIP MKP MKP MIP} n {MIN MKN MKN MIN} { gate [lindex $xs $index] $p $n $grid(t3) $grid(t1) }
+        # in tall rows the nMOS gates are contacted lower, so that this plate and the next row's
+        # stay under the 10 um of wide metal1 across their shared rail
+        set track [expr {2 * $grid(t1) - 0.1 < 10 ? "t1" : "t2"}]
+        foreach index {3 5 11 13} p {MIP MKP MKP MIP} n {MIN MKN MKN MIN} { gate [lindex $xs $index] $p $n $grid(t3) $grid($track) }
         set x1 [expr {[lindex $xs 0] - 0.25}]
         set x2 [expr {[lindex $xs end] + 0.25}]
-        rect m1 $x1 0 $x2 [expr {$grid(t1) + 0.2}]
+        rect m1 $x1 0 $x2 [expr {$grid($track) + 0.2}]
         rect m1 $x1 [expr {$grid(t3) - 0.2}] $x2 $grid(height)
         return
     }
@@ -368,9 +376,17 @@ proc stage {args} {
 # a finger wider than its row is drawn as strips side by side, so the row grid follows the stage alone
 proc strips {device widest {count ""}} {
     if {$count eq ""} { set count [fingers $device] }
-    set finger [expr {[w $device] / [fingers $device]}]
-    set parts [expr {int(ceil($finger / $widest - 1e-6))}]
-    lrepeat [expr {$count * $parts}] [list $device [expr {$finger / $parts}] [l $device]]
+    set steps [expr {round([w $device] / [fingers $device] / 0.005)}]
+    set parts [expr {int(ceil($steps * 0.005 / $widest - 1e-6))}]
+    # whole grid steps to each strip, the odd ones to the first
+    set gates {}
+    for {set i 0} {$i < $count} {incr i} {
+        for {set k 0} {$k < $parts} {incr k} {
+            set width [expr {($steps / $parts + ($k < $steps % $parts)) * 0.005}]
+            lappend gates [list $device $width [l $device]]
+        }
+    }
+    return $gates
 }
 
 proc run {gates} {
@@ -483,21 +499,21 @@ proc limiter {in_p in_n} {
 
     # diodes under the pair: db's drain right under a db contact of the pair, so it joins on metal1,
     # da's drain clear of every pair contact, as near the pair's centre as that allows
-    set wd [lindex $diodes 0 1]
-    set dnets [contact_nets $diodes vss $drains vss]
-    set run_d 0
-    foreach gate $diodes net [lrange $dnets 0 end-1] {
-        if {$net eq "db"} break
-        set run_d [expr {$run_d + [lindex $gate 2] + 0.44}]
-    }
+    set wd [tcl::mathfunc::max {*}[lmap gate $diodes {lindex $gate 1}]]
+    set dnets [contact_nets $diodes vss $drains [expr {[llength [strips ML3 $grid(wn)]] % 2 ? "da" : "vss"}]]
+    set offsets [list 0]
+    foreach gate $diodes { lappend offsets [expr {[lindex $offsets end] + [lindex $gate 2] + 0.44}] }
+    set run_d [lindex $offsets [lsearch $dnets db]]
     set centre_pair [expr {$x_pair + [run $pair] / 2}]
     set best ""
     foreach xd $at(db) {
         set x_d [expr {$xd - $run_d}]
-        set x_da [expr {$x_d + [lindex $diodes 0 2] + 0.44}]
         set clear 1
-        foreach group {tail pair} {
-            foreach {xc -} $xs($group) { if {abs($xc - $x_da) < 0.5} { set clear 0 } }
+        foreach net $dnets offset $offsets {
+            if {$net ne "da"} continue
+            foreach group {tail pair} {
+                foreach {xc -} $xs($group) { if {abs($xc - $x_d - $offset) < 0.5} { set clear 0 } }
+            }
         }
         set distance [expr {abs($x_d + [run $diodes] / 2 - $centre_pair)}]
         if {$clear && ($best eq "" || $distance < [lindex $best 1])} { set best [list $x_d $distance] }
@@ -518,16 +534,20 @@ proc limiter {in_p in_n} {
         cover $xc $yn $wd
         switch $net {
             vss { vwire m1 $xc 0 $yn }
-            da { vwire m1 $xc $npc $track3; via12_channel $xc $track3; lappend at(da) $xc }
-            db { vwire m1 $xc $npc $yp }
+            da { vwire m1 $xc $npc $track3; via12_channel $xc $track3; lappend at(da) $xc; lappend joined(ML3) $xc }
+            db { vwire m1 $xc $npc $yp; lappend joined(ML4) $xc }
         }
         if {$gate eq ""} continue
         lassign $gate device width length
         rect poly [expr {$xg - $length / 2}] [expr {$npc - 0.15}] [expr {$xg + $length / 2}] [expr {$yn + $width / 2 + 0.18}]
         polycontact $xg $npc
         lappend gate_x($device) $xg
+        lappend joined($device) $xg
     }
-    foreach device {ML3 ML4} { hwire m1 [lindex $gate_x($device) 0] [lindex $gate_x($device) end] $npc 0.3 }
+    foreach device {ML3 ML4} {
+        set ends [lsort -real $joined($device)]
+        hwire m1 [lindex $ends 0] [lindex $ends end] $npc 0.3
+    }
 
     # sinks: sources to vss, drains on the load's pickup, gates joined below the row; ML6 takes da
     # from the channel's da track, ML8 takes db on metal2 below the row
@@ -646,8 +666,8 @@ proc line_end {line} {
     }
 }
 
-# limiter from x0, linked to the line's first stage; lim_p's link starts in a dead end, because the
-# a_n side of stage 0 carries more than a_p (length from the extraction)
+# limiter from x0, linked to the line's first stage; lim_p's link starts in a dead end, because
+# lim_n carries more although its link is the shorter (length from the extraction)
 set lim_spur 4.0
 
 proc line_start {line x0} {

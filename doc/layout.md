@@ -23,7 +23,9 @@ Every row has a dummy stage at position -1 and at position 6. The dummies keep t
 
 A stage's main devices form one pMOS and one nMOS row on common columns: starve device, inverter, the output contact, keeper, keeper's starve device and the middle rail contact, then the same mirrored for the other side. Each column is as long as the longer of its pMOS and nMOS device, and a shorter gate is centred in it. Outside the main devices each side holds the tap inverter, a slot for a tap buffer and the start force device, with diffusion contacts 0.51 um apart. At the present sizes the stage pitch is 19.13 um.
 
-The row grid is derived from the widest device of each type in the stage, the tap inverter, the buffer and the limiter. The nMOS row is centred 0.55 um plus half that width above the nMOS gate contacts, and the keeper and input tracks, the nwell edge, the pMOS row, its gate contacts, the p bias bus and the vdd rail follow upwards at fixed spacings. At the present sizes a row is 8.05 um high and the row pitch is 7.55 um.
+The row grid is derived from the widest device of each type in the stage, the tap inverter, the buffer and the start force inverter. The nMOS row is centred 0.55 um plus half that width above the nMOS gate contacts, and the keeper and input tracks, the nwell edge, the pMOS row, its gate contacts, the p bias bus and the vdd rail follow upwards at fixed spacings. At the present sizes a row is 8.05 um high and the row pitch is 7.55 um.
+
+Every edge is placed on the nearest point of the 5 nm grid, halves downwards, so a centred width of an odd number of grid steps (0.395 um, for example) keeps its size. When a row is so tall that a dummy's metal1 plate and the next row's would join across their vss rail into more than 10 um of wide metal1, the dummy's nMOS gates are contacted on the y_n keeper track in place of the input track, which keeps the plates lower.
 
 | Layer | Use |
 |---|---|
@@ -34,6 +36,19 @@ The row grid is derived from the widest device of each type in the stage, the ta
 | Metal5 | the columns of the ring's turns |
 
 Every output is picked up on its drain strap and every input by a short metal2 stub from its gate track, and each link runs straight along its row from one stage to the next. Metal3 and metal4 over every rail, joined to it at three points along the row, keep the links and spurs of neighbouring rows from coupling to each other. Line I and line Q couple by 0.03 fF in all; without the metal3 shield and before padding they coupled by 0.96 fF.
+
+## Limiter
+
+Each line's limiter sits at the left end of its row, in the row's own grid, and is drawn from its table in `layout/core.tcl`. A finger wider than the row's devices of its type is drawn as strips side by side, so the limiter never sets the row height. The pair's strips are kept 0.2 um narrower than the row, so that the gate lines above them clear the contacts.
+
+| Row | Devices, left to right |
+|---|---|
+| pMOS | tail ML0 (8 fingers of 1.2 um), pair ML1 and ML2 as A B B A (each finger as four strips of 1 um, 16 gates of 1 um), loads ML5 and ML7 (4 fingers of 1.2 um each) about a shared vdd contact |
+| nMOS | diodes ML3 and ML4 (two strips of 0.6 um each) about a shared vss contact under the pair, sinks ML6 and ML8 (two strips each) under the load drain that carries their output |
+
+The pair's A gates are joined on metal1 just above the row and its B gates 0.5 um higher. Three metal2 tracks of the limiter's own run between the device rows: db and the load drains, the tail, and da. The diodes are placed so that db's drain sits right under a db contact of the pair and da's drain is clear of every pair contact, as near the pair's centre as that allows. ML6 takes da from the da track through a gate contact between the rows, and ML8 takes db on metal2 below the nMOS row. The outputs rise on metal2 to the link tracks at the load drains nearest each other, 4.9 um apart.
+
+With both links starting at their own pickups lim_n carried 0.24 fF more than lim_p, although lim_p's link is the longer, so lim_p's link starts in a dead end 4 um long (`lim_spur`, set from the extraction). With it the two outputs differ by 0.01 fF. The limiter is 63.4 um long, and together with its 2.6 um gap to the left dummy it lengthens the rows to 220.0 um, which still ends inside the tuning cell's width.
 
 ## Turns and padding
 
@@ -68,9 +83,9 @@ The delay cell's devices carry `as`, `ad`, `ps` and `pd` from Magic's extraction
 
 ## Status
 
-The core is DRC clean and matches its schematic. LVS compares 641 devices after parallel devices are merged and the dummies dropped. The drawing holds 801 devices: 794 transistors, of which 128 sit in the eight dummy stages, and 7 rppd. The core's bounding box is 263.9 by 76.5 um (20,187 um2), of which the stage rows take 181.7 by 30.7 um and the tuning cell 252.7 by 43.6 um. The extraction gives 1,901 fF of wiring capacitance.
+`signoff run signoff/core.toml --only drc,lvs -j 1` finds the core DRC clean, and LVS matches 659 devices and 42 ports with the dummies dropped. The drawing holds 849 devices: 842 transistors, of which 128 sit in the eight dummy stages and 80 in the two limiters, and 7 rppd. The core's bounding box is 263.9 by 76.5 um (20,187 um2), of which the stage rows take 220.0 by 30.7 um and the tuning cell 252.7 by 43.6 um. `make pex` gives 1,982 fF of wiring capacitance.
 
-`python3 layout/stage_caps.py` prints the wiring capacitance on every stage output of `build/extracted/core.spice`, tap inverter input and link included, and the mean of each chain.
+`python3 layout/stage_caps.py`, run after `make pex`, prints the wiring capacitance on every stage output of `build/extracted/core.spice`, tap inverter input and link included, and the mean of each chain.
 
 | Outputs | Mean | Lowest | Highest |
 |---|---|---|---|
@@ -78,8 +93,13 @@ The core is DRC clean and matches its schematic. LVS compares 641 devices after 
 | line I | 6.492 fF | 6.47 fF | 6.56 fF |
 | line Q | 6.492 fF | 6.47 fF | 6.56 fF |
 
-The limiter outputs carry 5.08 and 4.51 fF (line I, lim_p and lim_n) and 5.12 and 4.55 fF (line Q), because lim_p sits about 20 um further from its stage than lim_n.
+| Limiter outputs | lim_p | lim_n |
+|---|---|---|
+| line I | 5.56 fF | 5.56 fF |
+| line Q | 5.60 fF | 5.61 fF |
 
-The tables were also drawn with a trial delay cell (MIP 0.8/0.4, MIN 0.5/0.4, MKP 0.4/0.4, MKN 0.3/0.4 and every starve device twice as wide), in a copy of the script, against a copy of `xschem/delaycell.sch` with the same sizes. That drawing is DRC clean and matches, and its stage outputs carry 7.53 to 7.66 fF (ring mean 7.559 fF, each line 7.596 fF).
+The tables were also drawn with a trial delay cell (MIP 0.8/0.4, MIN 0.5/0.4, MKP 0.4/0.4, MKN 0.3/0.4 and every starve device twice as wide), in a copy of the script, against a copy of `xschem/delaycell.sch` with the same sizes. That drawing is DRC clean and matches, and its stage outputs carry 7.53 to 7.66 fF (ring mean 7.559 fF, each line 7.596 fF). It was made with an earlier limiter.
+
+A second candidate delay cell (MSP 1.67/2, MIP 0.6/0.26, MIN 0.3/0.26, MSN 1.58/3.8, MKSP 0.42/2, MKP 0.3/0.26, MKN 0.3/0.26, MKSN 0.395/3.8, the rest as today) was drawn the same way with the present script and limiter. It is DRC clean and LVS matches 659 devices and 42 ports. Its rows are 9.5 um high, the core is 325.6 by 82.3 um (26,800 um2), and its stage outputs carry 7.92 to 8.22 fF (ring mean 8.006 fF, line I 8.027 fF, line Q 8.026 fF) with the padding offsets left as they are for the present cell. Its limiter outputs carry 6.20 and 6.53 fF in line I, because `lim_spur` was not set again for it.
 
 The ring's frequency on this extraction has not been measured, and no bench has been run on it.
