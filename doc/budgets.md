@@ -37,6 +37,25 @@ The CI column gives the CPU time of each run in the clean-clone CI run of commit
 
 CI runs 371 CPU-minutes of benches on 8 workers in 57 minutes of wall time, so it meets the 60-minute bound and exceeds the 30-minute aim. The benches outside CI would add about 1,700 CPU-minutes, and with them CI would pass its 120-minute limit. Their rows stand in `signoff/pending` until they are made cheaper or the model carries them.
 
+## Line I against line Q
+
+Both lines take one code and only line Q is calibrated, so the delay of line I less line Q at 10 MHz adds to line I's residual untrimmed. The `match` bench measures it on the extracted core at tt, code 64 and the 10 MHz tuning point, in degrees of the tone. Over seeds 1 to 20 on the core of commit 0864ea2 (four rows, first-cut stage and limiter) it gave a sigma of 2.88 degrees, a worst of -6.34 degrees (seed 18) and 7 seeds outside 3 degrees (run I1 of the README, 44.7 CPU-minutes).
+
+The split below keeps mismatch on for one group of devices at a time and switches it off (`mm_ok=0`) on every other device, on a scratch copy of the same extraction and deck, seeds 1 to 6. A device with `mm_ok=0` stops taking random numbers and hands its draws to the devices after it, so the scratch netlist gives each switched-off device 24 dummy draws (3 for an rppd), and every run of one seed then gives each device the same draw. The groups add up seed by seed within 0.12 degrees. Six seeds give each sigma to about 30%, and the limiters' figure rests largely on seed 6.
+
+| Group | Devices (W/L in um) | Sigma of I less Q | Share of the variance |
+|---|---|---|---|
+| limiters | ML0 to ML8: pair 2/0.5, nMOS loads and mirrors 0.6/1, pMOS sources 4.8/2 and 2.4/2 | 2.21 | 61% |
+| line masters | MP2, MP4 3.36/8; MN1 to MN4 3.6/12; MC2, MC4; MP3, MP5, MP7 4.8/8; MTR 1.2/16; RR | 1.22 | 19% |
+| stage inverters and keepers | MIP 0.3/0.13, MIN, MKP, MKN 0.15/0.13 | 0.91 | 10% |
+| stage starve devices | MSP 1.2/2, MSN 0.6/2, MKSP 0.3/2, MKSN 0.15/2 | 0.80 | 8% |
+| taps and quad drivers | | 0.32 | 1% |
+| DAC | every device of the DAC | 0.21 | 1% |
+| the rest | ring, other tuning devices, bias | 0.01 | 0 |
+| sum of squares | | 2.82 | |
+
+The limiter's input offset was then measured alone, by a DC sweep of one line with mismatch on the limiter only, 12 to 16 seeds at tt in a scratch deck. One degree of the 10 MHz tone at 300 mV peak differential is 5.24 mV at the crossing. The first-cut limiter has 7.5 mV of offset sigma (1.44 degrees a line), almost all from its 0.6 by 1 um nMOS loads and mirrors, which run in weak inversion, where 5 mV of Vt sigma is 14% of their current. Loads of 1.2 by 2 um, a pair of 8 by 1 um and twice the tail current bring it to 2.9 mV (0.56 degrees a line) and lengthen the limiter's delay from 3.6 to 4.3 ns, with 9 uA more supply current a line. Four times the tail current gave no further gain.
+
 ## Time-step collapse
 
 Each 'timestep too small' stop examined (ring deck, front-end deck and a chain of four delay cells) is one Newton failure that ngspice cannot recover from. When one time step spans most of a stage edge, Newton diverges, because the PSP model loaded through OSDI has no voltage limiting. The diverged iterate holds NaN in every node voltage (read back with `show all` after the stop), and ngspice starts each shorter retry from that iterate rather than from the last accepted point. Every retry then runs its 100 iterations without converging, whatever `itl4` is set to, and the step is cut by 8 each time down to about 1e-20 s. The node named in the message is the first unknown in matrix order and not the cause: `en` in the ring deck, `xbias.kick` in the front-end deck and the first cell's `sp_p` in a four-cell chain.
