@@ -18,7 +18,7 @@ array set size {
 
 # tuning cell as in xschem/tuning.sch; MT and RT stand for each of their four units, MN6 has 16
 array set size {
-    MP0 {4.8 8}  MP1 {4.8 8}  MP2 {3.36 8}  MP3 {4.8 8}  MP4 {3.36 8}  MP5 {4.8 8}  MP6 {4.8 40}  MP7 {4.8 8}
+    MP0 {4.8 8}  MP1 {4.8 8}  MP2 {3.36 8}  MP3 {4.8 8}  MP4 {3.36 8}  MP5 {4.8 8}  MP6 {6.6 40}  MP7 {4.8 8}
     MPB {4.8 32}  MPK {0.6 2}
     MN0 {3.6 12}  MN1 {3.6 12}  MN2 {3.6 12}  MN3 {3.6 12}  MN4 {3.6 12}  MN5 {0.9 12}  MNB {0.9 12}
     MN6 {1 60 16}  MC2 {4 1}  MC4 {4 1}  MCB {1 1}

@@ -24,7 +24,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2240 560 0 1 {name=MN3 l=12u w=3.6u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 560 0 0 {name=MN4 l=12u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 100 0 0 {name=MP5 l=8u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 560 0 0 {name=MN5 l=12u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 100 0 0 {name=MP6 l=40u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 100 0 0 {name=MP6 l=40u w=6.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 560 0 0 {name=MN6[15:0] l=60u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 100 0 0 {name=MPK l=2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 300 0 0 {name=MTK l=16u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -106,8 +106,8 @@ T {quarter of MN1, so
 ycas sits near vn_li} 2880 610 0 0 0.2 0.2 {}
 T {dac unit bias} 3160 -80 0 0 0.3 0.3 {}
 C {lab_pin.sym} 3180 100 0 0 {name=p19 lab=vp_master}
-T {0.20 of the ring, w as MP0 because
-a narrow pMOS runs hot in weak inversion} 3240 150 0 0 0.2 0.2 {}
+T {0.275 of the ring, so code 127 adds 1.1 times
+the ring's current, for the span below 90 degrees at ss_cold} 3240 150 0 0 0.2 0.2 {}
 T {16 dac units, so the
 diode matches the sinks} 3240 610 0 0 0.2 0.2 {}
 T {knee replica} 3660 -80 0 0 0.3 0.3 {}
