@@ -1,6 +1,6 @@
 line I against line Q at the 10 MHz tuning point and code 64
 
-.param vt=0.6133 ftone=10e6
+.param vt=0.6528 ftone=10e6
 .csparam vddv={vdd}
 .csparam fv={ftone}
 .csparam vt_first={vt}

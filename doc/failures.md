@@ -141,3 +141,6 @@ On the extraction the span below 90 degrees at the 10 MHz tone fell to 16.95 deg
 
 ## Match bench: operating point on a balanced limiter, and the DAC's slow start
 The first line I against line Q deck started from the unpowered circuit. Its lines never switched within 800 ns, because the DAC's diode (16 units of 1 by 60 um) and the line masters charge from enable at a few uA: 3 us after enable vn_dac stood at 0.054 V against 0.246 V at the operating point. The deck now starts from the operating point with en high, and a 4 ns low pulse on en starts the ring through its force input. That operating point converged on the nominal circuit but failed on mismatch seed 1, because the tone started at zero, which balanced both limiters and held every line stage at its switching point. The tone now starts at its peak, and seed 1 converges by gmin stepping. The DAC's settling after enable is listed, because the search may start on lines that have not settled.
+
+## Line I against line Q: attempt 1
+On the first-cut drawn core the delay of line I less line Q at 10 MHz and code 64 had a sigma of 2.88 degrees over 20 seeds at tt, with 7 seeds outside 3 degrees (run I1). A split by device group on six seeds put 61% of the variance in the limiters, 19% in the line masters and 18% in the stages. A DC sweep of one limiter found 7.5 mV of input offset sigma from its 0.6 by 1 um nMOS loads, which run in weak inversion. The limiter was resized (loads 1.2 by 2 um, pair 8 by 1 um, twice the tail current) for 2.9 mV, and the lines were drawn side by side. The extracted sigma fell to 2.49 degrees, with 5 seeds outside 3 degrees (run I2), so the row is still missed. The stage and the masters keep their first-cut sizes; the next attempt resizes them, which needs the tuning cell redrawn.
