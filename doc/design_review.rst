@@ -165,7 +165,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - D2
      - Line I against line Q at 10 MHz and code 64 on the extracted core: sigma 3.52 degrees over 20 seeds, worst -8.35 degrees, four times what the residual rows allow, because both lines take one code and only line Q is calibrated.
      - high
-     - The delay stage, limiter and line masters are sized for matching, and the two lines are drawn side by side between the ring's halves.
+     - Partly mended. The limiter is sized for 2.9 mV of offset sigma and the two lines are drawn side by side between the ring's halves, which brought the sigma to 2.49 degrees (5 seeds outside 3). The delay stage and the line masters keep their first-cut sizes, so the row is still missed (``match_iq`` and ``stage_match`` in the pending list).
      - ``match`` at 20 seeds (rows ``match_iq``, every seed within 3 degrees, and ``match_iq_sigma``, printed), ``layout/stage_caps.py`` (each line's mean stage load), then ``residual_i_mc`` and ``residual_q_mc``.
    * - D3
      - Every whole-circuit deck rested on continuation, which stalls where a keeper-latched stage or the PFD passes its fold, so the prbs decks hold stage and PFD nodes by ``.ic`` and the acquisition aid was kept out of the product.
@@ -185,8 +185,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - D6
      - The span below 90 degrees on the extraction is 16.95 degrees at ss_cold, and a full scale of 1.6 times the ring's current leaves only 0.6 degrees of margin.
      - medium
-     - Not yet mended. The aim is at least 22 degrees on the extraction at every corner and at the crossing of slow transistors, 85 C and 1.08 V.
-     - ``span`` on the extraction (row ``span_minus``, listed) and the crossing rerun once.
+     - The DAC's full scale is raised to 1.1 times the ring's current (MP6 6.6 um), which gives 30.45 degrees at ss_cold on the redrawn core with the span above 90 degrees unchanged. The crossing has not been rerun.
+     - ``span`` on the extraction (row ``span_minus``) at every corner; the crossing is listed as ``crossings``.
    * - D7
      - CI's CPU time (371 CPU-minutes for 13 of 33 locked rows) would take over three hours on a 2-core machine.
      - medium
