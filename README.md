@@ -59,14 +59,24 @@ Figures come from runs of the project's benches, named under the table. "Schemat
 | prbs10 bits / power / smallest margin, phase 0 / 45 | at least 63 / stretch at most 200 uW | 63 / 63, 123.4 / 125.4 uW, 129.7 / 243.0 mV | | | schematic | T1 |
 | residual phase of line I / Q after the search at 10 MHz (`residual_i`, `residual_q`) | within 5 deg | 14.32 / 14.31 (missed) | not run | not run | schematic | K1 |
 | searched code / best code by the delay fit / error before trim at code 64 (printed) | | 40 / 63 / -0.80 deg | | | schematic | K1 |
-| core: DRC / LVS / area / stage-output wiring | 0 errors / match | 0 / match / 22,492 um2 / 4.88 to 5.12 fF | | | drawn | G1 |
+| line I less line Q at 10 MHz and code 64, 20 seeds: worst / sigma / seeds outside 3 degrees (`match_iq`, `match_iq_sigma`, own rows) | within 3 deg, aim of 1 deg sigma | -4.9 / 2.49 / 5 (missed); -6.34 / 2.88 / 7 on the first-cut core | | | extracted | I2; I1 |
+| ring at vdd - 0.25 V, core alone (`ring_top`, the core's own row) | at least 12 MHz | | 12.11 | | extracted | R3 |
+| trim span below 90 degrees at the 10 MHz tone, DAC full scale 0.8 / 1.1 times the ring's current | at least 20 | | 17.34 / 30.45 | | extracted | N1 |
+| core: DRC / LVS / area / stage-output wiring | 0 errors / match | 0 / match / 20,187 um2 / 6.45 to 6.56 fF | | | drawn | G2 |
 | model code, jitter, logic bench, flow | | not built | | | | |
 
-The drawn core slows the ring: its stage outputs carry about 5 fF of wiring against the 2 fF the schematic estimates, so the ring needs a higher Vtune for 10 MHz (0.616 V at tt against 0.544 V) and the lines lose part of their trim range. At ss_cold the span below 90 degrees falls to 16.95 degrees on the extraction, which is listed. The crossings of the specification's ranges are in `doc/crossings.md`.
+The core is now drawn with the two lines side by side between the ring's halves, so that a gradient across the rows reaches both lines alike, and every ring tap drives an identical buffer pair brought out of the core (`tap0_p` to `tap11_n`, with `ring_p` and `ring_n` at tap 6) for the calibration source. Every stage output is padded to the ring's turns, 6.45 to 6.56 fF against 2 fF in the schematic, so the extracted ring needs 0.653 V for 10 MHz at tt and reaches 12.11 MHz at the top of the window at ss_cold, 0.9% above the row. The DAC's full scale was raised from 0.8 to 1.1 times the ring's current, which brings the span below 90 degrees at ss_cold from 17.34 to 30.45 degrees on this core. The crossings of the specification's ranges are in `doc/crossings.md` and were run on the first cut only.
+
+Line I less line Q is what the calibration cannot trim. A split by device group on six seeds (`doc/budgets.md`) put 61% of its variance in the limiters, 19% in the line masters and 18% in the stages. The limiter was resized for 2.9 mV of input offset (7.5 mV before), which brought the sigma on the extraction from 2.88 to 2.49 degrees, still with 5 of 20 seeds beyond 3 degrees, so `match_iq` is missed and listed. The stage and the masters keep their first-cut sizes in this version.
 
 In run C1 at ss_cold and carrier phase 0 the operating point failed, and ngspice fell back to a transient one that dropped the initial tuning voltage. The ring and both lines then ran without current, and both lines' quad drives sat at 0 V for the whole run. The cause was the loop filter's knee follower, whose tail and output were held only by leakage while en is high. They are now clamped, the prbs deck stops on a failed operating point instead of falling back, and run C2 gives 0 errors at every corner and phase. The prbs benches now start the reference on the ring's first edge and print the longest PFD pulse over the counted bits: it stays near 2.5 ns at tt but reaches 17 ns at ss_cold and 26 ns at ff_hot, where Vtune swings by 68 mV, so the loop is not yet quiet there (listed). The DAC reversals of run D1 fall at codes 0, 7 and 8, where the bench stepped codes 400 ns apart, faster than the line bias settles at the 2.5 MHz current. The bench now starts each code from its own operating point, and run D2 finds no reversal on seed 1. The same seed shows line I 9.3 ns slower than line Q at code 0, about 8 degrees of the 2.5 MHz tone, which is listed until the residual rows bound it.
 
 Runs:
+- I1: `signoff sim signoff/qshift.toml match --corner tt -j 3` on commit 0864ea2, the first-cut core in its earlier four rows (line I, ring, ring, line Q), 44.7 CPU-minutes on a machine running up to six other simulations.
+- I2: the same on commit b441bbe (lines side by side, resized limiter, DAC full scale 0.8 times the ring's current).
+- N1: `signoff sim signoff/qshift.toml span --corner ss_cold` on commit b441bbe, and on a scratch copy of it with MP6 at 6.6 um in the schematic and the layout table, as commit c4e7c1b has it.
+- R3: `signoff sim signoff/core.toml ring_top --corner ss_cold` on commit b441bbe.
+- G2: `make layout` and `make pex` on commit 4c56d50, then `python3 layout/stage_caps.py`.
 - C3: `.ci/run` (`make check`) in a clean clone of commit 2c10774 on 2026-12-21 with an empty HOME and no other simulation on the machine: 3433 s, SIGNOFF OPEN for `signoff/core.toml` and `signoff/qshift.toml`, every failed row listed. Its prbs40 and span figures agree with runs E1 and E2 to the printed digit.
 - E1: `signoff sim signoff/qshift.toml prbs40 --corner tt` and `--corner ss_cold,ff_hot` (`--samples 0 -j 2` and `-j 4`) on 2026-12-21, on the benches and netlists of commit 6fcd307 with the core's layout key set in a scratch copy of the configuration, as this version sets it in `signoff/qshift.toml`, on a machine running up to twelve simulations.
 - E2: `signoff sim signoff/qshift.toml span ring --corner tt,ss_cold,ff_hot --samples 0 -j 3` the same way, with the ring bench of commit e52209e.
@@ -143,11 +153,11 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 | `xschem/` | leaf cells as xschem schematics (bias, pfd, chargepump, loopfilter, tuning, delaycell, dac, gilbert, cmfb, averager, comparator, calsine, calmux) |
 | `spice/` | hand-written levels above: ring, line, core, mixer, qshift |
 | `rtl/` | search logic `qshift_sar.sv` and its co-simulation wrapper |
-| `benches/` | ngspice decks, their post scripts, and the command benches `prbs.py`, `cal.py`, `system.py` |
+| `benches/` | ngspice decks (among them `match.sp`, line I against line Q, and `ring_top.sp`, the core's own row), their post scripts, and the command benches `prbs.py`, `cal.py`, `system.py` |
 | `python/qshift/` | phase and delay measurement, bench helpers |
 | `tests/` | tests of the measurement code and the search logic; inputs in `tests/cases/` |
 | `layout/` | the core's Magic script, the EXTBlock step for its GDS, the stage-load report and the layout picture's generator |
-| `signoff/` | sign-off configurations (`qshift.toml` for the whole macro, `core.toml` for the drawn core's DRC, LVS and extraction), the locked limits, the pending list |
+| `signoff/` | sign-off configurations (`qshift.toml` for the whole macro, `core.toml` for the drawn core's DRC, LVS, extraction and its top frequency), the locked limits, the pending list |
 | `doc/` | design review table, failure log, budgets, crossings, layout notes and picture (`core_layout.png`, made by `layout/render.py`) |
 
 The leaf schematics of bias, delaycell, tuning, dac, gilbert, cmfb, averager, comparator, calsine and calmux are drawn with wires between their devices. Those of chargepump, loopfilter and pfd still join their devices by net labels, which is listed as open.
