@@ -137,7 +137,7 @@ The stops named at node en, at xcore.vp_ring and at xbias.kick had one cause. Wh
 The aid was rebuilt with a timer that either pump pulse resets, a threshold of about 6 ns at 10 MHz, a boost of three pump currents into C1 and the faster knee follower. Four pump currents reached 12.38 MHz at ff_hot, so the boost was cut to three. The lock bench on qshift locked at tt in 7.93 us at 10 MHz, and a short loop deck locked at ss_cold in 12.2 us at both references. Its operating-point grid then converged in 8 of 12 cases, the failures stalling in the PFD with both latches at mid-rail, and at ff_hot and 10 MHz the short deck stopped with timestep too small at 4.49 us on an ordinary ring edge, a stop that moved when the bias cell was placed last in the netlist. The aid is kept on commit 3d807bd and is not in this version until the prbs decks have run with it.
 
 ## Span below 90 degrees short on the extracted core
-On the extraction the span below 90 degrees at the 10 MHz tone fell to 16.95 degrees at ss_cold (20.9 on the schematic), because the drawn stage loads slow the lines with the ring while the limiter and quad driver's fixed delay grows against the period. A scratch copy of the extraction with the DAC bias mirror MP6 at 5.4u in place of 4.8u (a full scale of 1.6 times the ring's current) gave 20.59 degrees at ss_cold and 27.0 and 27.54 at tt and ff_hot, with the span above 90 degrees unchanged. Not yet carried into the schematic and the layout.
+On the extraction the span below 90 degrees at the 10 MHz tone fell to 16.95 degrees at ss_cold (20.9 on the schematic), because the drawn stage loads slow the lines with the ring while the limiter and quad driver's fixed delay grows against the period. A scratch copy of the extraction with the DAC bias mirror MP6 at 5.4u in place of 4.8u (a full scale of 1.6 times the ring's current) gave 20.59 degrees at ss_cold and 27.0 and 27.54 at tt and ff_hot, with the span above 90 degrees unchanged. On the redrawn core, whose padded stages and larger limiter left 17.34 degrees at ss_cold, the full scale is now 1.1 times the ring's current (MP6 6.6u), which gives 30.45 degrees there with the span above 90 degrees unchanged (run N1 of the README).
 
 ## Match bench: operating point on a balanced limiter, and the DAC's slow start
 The first line I against line Q deck started from the unpowered circuit. Its lines never switched within 800 ns, because the DAC's diode (16 units of 1 by 60 um) and the line masters charge from enable at a few uA: 3 us after enable vn_dac stood at 0.054 V against 0.246 V at the operating point. The deck now starts from the operating point with en high, and a 4 ns low pulse on en starts the ring through its force input. That operating point converged on the nominal circuit but failed on mismatch seed 1, because the tone started at zero, which balanced both limiters and held every line stage at its switching point. The tone now starts at its peak, and seed 1 converges by gmin stepping. The DAC's settling after enable is listed, because the search may start on lines that have not settled.
