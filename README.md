@@ -62,7 +62,7 @@ Figures come from runs of the project's benches, named under the table. "Schemat
 | line I less line Q at 10 MHz and code 64, 20 seeds: worst / sigma / seeds outside 3 degrees (`match_iq`, `match_iq_sigma`, own rows) | within 3 deg, aim of 1 deg sigma | -4.9 / 2.49 / 5 (missed); -6.34 / 2.88 / 7 on the first-cut core | | | extracted | I2; I1 |
 | ring at vdd - 0.25 V, core alone (`ring_top`, the core's own row) | at least 12 MHz | | 12.11 | | extracted | R3 |
 | trim span below 90 degrees at the 10 MHz tone, DAC full scale 0.8 / 1.1 times the ring's current | at least 20 | | 17.34 / 30.45 | | extracted | N1 |
-| core: DRC / LVS / area / stage-output wiring | 0 errors / match | 0 / match / 20,187 um2 / 6.45 to 6.56 fF | | | drawn | G2 |
+| core: DRC / LVS / area / stage-output wiring | 0 errors / match | 0 / match / 20,662 um2 / 6.45 to 6.56 fF | | | drawn | G2; C4 |
 | model code, jitter, logic bench, flow | | not built | | | | |
 
 The core is now drawn with the two lines side by side between the ring's halves, so that a gradient across the rows reaches both lines alike, and every ring tap drives an identical buffer pair brought out of the core (`tap0_p` to `tap11_n`, with `ring_p` and `ring_n` at tap 6) for the calibration source. Every stage output is padded to the ring's turns, 6.45 to 6.56 fF against 2 fF in the schematic, so the extracted ring needs 0.653 V for 10 MHz at tt and reaches 12.11 MHz at the top of the window at ss_cold, 0.9% above the row. The DAC's full scale was raised from 0.8 to 1.1 times the ring's current, which brings the span below 90 degrees at ss_cold from 17.34 to 30.45 degrees on this core. The crossings of the specification's ranges are in `doc/crossings.md` and were run on the first cut only.

@@ -83,7 +83,7 @@ The delay cell's devices carry `as`, `ad`, `ps` and `pd` from Magic's extraction
 
 ## Status
 
-`signoff run signoff/core.toml --only drc,lvs -j 1` finds the core DRC clean, and LVS matches 659 devices and 42 ports with the dummies dropped. The drawing holds 849 devices: 842 transistors, of which 128 sit in the eight dummy stages and 80 in the two limiters, and 7 rppd. The core's bounding box is 263.9 by 76.5 um (20,187 um2), of which the stage rows take 220.0 by 30.7 um and the tuning cell 252.7 by 43.6 um. `make pex` gives 1,982 fF of wiring capacitance.
+`signoff run signoff/core.toml --only drc,lvs -j 1` finds the core DRC clean, and LVS matches 659 devices and 42 ports with the dummies dropped. The drawing holds 849 devices: 842 transistors, of which 128 sit in the eight dummy stages and 80 in the two limiters, and 7 rppd. The core's bounding box is 263.9 by 78.3 um (20,662 um2, read from `build/layout/core.gds`), of which the stage rows take 220.0 by 30.7 um. The tuning cell grew by 1.8 um in height when the DAC bias mirror MP6 was widened from 4.8 to 6.6 um. `make pex` gives 1,982 fF of wiring capacitance.
 
 `python3 layout/stage_caps.py`, run after `make pex`, prints the wiring capacitance on every stage output of `build/extracted/core.spice`, tap inverter input and link included, and the mean of each chain.
 
