@@ -15,11 +15,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1180 300 0 0 {name=MTR l=16u w=1.2u ng=1 m=1 mode
 C {sg13g2_pr/rppd.sym} 1200 420 0 0 {name=RR w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 560 0 0 {name=MENR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 100 0 1 {name=MP7 l=16u w=9.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 100 0 0 {name=MP2 l=16u w=6.72u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 100 0 0 {name=MP2 l=16u w=7.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 560 0 1 {name=MN1 l=17u w=2.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 560 0 0 {name=MN2 l=17u w=2.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 100 0 0 {name=MP3 l=8u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 100 0 0 {name=MP4 l=16u w=6.72u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 100 0 0 {name=MP4 l=16u w=7.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 560 0 1 {name=MN3 l=17u w=2.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 560 0 0 {name=MN4 l=17u w=2.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 100 0 0 {name=MP5 l=8u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -79,8 +79,8 @@ T {line I master} 1400 -80 0 0 0.3 0.3 {}
 C {lab_pin.sym} 1620 300 0 0 {name=p8 lab=vcas}
 C {lab_pin.sym} 1660 300 0 1 {name=p9 lab=vss}
 C {lab_wire.sym} 1660 430 0 1 {name=p10 lab=cas_i}
-T {0.70 of a tuning unit,
-108 um2 for 0.2 mV of Vt sigma} 1480 150 0 0 0.2 0.2 {}
+T {0.75 of a tuning unit, for 22 degrees
+of span below 90 at ss_cold, 115 um2} 1480 150 0 0 0.2 0.2 {}
 T {narrow and long for a low gm/Id,
 as an MN0 unit so the line tracks the ring} 1450 615 0 1 0.2 0.2 {}
 T {0.5% sigma} 1680 615 0 0 0.2 0.2 {}
@@ -93,8 +93,8 @@ C {lab_pin.sym} 2180 100 0 0 {name=p11 lab=vp_master}
 C {lab_pin.sym} 2380 300 0 0 {name=p12 lab=vcas}
 C {lab_pin.sym} 2420 300 0 1 {name=p13 lab=vss}
 C {lab_wire.sym} 2420 430 0 1 {name=p14 lab=cas_q}
-T {0.70 of a tuning unit,
-108 um2 for 0.2 mV of Vt sigma} 2240 150 0 0 0.2 0.2 {}
+T {0.75 of a tuning unit, for 22 degrees
+of span below 90 at ss_cold, 115 um2} 2240 150 0 0 0.2 0.2 {}
 T {narrow and long for a low gm/Id,
 as an MN0 unit so the line tracks the ring} 2210 615 0 1 0.2 0.2 {}
 T {0.5% sigma} 2440 615 0 0 0.2 0.2 {}
