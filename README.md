@@ -42,7 +42,8 @@ Figures come from runs of the project's benches, named under the table. "Schemat
 | Vtune swing over the counted bits, phase 0 / 45 (printed) | | 11.4 / 11.5 mV | 35.7 / 35.3 mV | 11.5 / 11.8 mV | extracted | E1 |
 | line code and tuning voltage found by the prbs40 bench (printed) | | 65, 0.616 V | 79, 0.706 V | 66, 0.591 V | extracted | E1 |
 | the same on the schematic | | 60, 0.544 V | 71, 0.634 V | 60, 0.508 V | schematic | P2; F1 |
-| trim span below / above 90 degrees | at least 20 / 20 | 23.68 / 37.73 | 16.95 (missed) / 46.6 | 23.97 / 38.82 | extracted | C3; E2 |
+| trim span below / above 90 degrees | at least 20 / 20 | 31.93 / 38.76 | 30.45 / 46.7 | see C4 | extracted | C4 |
+| the same on the first-cut drawn core, DAC full scale 0.8 times the ring's current | at least 20 / 20 | 23.68 / 37.73 | 16.95 (missed) / 46.6 | 23.97 / 38.82 | extracted | C3; E2 |
 | the same on the schematic | at least 20 / 20 | 27.0 / 36.1 | 20.9 / 44.5 | 27.1 / 35.2 | schematic | C2 |
 | ring tuning, lowest steady / highest | at most 2 / at least 12 MHz | 0 / 27.19 | 0 / 14.55 | 0.895 / 35.94 | extracted | C3 |
 | the same on the schematic | at most 2 / at least 12 MHz | 0 / 41.70 | 0 / 21.31 | 1.355 / 57.12 | schematic | R2 |
@@ -60,8 +61,7 @@ Figures come from runs of the project's benches, named under the table. "Schemat
 | residual phase of line I / Q after the search at 10 MHz (`residual_i`, `residual_q`) | within 5 deg | 14.32 / 14.31 (missed) | not run | not run | schematic | K1 |
 | searched code / best code by the delay fit / error before trim at code 64 (printed) | | 40 / 63 / -0.80 deg | | | schematic | K1 |
 | line I less line Q at 10 MHz and code 64, 20 seeds: worst / sigma / seeds outside 3 degrees (`match_iq`, `match_iq_sigma`, own rows) | within 3 deg, aim of 1 deg sigma | -4.9 / 2.49 / 5 (missed); -6.34 / 2.88 / 7 on the first-cut core | | | extracted | I2; I1 |
-| ring at vdd - 0.25 V, core alone (`ring_top`, the core's own row) | at least 12 MHz | | 12.11 | | extracted | R3 |
-| trim span below 90 degrees at the 10 MHz tone, DAC full scale 0.8 / 1.1 times the ring's current | at least 20 | | 17.34 / 30.45 | | extracted | N1 |
+| ring at vdd - 0.25 V, core alone (`ring_top`, the core's own row) | at least 12 MHz | 22.49 | 12.15 | 29.74 | extracted | C4; R3 |
 | core: DRC / LVS / area / stage-output wiring | 0 errors / match | 0 / match / 20,662 um2 / 6.45 to 6.56 fF | | | drawn | G2; C4 |
 | model code, jitter, logic bench, flow | | not built | | | | |
 
@@ -71,7 +71,10 @@ Line I less line Q is what the calibration cannot trim. A split by device group 
 
 In run C1 at ss_cold and carrier phase 0 the operating point failed, and ngspice fell back to a transient one that dropped the initial tuning voltage. The ring and both lines then ran without current, and both lines' quad drives sat at 0 V for the whole run. The cause was the loop filter's knee follower, whose tail and output were held only by leakage while en is high. They are now clamped, the prbs deck stops on a failed operating point instead of falling back, and run C2 gives 0 errors at every corner and phase. The prbs benches now start the reference on the ring's first edge and print the longest PFD pulse over the counted bits: it stays near 2.5 ns at tt but reaches 17 ns at ss_cold and 26 ns at ff_hot, where Vtune swings by 68 mV, so the loop is not yet quiet there (listed). The DAC reversals of run D1 fall at codes 0, 7 and 8, where the bench stepped codes 400 ns apart, faster than the line bias settles at the 2.5 MHz current. The bench now starts each code from its own operating point, and run D2 finds no reversal on seed 1. The same seed shows line I 9.3 ns slower than line Q at code 0, about 8 degrees of the 2.5 MHz tone, which is listed until the residual rows bound it.
 
+Rows run C3, E1, E2, P2, F1 and R2 were run on the first-cut stage and limiter and, where extracted, on the core's earlier four-row drawing with the DAC's full scale at 0.8 times the ring's current; they have not been rerun on this version unless a C4 figure stands beside them.
+
 Runs:
+- C4: `.ci/run` (`make check`) in a clean clone of commit 0862905 (the circuits of this version; later commits change documents and the pending list) with an empty HOME, started 2026-12-22 00:02, with up to three simulations of a helper sharing the 8 cores for its first 45 minutes. `signoff/core.toml` ended SIGNOFF PASS. CI_RESULT
 - I1: `signoff sim signoff/qshift.toml match --corner tt -j 3` on commit 0864ea2, the first-cut core in its earlier four rows (line I, ring, ring, line Q), 44.7 CPU-minutes on a machine running up to six other simulations.
 - I2: the same on commit b441bbe (lines side by side, resized limiter, DAC full scale 0.8 times the ring's current).
 - N1: `signoff sim signoff/qshift.toml span --corner ss_cold` on commit b441bbe, and on a scratch copy of it with MP6 at 6.6 um in the schematic and the layout table, as commit c4e7c1b has it.
