@@ -1,16 +1,15 @@
 .subckt line in_p in_n lo_p lo_n vp vn vdd vss
 
 * limiter
-* sized for about 3 mV of input offset sigma at tt, half a degree of the 10 MHz tone
-XML0 tail vp vdd vdd sg13_lv_pmos w=9.6u l=2u ng=1 m=1 ; eight stage currents, keeps da's pole fast with the long loads
-XML1 da in_p tail vdd sg13_lv_pmos w=8u l=1u ng=1 m=1 ; 8 um2, 0.8 mV sigma
-XML2 db in_n tail vdd sg13_lv_pmos w=8u l=1u ng=1 m=1
-XML3 da da vss vss sg13_lv_nmos w=1.2u l=2u ng=1 m=1 ; long and narrow, so its current error per mV is small
-XML4 db db vss vss sg13_lv_nmos w=1.2u l=2u ng=1 m=1
+XML0 tail vp vdd vdd sg13_lv_pmos w=9.6u l=2u ng=1 m=1 ; eight MP3 units, so the larger devices below stay fast
+XML1 da in_p tail vdd sg13_lv_pmos w=32u l=0.5u ng=1 m=1 ; weak inversion, its gain divides the loads' offset, 0.55 mV Vt sigma
+XML2 db in_n tail vdd sg13_lv_pmos w=32u l=0.5u ng=1 m=1
+XML3 da da vss vss sg13_lv_nmos w=2.7u l=2.25u ng=1 m=1 ; 6 um2 for 1.6 mV Vt sigma, the largest offset here
+XML4 db db vss vss sg13_lv_nmos w=2.7u l=2.25u ng=1 m=1
 XML5 lim_p vp vdd vdd sg13_lv_pmos w=4.8u l=2u ng=1 m=1 ; half the tail, so the output flips at the input crossing
-XML6 lim_p da vss vss sg13_lv_nmos w=1.2u l=2u ng=1 m=1 ; as its diode XML3
+XML6 lim_p da vss vss sg13_lv_nmos w=2.7u l=2.25u ng=1 m=1 ; as XML3
 XML7 lim_n vp vdd vdd sg13_lv_pmos w=4.8u l=2u ng=1 m=1
-XML8 lim_n db vss vss sg13_lv_nmos w=1.2u l=2u ng=1 m=1
+XML8 lim_n db vss vss sg13_lv_nmos w=2.7u l=2.25u ng=1 m=1 ; as XML4
 XC1 da vss cparasitic C=2f
 XC2 db vss cparasitic C=2f
 XC3 lim_p vss cparasitic C=2f

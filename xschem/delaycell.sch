@@ -4,16 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {as, ad, ps and pd as drawn in layout/core.tcl} 100 560 0 0 0.2 0.2 {}
+T {as, ad, ps and pd are estimates for a plain layout (0.3 um of diffusion past each gate,
+shared diffusion split between neighbours) until the cell is redrawn} 100 560 0 0 0.2 0.2 {}
 T {y_p inverter, starved} 100 -50 0 0 0.3 0.3 {}
 T {y_p keeper, starved} 380 -50 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 80 0 0 {name=MSP1 l=2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.444p ad=0.1605p ps=3.14u pd=1.58u
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 80 0 0 {name=MSP1 l=2u w=1.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.501p ad=0.2505p ps=3.94u pd=1.97u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 170 0 0 {name=MIP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.1605p ad=0.06075p ps=1.58u pd=0.74u
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 170 0 0 {name=MIP1 l=0.26u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.2505p ad=0.09p ps=1.97u pd=0.9u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 330 0 0 {name=MIN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.08025p ad=0.0555p ps=0.98u pd=0.74u
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 330 0 0 {name=MIN1 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.15p ad=0.045p ps=1.3u pd=0.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 420 0 0 {name=MSN1 l=2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.222p ad=0.08025p ps=1.94u pd=0.98u
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 420 0 0 {name=MSN1 l=5.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.3p ad=0.15p ps=2.6u pd=1.3u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 160 80 160 50 {}
 N 160 420 160 450 {}
@@ -32,15 +33,16 @@ C {lab_pin.sym} 120 420 0 0 {name=p6 lab=vn}
 N 120 170 120 250 {}
 N 120 250 120 330 {}
 N 60 250 120 250 {}
-T {l as masters, so the ratio tracks} 190 12 0 0 0.2 0.2 {}
-T {l as masters, so the ratio tracks} 190 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 80 0 0 {name=MKSP1 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.066p ad=0.04575p ps=0.74u pd=0.68u
+T {1.39 times an MP0 unit's w/l, for the larger stage load} 190 12 0 0 0.2 0.2 {}
+T {5.4 um2 for 1.7 mV of Vt sigma, narrow
+as the nMOS masters for a low gm/Id} 190 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 80 0 0 {name=MKSP1 l=2u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.126p ad=0.063p ps=1.44u pd=0.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 170 0 0 {name=MKP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.04575p ad=0.06075p ps=0.68u pd=0.74u
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 170 0 0 {name=MKP1 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.063p ad=0.09p ps=0.72u pd=0.9u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 330 0 0 {name=MKN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.0285p ad=0.0555p ps=0.53u pd=0.74u
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 330 0 0 {name=MKN1 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.045p ad=0.045p ps=0.6u pd=0.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 420 0 0 {name=MKSN1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.0555p ad=0.0285p ps=0.74u pd=0.53u
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 420 0 0 {name=MKSN1 l=5.4u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.075p ad=0.045p ps=1.1u pd=0.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 440 80 440 50 {}
 N 440 420 440 450 {}
@@ -59,7 +61,7 @@ C {lab_pin.sym} 400 420 0 0 {name=p12 lab=vn}
 C {lab_pin.sym} 400 170 0 0 {name=p13 lab=y_n}
 C {lab_pin.sym} 400 330 0 0 {name=p14 lab=y_n}
 T {a quarter of the inverter current} 470 12 0 0 0.2 0.2 {}
-T {a quarter of the inverter current} 470 470 0 0 0.2 0.2 {}
+T {a quarter of the inverter current, l as MSN} 470 470 0 0 0.2 0.2 {}
 N 160 250 440 250 {}
 N 440 250 720 250 {}
 N 720 250 800 250 {}
@@ -78,13 +80,13 @@ N 800 250 800 350 {}
 N 800 410 800 520 {}
 T {y_n inverter, starved} 1100 -50 0 0 0.3 0.3 {}
 T {y_n keeper, starved} 1380 -50 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 80 0 0 {name=MSP2 l=2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.444p ad=0.1605p ps=3.14u pd=1.58u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 80 0 0 {name=MSP2 l=2u w=1.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.501p ad=0.2505p ps=3.94u pd=1.97u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 170 0 0 {name=MIP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.1605p ad=0.06075p ps=1.58u pd=0.74u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 170 0 0 {name=MIP2 l=0.26u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.2505p ad=0.09p ps=1.97u pd=0.9u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 330 0 0 {name=MIN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.08025p ad=0.0555p ps=0.98u pd=0.74u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 330 0 0 {name=MIN2 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.15p ad=0.045p ps=1.3u pd=0.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 420 0 0 {name=MSN2 l=2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.222p ad=0.08025p ps=1.94u pd=0.98u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 420 0 0 {name=MSN2 l=5.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.3p ad=0.15p ps=2.6u pd=1.3u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1160 80 1160 50 {}
 N 1160 420 1160 450 {}
@@ -103,15 +105,16 @@ C {lab_pin.sym} 1120 420 0 0 {name=p22 lab=vn}
 N 1120 170 1120 250 {}
 N 1120 250 1120 330 {}
 N 1060 250 1120 250 {}
-T {l as masters, so the ratio tracks} 1190 12 0 0 0.2 0.2 {}
-T {l as masters, so the ratio tracks} 1190 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 80 0 0 {name=MKSP2 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.066p ad=0.04575p ps=0.74u pd=0.68u
+T {1.39 times an MP0 unit's w/l, for the larger stage load} 1190 12 0 0 0.2 0.2 {}
+T {5.4 um2 for 1.7 mV of Vt sigma, narrow
+as the nMOS masters for a low gm/Id} 1190 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 80 0 0 {name=MKSP2 l=2u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.126p ad=0.063p ps=1.44u pd=0.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 170 0 0 {name=MKP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.04575p ad=0.06075p ps=0.68u pd=0.74u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 170 0 0 {name=MKP2 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.063p ad=0.09p ps=0.72u pd=0.9u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 330 0 0 {name=MKN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.0285p ad=0.0555p ps=0.53u pd=0.74u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 330 0 0 {name=MKN2 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.045p ad=0.045p ps=0.6u pd=0.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 420 0 0 {name=MKSN2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.0555p ad=0.0285p ps=0.74u pd=0.53u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 420 0 0 {name=MKSN2 l=5.4u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.075p ad=0.045p ps=1.1u pd=0.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1440 80 1440 50 {}
 N 1440 420 1440 450 {}
@@ -130,7 +133,7 @@ C {lab_pin.sym} 1400 420 0 0 {name=p28 lab=vn}
 C {lab_pin.sym} 1400 170 0 0 {name=p29 lab=y_p}
 C {lab_pin.sym} 1400 330 0 0 {name=p30 lab=y_p}
 T {a quarter of the inverter current} 1470 12 0 0 0.2 0.2 {}
-T {a quarter of the inverter current} 1470 470 0 0 0.2 0.2 {}
+T {a quarter of the inverter current, l as MSN} 1470 470 0 0 0.2 0.2 {}
 N 1160 250 1440 250 {}
 N 1440 250 1720 250 {}
 N 1720 250 1920 250 {}
@@ -169,3 +172,11 @@ C {ipin.sym} -40 -130 0 0 {name=p37 lab=vn}
 C {ipin.sym} -40 -100 0 0 {name=p38 lab=force}
 C {iopin.sym} -40 0 0 1 {name=p39 lab=vdd}
 C {iopin.sym} -40 520 0 1 {name=p40 lab=vss}
+T {2x w and l of 0.3/0.13, 5.6 mV Vt sigma} 200 190 0 0 0.2 0.2 {}
+T {2x w and l of 0.15/0.13, 14 mV Vt sigma} 200 300 0 0 0.2 0.2 {}
+T {2x w and l of 0.15/0.13, 7.9 mV Vt sigma} 480 190 0 0 0.2 0.2 {}
+T {2x w and l of 0.15/0.13, 14 mV Vt sigma} 480 300 0 0 0.2 0.2 {}
+T {2x w and l of 0.3/0.13, 5.6 mV Vt sigma} 1200 190 0 0 0.2 0.2 {}
+T {2x w and l of 0.15/0.13, 14 mV Vt sigma} 1200 300 0 0 0.2 0.2 {}
+T {2x w and l of 0.15/0.13, 7.9 mV Vt sigma} 1480 190 0 0 0.2 0.2 {}
+T {2x w and l of 0.15/0.13, 14 mV Vt sigma} 1480 300 0 0 0.2 0.2 {}

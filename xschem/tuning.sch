@@ -5,25 +5,25 @@ V {}
 S {}
 E {}
 C {sg13g2_pr/rppd.sym} 60 170 0 0 {name=RG w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 300 0 0 {name=MT[3:0] l=16u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 300 420 0 0 {name=RT[3:0] w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 560 0 0 {name=MEN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 100 0 1 {name=MP0[3:0] l=8u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 100 0 0 {name=MP1 l=8u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 560 0 1 {name=MN0 l=12u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 300 0 0 {name=MT[8:0] l=16u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 300 420 0 0 {name=RT[8:0] w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 560 0 0 {name=MEN l=0.13u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 100 0 1 {name=MP0[8:0] l=8u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 100 0 0 {name=MP1[5:0] l=8u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 560 0 1 {name=MN0[5:0] l=17u w=2.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 300 0 0 {name=MTR l=16u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1200 420 0 0 {name=RR w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 560 0 0 {name=MENR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 100 0 1 {name=MP7 l=8u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 100 0 0 {name=MP2 l=8u w=3.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 560 0 1 {name=MN1 l=12u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 560 0 0 {name=MN2 l=12u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 100 0 1 {name=MP7 l=16u w=9.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 100 0 0 {name=MP2 l=16u w=7.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 560 0 1 {name=MN1 l=17u w=2.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 560 0 0 {name=MN2 l=17u w=2.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 100 0 0 {name=MP3 l=8u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 100 0 0 {name=MP4 l=8u w=3.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 560 0 1 {name=MN3 l=12u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 560 0 0 {name=MN4 l=12u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 100 0 0 {name=MP4 l=16u w=7.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 560 0 1 {name=MN3 l=17u w=2.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 560 0 0 {name=MN4 l=17u w=2.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 100 0 0 {name=MP5 l=8u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 560 0 0 {name=MN5 l=12u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 560 0 0 {name=MN5 l=17u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 100 0 0 {name=MP6 l=40u w=6.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 560 0 0 {name=MN6[15:0] l=60u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 100 0 0 {name=MPK l=2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -42,46 +42,49 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1640 300 0 0 {name=MC2 l=1u w=4u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MC4 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2840 100 0 0 {name=MPB l=32u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2840 300 0 0 {name=MCB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2840 560 0 0 {name=MNB l=12u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 560 0 0 {name=MNB l=17u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 4650 560 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 4830 560 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 5010 560 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 5190 560 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
 T {voltage to current} -40 -80 0 0 0.3 0.3 {}
-T {10 kOhm, keeps the 0.7 pF of tuning
+T {10 kOhm, keeps the 1.4 pF of tuning
 gates off the filter node} -30 320 0 0 0.2 0.2 {}
 C {lab_wire.sym} 180 300 0 0 {name=p1 lab=gate}
 C {lab_pin.sym} 300 300 0 1 {name=p2 lab=vss}
-C {lab_wire.sym} 300 360 0 1 {name=p3 lab=tsrc[3:0]}
-T {four units as MP3, four times the stage current
-so vp_ring settles in about 50 ns at 10 MHz} 400 20 0 0 0.2 0.2 {}
+C {lab_wire.sym} 300 360 0 1 {name=p3 lab=tsrc[8:0]}
+T {nine units as MP3, so the pole at vp_ring
+stays near 4 MHz with the larger stages} 400 20 0 0 0.2 0.2 {}
 T {long and narrow for a high knee,
 so ff_hot still stalls at 0.25 V
-four units carry four stage
-currents into the ring master} 410 270 0 0 0.2 0.2 {}
-T {four MENK widths, one per unit} 410 545 0 0 0.2 0.2 {}
+nine units carry the
+ring master's current} 410 270 0 0 0.2 0.2 {}
+T {nine MENK widths, one per unit} 410 545 0 0 0.2 0.2 {}
 T {ring master} 240 -80 0 0 0.3 0.3 {}
-T {one stage current, as MP3} 720 150 0 0 0.2 0.2 {}
-T {as MN1, stage w/l} 690 615 0 1 0.2 0.2 {}
+T {six units as MP3, so the pole at vn_ring
+stays near 4 MHz with the larger stages} 720 150 0 0 0.2 0.2 {}
+T {six units as MN1} 690 615 0 1 0.2 0.2 {}
 T {pump reference} 840 -80 0 0 0.3 0.3 {}
-T {icp = I_ring / 4,
+T {icp = a quarter of one tuning unit,
 plus the pump floor} 920 610 0 0 0.2 0.2 {}
 T {line and dac reference} 1100 -80 0 0 0.3 0.3 {}
 C {lab_wire.sym} 1200 240 0 1 {name=p4 lab=vp_master}
 C {lab_pin.sym} 1160 300 0 0 {name=p5 lab=gate}
 C {lab_pin.sym} 1200 300 0 1 {name=p6 lab=vss}
 C {lab_pin.sym} 1160 560 0 0 {name=p7 lab=en}
-T {as one MP0 unit} 1190 150 0 1 0.2 0.2 {}
+T {w/l of one MP0 unit, l as MP2} 1190 150 0 1 0.2 0.2 {}
 T {one tuning unit, so line and dac
 masters load vp_master, not vp_ring} 1140 330 0 1 0.2 0.2 {}
 T {line I master} 1400 -80 0 0 0.3 0.3 {}
 C {lab_pin.sym} 1620 300 0 0 {name=p8 lab=vcas}
 C {lab_pin.sym} 1660 300 0 1 {name=p9 lab=vss}
 C {lab_wire.sym} 1660 430 0 1 {name=p10 lab=cas_i}
-T {0.70 of the ring} 1480 150 0 0 0.2 0.2 {}
-T {0.5% sigma, stage w/l} 1450 615 0 1 0.2 0.2 {}
+T {0.75 of a tuning unit, for 22 degrees
+of span below 90 at ss_cold, 115 um2} 1480 150 0 0 0.2 0.2 {}
+T {narrow and long for a low gm/Id,
+as an MN0 unit so the line tracks the ring} 1450 615 0 1 0.2 0.2 {}
 T {0.5% sigma} 1680 615 0 0 0.2 0.2 {}
-T {0.5% sigma, stage w/l} 1680 150 0 0 0.2 0.2 {}
+T {0.5% sigma, as an MP0 unit} 1680 150 0 0 0.2 0.2 {}
 T {holds the MN2 drain near vn_li, since
 a long nMOS in weak inversion gains
 11 to 20% between 0.2 and 0.9 V of drain} 1760 280 0 0 0.2 0.2 {}
@@ -90,10 +93,12 @@ C {lab_pin.sym} 2180 100 0 0 {name=p11 lab=vp_master}
 C {lab_pin.sym} 2380 300 0 0 {name=p12 lab=vcas}
 C {lab_pin.sym} 2420 300 0 1 {name=p13 lab=vss}
 C {lab_wire.sym} 2420 430 0 1 {name=p14 lab=cas_q}
-T {0.70 of the ring} 2240 150 0 0 0.2 0.2 {}
-T {0.5% sigma, stage w/l} 2210 615 0 1 0.2 0.2 {}
+T {0.75 of a tuning unit, for 22 degrees
+of span below 90 at ss_cold, 115 um2} 2240 150 0 0 0.2 0.2 {}
+T {narrow and long for a low gm/Id,
+as an MN0 unit so the line tracks the ring} 2210 615 0 1 0.2 0.2 {}
 T {0.5% sigma} 2440 615 0 0 0.2 0.2 {}
-T {0.5% sigma, stage w/l} 2440 150 0 0 0.2 0.2 {}
+T {0.5% sigma, as an MP0 unit} 2440 150 0 0 0.2 0.2 {}
 T {cascode bias} 2800 -80 0 0 0.3 0.3 {}
 C {lab_pin.sym} 2820 100 0 0 {name=p15 lab=vp_master}
 C {lab_pin.sym} 2860 300 0 1 {name=p16 lab=vss}
@@ -106,8 +111,8 @@ T {quarter of MN1, so
 ycas sits near vn_li} 2880 610 0 0 0.2 0.2 {}
 T {dac unit bias} 3160 -80 0 0 0.3 0.3 {}
 C {lab_pin.sym} 3180 100 0 0 {name=p19 lab=vp_master}
-T {0.275 of the ring, so code 127 adds 1.1 times
-the ring's current, for the span below 90 degrees at ss_cold} 3240 150 0 0 0.2 0.2 {}
+T {0.275 of a tuning unit, so code 127 adds 1.1 units,
+for the span below 90 degrees at ss_cold on the extraction} 3240 150 0 0 0.2 0.2 {}
 T {16 dac units, so the
 diode matches the sinks} 3240 610 0 0 0.2 0.2 {}
 T {knee replica} 3660 -80 0 0 0.3 0.3 {}
