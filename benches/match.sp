@@ -80,7 +80,7 @@ while $done = 0
   alterparam vt = $vt_now
   reset
   tran $&print_step $&stop 0 $&max_step
-  let settled = stop / 2
+  let settled = stop / 3
   let rp = v(ring_p)
   let count = length(rp)
   let early = rp[0,count-2]
@@ -88,7 +88,7 @@ while $done = 0
   let after = time[1,count-1] ge settled
   let rises = mean((early lt $half) * (late ge $half) * after) * (count - 1)
   let frequency = 0
-  if rises >= 3
+  if rises >= 2
     meas tran first_rise when v(ring_p)=$half rise=1 td=$&settled
     meas tran last_rise when v(ring_p)=$half rise=last
     let frequency = (rises - 1) / (last_rise - first_rise)

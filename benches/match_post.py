@@ -14,15 +14,19 @@ SPREAD_DEG = 0.5
 
 
 def line_lags(t, tone, p, n, level, after):
-    ends = pair_edges(t, p, n, level, "rise")
-    lags = []
-    for start in crossings(t, tone, 0.0, "rise"):
-        later = ends[ends > start]
-        if start >= after and later.size:
-            lags.append(wrap_deg(phase_deg(later[0] - start, 1.0 / TONE_HZ)))
-    if len(lags) < 2:
-        raise MeasureError("fewer than two line edges after the start")
-    return np.array(lags)
+    """Lag of each line edge behind the tone's crossing of the same sense, both senses averaged."""
+    lags = {}
+    for edge in ("rise", "fall"):
+        ends = pair_edges(t, p, n, level, edge)
+        lags[edge] = []
+        for start in crossings(t, tone, 0.0, edge):
+            later = ends[ends > start]
+            if start >= after and later.size:
+                lags[edge].append(wrap_deg(phase_deg(later[0] - start, 1.0 / TONE_HZ)))
+    count = min(len(lags["rise"]), len(lags["fall"]))
+    if count < 2:
+        raise MeasureError("fewer than two line edges of each sense after the start")
+    return 0.5 * (np.array(lags["rise"][:count]) + np.array(lags["fall"][:count]))
 
 
 def main():

@@ -74,7 +74,7 @@ In run C1 at ss_cold and carrier phase 0 the operating point failed, and ngspice
 Rows run C3, E1, E2, P2, F1 and R2 were run on the first-cut stage and limiter and, where extracted, on the core's earlier four-row drawing with the DAC's full scale at 0.8 times the ring's current; they have not been rerun on this version unless a C4 figure stands beside them.
 
 Runs:
-- C4: `.ci/run` (`make check`) in a clean clone of commit 0862905 (the circuits of this version; later commits change documents and the pending list) with an empty HOME, started 2026-12-22 00:02, with up to three simulations of a helper sharing the 8 cores for its first 45 minutes. `signoff/core.toml` ended SIGNOFF PASS. CI_RESULT
+- C4: `.ci/run` (`make check`) in a clean clone of commit 0862905 (the circuits of this version; later commits change documents and the pending list) with an empty HOME, started 2026-12-22 00:02, with up to three simulations of a helper sharing the 8 cores for its first 45 minutes. `signoff/core.toml` ended SIGNOFF PASS. The machine was shut down before `signoff/qshift.toml` finished, and its log went with it, so that run has no verdict and no wall time. The C4 figures above were read from its log while it ran; its prbs40, power and match figures were never read.
 - I1: `signoff sim signoff/qshift.toml match --corner tt -j 3` on commit 0864ea2, the first-cut core in its earlier four rows (line I, ring, ring, line Q), 44.7 CPU-minutes on a machine running up to six other simulations.
 - I2: the same on commit b441bbe (lines side by side, resized limiter, DAC full scale 0.8 times the ring's current).
 - N1: `signoff sim signoff/qshift.toml span --corner ss_cold` on commit b441bbe, and on a scratch copy of it with MP6 at 6.6 um in the schematic and the layout table, as commit c4e7c1b has it.
