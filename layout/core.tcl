@@ -3,8 +3,8 @@
 
 # delay cell as in xschem/delaycell.sch; tap inverter, tap buffer and start force as in spice/ring.spice
 array set size {
-    MSP {1.2 2}     MIP {0.3 0.13}   MKP {0.15 0.13}  MKSP {0.3 2}
-    MSN {0.6 2}     MIN {0.15 0.13}  MKN {0.15 0.13}  MKSN {0.15 2}
+    MSP {1.67 2}    MIP {0.6 0.26}   MKP {0.3 0.26}   MKSP {0.42 2}
+    MSN {1.0 5.4}   MIN {0.3 0.26}   MKN {0.3 0.26}   MKSN {0.25 5.4}
     MF {0.15 0.13}  TP {0.3 0.3}     TN {0.15 0.3}    BP {1 0.13}   BN {0.5 0.13}
     MFP {0.3 0.13}  MFN {0.15 0.13}
 }
@@ -12,19 +12,21 @@ array set size {
 # limiter as in spice/line.spice, with the fingers of the tail and loads; the pair is drawn as
 # A B B A, so ML1 and ML2 keep two
 array set size {
-    ML0 {9.6 2 8}   ML1 {8 1 2}      ML2 {8 1 2}      ML3 {1.2 2}    ML4 {1.2 2}
-    ML5 {4.8 2 4}   ML6 {1.2 2}      ML7 {4.8 2 4}    ML8 {1.2 2}
+    ML0 {9.6 2 8}   ML1 {32 0.5 2}   ML2 {32 0.5 2}   ML3 {2.7 2.25}  ML4 {2.7 2.25}
+    ML5 {4.8 2 4}   ML6 {2.7 2.25}   ML7 {4.8 2 4}    ML8 {2.7 2.25}
 }
 
-# tuning cell as in xschem/tuning.sch; MT and RT stand for each of their four units, MN6 has 16
+# tuning cell as in xschem/tuning.sch, a unit of a bus instance (MP0[8:0]) sized alone; a third
+# figure splits a device into parts drawn side by side, as the limiter's fingers
 array set size {
-    MP0 {4.8 8}  MP1 {4.8 8}  MP2 {3.36 8}  MP3 {4.8 8}  MP4 {3.36 8}  MP5 {4.8 8}  MP6 {6.6 40}  MP7 {4.8 8}
+    MP0 {4.8 8}  MP1 {4.8 8}  MP2 {7.2 16 2}  MP3 {4.8 8}  MP4 {7.2 16 2}  MP5 {4.8 8}  MP6 {6.6 40}  MP7 {9.6 16 2}
     MPB {4.8 32}  MPK {0.6 2}
-    MN0 {3.6 12}  MN1 {3.6 12}  MN2 {3.6 12}  MN3 {3.6 12}  MN4 {3.6 12}  MN5 {0.9 12}  MNB {0.9 12}
-    MN6 {1 60 16}  MC2 {4 1}  MC4 {4 1}  MCB {1 1}
-    MT {1.2 16}  MTR {1.2 16}  MTK {1.2 16}  MEN {4 0.13}  MENR {1 0.13}  MENK {1 0.13}
+    MN0 {2.55 17}  MN1 {2.55 17}  MN2 {2.55 17}  MN3 {2.55 17}  MN4 {2.55 17}  MN5 {0.64 17}  MNB {0.64 17}
+    MN6 {1 60}  MC2 {4 1}  MC4 {4 1}  MCB {1 1}
+    MT {1.2 16}  MTR {1.2 16}  MTK {1.2 16}  MEN {9 0.13 3}  MENR {1 0.13}  MENK {1 0.13}
     RT {0.5 30}  RR {0.5 30}  RK {0.5 30}  RG {0.5 19.2}
 }
+array set units {MP0 9 MP1 6 MN0 6 MT 9 RT 9 MN6 16}
 
 # the stages whose taps drive a buffer pair, and the names of the buffer outputs
 set buffered {li.5 {loi_p loi_n} lq.5 {loq_p loq_n}}
@@ -40,6 +42,8 @@ snap internal
 proc w {device} { expr {double([lindex $::size($device) 0])} }
 proc l {device} { expr {double([lindex $::size($device) 1])} }
 proc fingers {device} { expr {[llength $::size($device)] > 2 ? [lindex $::size($device) 2] : 1} }
+proc part {device} { expr {[w $device] / [fingers $device]} }
+proc units {device} { expr {[info exists ::units($device)] ? $::units($device) : 1} }
 proc um {value} { format %.3f $value }
 
 # every shape goes through the placement of the block being drawn: x0 y0, a mirror in x, a flip in y
@@ -428,6 +432,14 @@ proc limiter_gates {} {
         [concat [strips ML3 $grid(wn)] [strips ML4 $grid(wn)]]
 }
 
+# gates joined on poly below the row, so the bar passes under the source contacts' metal1
+# and takes in the contacts beside it
+proc gate_bar {xs length y {contacts {}}} {
+    set left [expr {min([tcl::mathfunc::min {*}$xs] - $length / 2, [tcl::mathfunc::min {*}$xs {*}$contacts] - 0.15)}]
+    set right [expr {max([tcl::mathfunc::max {*}$xs] + $length / 2, [tcl::mathfunc::max {*}$xs {*}$contacts] + 0.15)}]
+    rect poly $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+}
+
 proc limiter_span {} {
     lassign [limiter_gates] tail pair loads
     expr {[run $tail] + [run $pair] + [run $loads] + 2 * 0.51 + 0.7}
@@ -497,73 +509,75 @@ proc limiter {in_p in_n} {
     set lim_p [lindex $at(lim_p) end]
     set lim_n [lindex $at(lim_n) 0]
 
-    # diodes under the pair: db's drain right under a db contact of the pair, so it joins on metal1,
-    # da's drain clear of every pair contact, as near the pair's centre as that allows
+    # diodes centred under the pair; their drains rise on metal3 to the channel, clear of the pair's contacts
     set wd [tcl::mathfunc::max {*}[lmap gate $diodes {lindex $gate 1}]]
     set dnets [contact_nets $diodes vss $drains [expr {[llength [strips ML3 $grid(wn)]] % 2 ? "da" : "vss"}]]
-    set offsets [list 0]
-    foreach gate $diodes { lappend offsets [expr {[lindex $offsets end] + [lindex $gate 2] + 0.44}] }
-    set run_d [lindex $offsets [lsearch $dnets db]]
-    set centre_pair [expr {$x_pair + [run $pair] / 2}]
-    set best ""
-    foreach xd $at(db) {
-        set x_d [expr {$xd - $run_d}]
-        set clear 1
-        foreach net $dnets offset $offsets {
-            if {$net ne "da"} continue
-            foreach group {tail pair} {
-                foreach {xc -} $xs($group) { if {abs($xc - $x_d - $offset) < 0.5} { set clear 0 } }
-            }
-        }
-        set distance [expr {abs($x_d + [run $diodes] / 2 - $centre_pair)}]
-        if {$clear && ($best eq "" || $distance < [lindex $best 1])} { set best [list $x_d $distance] }
-    }
-    if {$best eq ""} { error "limiter: no place for the diodes" }
-    set xs(diodes) [strip ndiff ndc [lindex $best 0] $yn [gate_items $diodes]]
+    set x_d [expr {$x_pair + [run $pair] / 2 - [run $diodes] / 2}]
+    set xs(diodes) [strip ndiff ndc $x_d $yn [gate_items $diodes]]
     set xs(sinks) {}
+    # sinks mirrored about the loads' vdd contact: ML6 reaches left from lim_p, ML8 right from lim_n
     foreach device {ML6 ML8} lim [list $lim_p $lim_n] {
         set gates [strips $device $grid(wn)]
-        if {[llength $gates] > 2} { error "limiter: $device needs more than two strips" }
-        set start [expr {$lim - [l $device] - 0.44}]
+        set count [llength $gates]
+        set pitch [expr {[l $device] + 0.44}]
+        if {$device eq "ML6"} {
+            set first vss
+            set start [expr {$lim - ($count % 2 ? $count : $count - 1) * $pitch}]
+        } else {
+            set first [expr {$count % 2 ? [dict get $drains $device] : "vss"}]
+            set start [expr {$count % 2 ? $lim : $lim - $pitch}]
+        }
         set sink($device) [strip ndiff ndc $start $yn [gate_items $gates]]
+        set sink_nets($device) [contact_nets $gates vss $drains $first]
         set sink_gates($device) $gates
+        set sink_output($device) $lim
     }
 
-    # diodes: sources to vss, gates to their own drain below the row, db up to its pair contact
+    # diodes: sources to vss, drains down to their gate bar and up to their track
     foreach net $dnets {xc xg} $xs(diodes) gate $diodes {
         cover $xc $yn $wd
-        switch $net {
-            vss { vwire m1 $xc 0 $yn }
-            da { vwire m1 $xc $npc $track3; via12_channel $xc $track3; lappend at(da) $xc; lappend joined(ML3) $xc }
-            db { vwire m1 $xc $npc $yp; lappend joined(ML4) $xc }
+        if {$net eq "vss"} {
+            vwire m1 $xc 0 $yn
+        } else {
+            vwire m1 $xc $npc $yn
+            polycontact $xc $npc
+            lappend bar_contacts([expr {$net eq "da" ? "ML3" : "ML4"}]) $xc
+            via12 $xc $yn
+            via23 $xc $yn
+            vwire m3 $xc $yn $track($net) 0.3
+            via23 $xc $track($net)
+            lappend at($net) $xc
         }
         if {$gate eq ""} continue
         lassign $gate device width length
         rect poly [expr {$xg - $length / 2}] [expr {$npc - 0.15}] [expr {$xg + $length / 2}] [expr {$yn + $width / 2 + 0.18}]
         polycontact $xg $npc
         lappend gate_x($device) $xg
-        lappend joined($device) $xg
     }
-    foreach device {ML3 ML4} {
-        set ends [lsort -real $joined($device)]
-        hwire m1 [lindex $ends 0] [lindex $ends end] $npc 0.3
-    }
+    foreach device {ML3 ML4} { gate_bar $gate_x($device) [l $device] $npc $bar_contacts($device) }
 
-    # sinks: sources to vss, drains on the load's pickup, gates joined below the row; ML6 takes da
-    # from the channel's da track, ML8 takes db on metal2 below the row
+    # sinks: sources to vss, drains on the load's pickup or else up to the channel's output track,
+    # gates joined below the row; ML6 takes da from the channel's da track, ML8 takes db on metal2
+    # below the row
     foreach device {ML6 ML8} {
         set gates $sink_gates($device)
         set xg_all {}
-        foreach net [contact_nets $gates vss $drains vss] {xc xg} $sink($device) gate $gates {
+        foreach net $sink_nets($device) {xc xg} $sink($device) gate $gates {
             cover $xc $yn [lindex $gates 0 1]
-            if {$net eq "vss"} { vwire m1 $xc 0 $yn }
+            if {$net eq "vss"} {
+                vwire m1 $xc 0 $yn
+            } elseif {abs($xc - $sink_output($device)) > 0.01} {
+                vwire m1 $xc $yn $track1
+                via12_channel $xc $track1
+                lappend at($net) $xc
+            }
             if {$gate eq ""} continue
             lassign $gate - width length
             rect poly [expr {$xg - $length / 2}] [expr {$npc - 0.15}] [expr {$xg + $length / 2}] [expr {$yn + $width / 2 + 0.18}]
             polycontact $xg $npc
             lappend xg_all $xg
         }
-        hwire m1 [lindex $xg_all 0] [lindex $xg_all end] $npc 0.3
+        gate_bar $xg_all [l $device] $npc
         set sink_gate($device) [lindex $xg_all 0]
     }
     set xg $sink_gate(ML6)
@@ -668,7 +682,7 @@ proc line_end {line} {
 
 # limiter from x0, linked to the line's first stage; lim_p's link starts in a dead end, because
 # lim_n carries more although its link is the shorter (length from the extraction)
-set lim_spur 4.0
+set lim_spur 14.2
 
 proc line_start {line x0} {
     global grid
@@ -724,7 +738,10 @@ proc shield {row height x0 x2 gap1 gap2} {
 # ends and crossings, the next stage's input that a line end lacks (growing by 3.9 for each um2
 # of that input's gate between the device rows), and the tap feed and buffer that a stage without
 # buffers lacks. A um of spur counts 1.46, its jog and vias 2.5.
-set offset {y_n 0.75 bare -4.15 ring.5.y_p 5.9 ring.5.y_n 4.6 ring.11.y_p 5.4 ring.11.y_n -5.3 end.y_p -7.0 end.y_n -8.7}
+set offset {
+    y_n 1.66 bare -3.58 end.y_p -7.04 end.y_n -7.88
+    ring.5.y_p 3.9 ring.5.y_n 4.38 ring.11.y_p 6.49 ring.11.y_n -4.25 ring.0.y_p -1.3
+}
 
 proc pad {} {
     global offset buffered
@@ -732,7 +749,9 @@ proc pad {} {
     foreach entry $::wiring {
         lassign $entry stage side m3 m5 kind
         set extra [expr {$side eq "y_n" ? [dict get $offset y_n] : 0}]
-        if {$kind ne "link"} { set extra [expr {$extra + [dict get $offset $kind]}] }
+        foreach key [lsort -unique [list $kind $stage.$side]] {
+            if {[dict exists $offset $key]} { set extra [expr {$extra + [dict get $offset $key]}] }
+        }
         if {[string match end.* $kind]} {
             set poly [expr {$::column(i) * ($::grid(yp) - $::grid(yn) - [w MIP] / 2 - [w MIN] / 2)}]
             set extra [expr {$extra - 3.9 * $poly}]
@@ -837,7 +856,7 @@ proc row_plan {items} {
         if {$previous ne ""} { set x [expr {$x + ($previous eq "r" || $kind eq "r" ? $tuning(res_gap) : $tuning(gap))}] }
         lappend xs $x
         set x [expr {$x + [l $device] + ($kind eq "r" ? 0.86 : 0.74)}]
-        set depth [expr {max($depth, [w $device])}]
+        set depth [expr {max($depth, [part $device])}]
         set previous $kind
     }
     list $xs $x $depth
@@ -855,7 +874,7 @@ proc tuning_row {items x0 edge facing rail rail_y track} {
     foreach element $items x [lindex [row_plan $items] 0] {
         lassign $element kind device a b c
         set x [expr {$x0 + $x}]
-        set w [w $device]
+        set w [part $device]
         set l [l $device]
         set y [expr {$edge - $facing * $w / 2}]
         if {$kind eq "r"} {
@@ -942,7 +961,7 @@ proc dac_diode {top x0} {
     set w [w MN6]
     set l [l MN6]
     set pitch [expr {$w + 1.1}]
-    set strips [expr {[fingers MN6] / 2}]
+    set strips [expr {[units MN6] / 2}]
     set y0 [expr {$top - 2.7 - $w - ($strips - 1) * $pitch}]
     tuning_rail vss $y0 [expr {$x0 - 0.6}] [expr {$x0 + 2 * $l + 1.78}] p
     set base [expr {$y0 + 1.6 + $w / 2}]
@@ -966,6 +985,8 @@ proc dac_diode {top x0} {
     lappend ::tracks [list vn_dac [expr {$y + 0.6}] $middle $::tuning(group)]
 }
 
+proc elements {table names} { lmap name $names {dict get $table $name} }
+
 # nets of a block, counted once for each half of the channel and each rail
 proc block_nets {counts rail items_a items_b} {
     foreach net [concat [row_nets $items_a $rail] [row_nets $items_b $rail]] { dict incr counts $net }
@@ -987,29 +1008,36 @@ proc group_columns {counts other external ports} {
 # reach: {net y landing} where the external nets land in the rows, on metal2 or metal1
 proc tuning {x_spine y_top reach ports} {
     global tuning tracks tuning_rails
-    # pMOS masters: the ring's four units at the corners, line I and line Q point-symmetric
-    set p_a {
-        {p MP0 vdd vp_ring vp_ring} {p MP2 vdd vp_master dac_i} {p MP7 vdd vp_master vp_master}
-        {p MP5 vdd vp_lq vp_lq} {p MP0 vdd vp_ring vp_ring} {p MP6 vdd vp_master vn_dac} {p MPK vdd vbp knee}
+    # pMOS masters: ring units at the corners, MP7 at the centre, the line copies MP2 and MP4
+    # common-centroid and the line diodes MP3 and MP5 point-symmetric
+    set masters {
+        MP0 {p MP0 vdd vp_ring vp_ring}  MP1 {p MP1 vdd vp_ring vn_ring}  MP2 {p MP2 vdd vp_master dac_i}
+        MP3 {p MP3 vdd vp_li vp_li}  MP4 {p MP4 vdd vp_master dac_q}  MP5 {p MP5 vdd vp_lq vp_lq}
+        MP6 {p MP6 vdd vp_master vn_dac}  MP7 {p MP7 vdd vp_master vp_master}  MPB {p MPB vdd vp_master vcas}
+        MPK {p MPK vdd vbp knee}
+        MN0 {n MN0 vss vn_ring vn_ring}  MN1 {n MN1 vss dac_i dac_i}  MN2 {n MN2 vss dac_i cas_i}
+        MN3 {n MN3 vss dac_q dac_q}  MN4 {n MN4 vss dac_q cas_q}  MN5 {n MN5 vss vn_ring icp}
+        MNB {n MNB vss ycas ycas}  MCB {n MCB ycas vcas vcas}  MC2 {n MC2 cas_i vcas vp_li}
+        MC4 {n MC4 cas_q vcas vp_lq}  RR {r RR net2 net3}  RK {r RK net4 net5}  RG {r RG vtune gate}
     }
-    set p_b {
-        {p MP0 vdd vp_ring vp_ring} {p MP3 vdd vp_li vp_li} {p MP1 vdd vp_ring vn_ring}
-        {p MP4 vdd vp_master dac_q} {p MP0 vdd vp_ring vp_ring} {p MPB vdd vp_master vcas}
+    set p_a [elements $masters {MP0 MP1 MP2 MP0 MP3 MP7 MP1 MP0 MP4 MP1 MP0 MP6 MPK}]
+    set p_b [elements $masters {MP0 MP1 MP4 MP0 MP1 MP7 MP5 MP0 MP2 MP1 MP0 MP0 MPB}]
+    # nMOS masters: line Q's diode and copy are line I's moved by one place, both about the ring's units
+    set n_a [elements $masters {MN0 MN0 MN1 MN3 MN0 MN0 MN2 MN4 MN0 MN0}]
+    set n_b [elements $masters {MN5 MNB MCB MC2 MC4 RR RK RG}]
+    set t_a {}
+    set t_b {}
+    for {set k 0} {$k < [units MT]} {incr k} {
+        lappend t_a [list n MT tsrc$k gate vp_ring]
+        lappend t_b [list r RT tsrc$k net1]
     }
-    # nMOS masters: both lines' diodes and copies centred on the ring's
-    set n_a {
-        {n MN5 vss vn_ring icp} {n MN1 vss dac_i dac_i} {n MN3 vss dac_q dac_q} {n MN0 vss vn_ring vn_ring}
-        {n MN4 vss dac_q cas_q} {n MN2 vss dac_i cas_i} {n MNB vss ycas ycas}
+    lappend t_a {n MTR net2 gate vp_master} {n MTK net4 knee knee} {*}[lrepeat [fingers MEN] {n MEN vss en net1}] \
+        {n MENR vss en net3} {n MENK vss vdd net5}
+    set drawn [lmap element [concat $p_a $p_b $n_a $n_b $t_a $t_b] {lindex $element 1}]
+    foreach device [lsort -unique $drawn] {
+        set count [llength [lsearch -all -exact $drawn $device]]
+        if {$count != [units $device] * [fingers $device]} { error "tuning: $device drawn $count times" }
     }
-    set n_b {
-        {n MCB ycas vcas vcas} {n MC2 cas_i vcas vp_li} {n MC4 cas_q vcas vp_lq}
-        {r RR net2 net3} {r RK net4 net5} {r RG vtune gate}
-    }
-    set t_a {
-        {n MT tsrc0 gate vp_ring} {n MT tsrc1 gate vp_ring} {n MT tsrc2 gate vp_ring} {n MT tsrc3 gate vp_ring}
-        {n MTR net2 gate vp_master} {n MTK net4 knee knee} {n MEN vss en net1} {n MENR vss en net3} {n MENK vss vdd net5}
-    }
-    set t_b {{r RT tsrc0 net1} {r RT tsrc1 net1} {r RT tsrc2 net1} {r RT tsrc3 net1}}
 
     # columns: the right group's first are the external nets, at the spine
     set external {}
