@@ -276,18 +276,23 @@ proc stage {args} {
         set xs [strip $diff $cont [expr {$option(dummy) ? -0.12 : 0}] $y [concat $half [list [list c $ks]] [lreverse $half]]]
     }
 
-    # starved gates, contacted outside the device rows
-    foreach index {1 7 9 15} p {MSP MKSP MKSP MSP} n {MSN MKSN MKSN MSN} {
-        set xg [lindex $xs $index]
-        rect poly [expr {$xg - [l $p] / 2}] [expr {$yp - [w $p] / 2 - 0.18}] [expr {$xg + [l $p] / 2}] $grid(ppc)
-        polycontact $xg $grid(ppc)
-        rect poly [expr {$xg - [l $n] / 2}] $grid(npc) [expr {$xg + [l $n] / 2}] [expr {$yn + [w $n] / 2 + 0.18}]
-        polycontact $xg $grid(npc)
+    # starved gates, contacted outside the device rows; a gate shorter than its column is set
+    # against the shared node, so that its extra diffusion lies on the rail side and not on the
+    # starved node
+    foreach index {1 7 9 15} p {MSP MKSP MKSP MSP} n {MSN MKSN MKSN MSN} inwards {1 -1 1 -1} {
+        set column_length [expr {max([l $p], [l $n])}]
+        foreach device [list $p $n] { set gate_x($device) [expr {[lindex $xs $index] + $inwards * ($column_length - [l $device]) / 2}] }
+        set x_p $gate_x($p)
+        set x_n $gate_x($n)
+        rect poly [expr {$x_p - [l $p] / 2}] [expr {$yp - [w $p] / 2 - 0.18}] [expr {$x_p + [l $p] / 2}] $grid(ppc)
+        polycontact $x_p $grid(ppc)
+        rect poly [expr {$x_n - [l $n] / 2}] $grid(npc) [expr {$x_n + [l $n] / 2}] [expr {$yn + [w $n] / 2 + 0.18}]
+        polycontact $x_n $grid(npc)
         if {$option(dummy)} continue
-        vwire m1 $xg [expr {$grid(ppc) - 0.15}] [expr {$grid(pbus) + 0.15}] 0.3
-        via1_bus $xg $grid(pbus)
-        vwire m1 $xg [expr {$grid(nbus) - 0.15}] [expr {$grid(npc) + 0.15}] 0.3
-        via1_bus $xg $grid(nbus)
+        vwire m1 $x_p [expr {$grid(ppc) - 0.15}] [expr {$grid(pbus) + 0.15}] 0.3
+        via1_bus $x_p $grid(pbus)
+        vwire m1 $x_n [expr {$grid(nbus) - 0.15}] [expr {$grid(npc) + 0.15}] 0.3
+        via1_bus $x_n $grid(nbus)
     }
 
     if {$option(dummy)} {

@@ -4,17 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {as, ad, ps and pd are estimates for a plain layout (0.3 um of diffusion past each gate,
-shared diffusion split between neighbours) until the cell is redrawn} 100 560 0 0 0.2 0.2 {}
+T {as, ad, ps and pd as drawn in layout/core.tcl} 100 560 0 0 0.2 0.2 {}
 T {y_p inverter, starved} 100 -50 0 0 0.3 0.3 {}
 T {y_p keeper, starved} 380 -50 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 80 0 0 {name=MSP1 l=2u w=1.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.501p ad=0.2505p ps=3.94u pd=1.97u
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 80 0 0 {name=MSP1 l=2u w=1.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.2959p ad=0.23705p ps=10.88u pd=2.05u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 170 0 0 {name=MIP1 l=0.26u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.2505p ad=0.09p ps=1.97u pd=0.9u
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 170 0 0 {name=MIP1 l=0.26u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.23705p ad=0.1215p ps=2.05u pd=1.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 330 0 0 {name=MIN1 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.15p ad=0.045p ps=1.3u pd=0.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 330 0 0 {name=MIN1 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.1375p ad=0.066p ps=1.38u pd=0.74u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 420 0 0 {name=MSN1 l=5.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.3p ad=0.15p ps=2.6u pd=1.3u
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 420 0 0 {name=MSN1 l=5.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.37p ad=0.1375p ps=2.74u pd=1.38u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 160 80 160 50 {}
 N 160 420 160 450 {}
@@ -36,13 +35,13 @@ N 60 250 120 250 {}
 T {1.39 times an MP0 unit's w/l, for the larger stage load} 190 12 0 0 0.2 0.2 {}
 T {5.4 um2 for 1.7 mV of Vt sigma, narrow
 as the nMOS masters for a low gm/Id} 190 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 80 0 0 {name=MKSP1 l=2u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.126p ad=0.063p ps=1.44u pd=0.72u
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 80 0 0 {name=MKSP1 l=2u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.5204p ad=0.0708p ps=7.66u pd=0.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 170 0 0 {name=MKP1 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.063p ad=0.09p ps=0.72u pd=0.9u
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 170 0 0 {name=MKP1 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.0708p ad=0.1215p ps=0.8u pd=1.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 330 0 0 {name=MKN1 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.045p ad=0.045p ps=0.6u pd=0.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 330 0 0 {name=MKN1 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.05325p ad=0.066p ps=0.68u pd=0.74u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 420 0 0 {name=MKSN1 l=5.4u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.075p ad=0.045p ps=1.1u pd=0.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 420 0 0 {name=MKSN1 l=5.4u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.0625p ad=0.05325p ps=0.74u pd=0.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 440 80 440 50 {}
 N 440 420 440 450 {}
@@ -80,13 +79,13 @@ N 800 250 800 350 {}
 N 800 410 800 520 {}
 T {y_n inverter, starved} 1100 -50 0 0 0.3 0.3 {}
 T {y_n keeper, starved} 1380 -50 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 80 0 0 {name=MSP2 l=2u w=1.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.501p ad=0.2505p ps=3.94u pd=1.97u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 80 0 0 {name=MSP2 l=2u w=1.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.2959p ad=0.23705p ps=10.88u pd=2.05u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 170 0 0 {name=MIP2 l=0.26u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.2505p ad=0.09p ps=1.97u pd=0.9u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 170 0 0 {name=MIP2 l=0.26u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.23705p ad=0.1215p ps=2.05u pd=1.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 330 0 0 {name=MIN2 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.15p ad=0.045p ps=1.3u pd=0.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 330 0 0 {name=MIN2 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.1375p ad=0.066p ps=1.38u pd=0.74u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 420 0 0 {name=MSN2 l=5.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.3p ad=0.15p ps=2.6u pd=1.3u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 420 0 0 {name=MSN2 l=5.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.37p ad=0.1375p ps=2.74u pd=1.38u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1160 80 1160 50 {}
 N 1160 420 1160 450 {}
@@ -108,13 +107,13 @@ N 1060 250 1120 250 {}
 T {1.39 times an MP0 unit's w/l, for the larger stage load} 1190 12 0 0 0.2 0.2 {}
 T {5.4 um2 for 1.7 mV of Vt sigma, narrow
 as the nMOS masters for a low gm/Id} 1190 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 80 0 0 {name=MKSP2 l=2u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.126p ad=0.063p ps=1.44u pd=0.72u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 80 0 0 {name=MKSP2 l=2u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.5204p ad=0.0708p ps=7.66u pd=0.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 170 0 0 {name=MKP2 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.063p ad=0.09p ps=0.72u pd=0.9u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 170 0 0 {name=MKP2 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.0708p ad=0.1215p ps=0.8u pd=1.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 330 0 0 {name=MKN2 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.045p ad=0.045p ps=0.6u pd=0.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 330 0 0 {name=MKN2 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.05325p ad=0.066p ps=0.68u pd=0.74u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 420 0 0 {name=MKSN2 l=5.4u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.075p ad=0.045p ps=1.1u pd=0.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 420 0 0 {name=MKSN2 l=5.4u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.0625p ad=0.05325p ps=0.74u pd=0.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1440 80 1440 50 {}
 N 1440 420 1440 450 {}
