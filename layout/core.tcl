@@ -381,7 +381,7 @@ proc stage {args} {
 
 # line limiter in the stage grid at the current placement; returns the x of lim_p and lim_n
 # pMOS row: tail ML0, pair ML1 ML2 as A B B A, loads ML5 and ML7 about a shared vdd contact
-# nMOS row: diodes ML3 ML4 under the pair, sinks ML6 and ML8 under their loads
+# nMOS row: diodes ML3 ML4 under the pair, sinks ML6 and ML8 from their load drains
 # a finger wider than its row is drawn as strips side by side, so the row grid follows the stage alone
 proc strips {device widest {count ""}} {
     if {$count eq ""} { set count [fingers $device] }
@@ -742,7 +742,8 @@ proc shield {row height x0 x2 gap1 gap2} {
 # offsets are what the extraction finds beyond that: the y_n side's own strap and tracks, a turn's
 # ends and crossings, the next stage's input that a line end lacks (growing by 3.9 for each um2
 # of that input's gate between the device rows), and the tap feed and buffer that a stage without
-# buffers lacks. A um of spur counts 1.46, its jog and vias 2.5.
+# buffers lacks. An output can also be named alone, as r0's y_p, which the extraction finds lighter
+# than the other links. A um of spur counts 1.46, its jog and vias 2.5.
 set offset {
     y_n 1.66 bare -3.58 end.y_p -7.04 end.y_n -7.88
     ring.5.y_p 3.9 ring.5.y_n 4.38 ring.11.y_p 6.49 ring.11.y_n -4.25 ring.0.y_p -1.3

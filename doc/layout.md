@@ -4,7 +4,7 @@ The core is drawn by `layout/core.tcl`, a Magic script that paints every shape f
 
 ![the core with the tuning cell below the stage rows](core_layout.png)
 
-The picture shows the whole core, the four stage rows above and the tuning cell below. It was made with `python3 layout/render.py build/layout/core.gds doc/core_layout.png -135,-47,132,32 1600x473`.
+The picture shows the whole core, the four stage rows above and the tuning cell below. It was made with `python3 layout/render.py build/layout/core.gds doc/core_layout.png -240,-50,272,36 1600x269`.
 
 ## Floorplan
 
@@ -21,9 +21,9 @@ Every row has a dummy stage at position -1 and at position 6. The dummies keep t
 
 ## Stage
 
-A stage's main devices form one pMOS and one nMOS row on common columns: starve device, inverter, the output contact, keeper, keeper's starve device and the middle rail contact, then the same mirrored for the other side. Each column is as long as the longer of its pMOS and nMOS device, and a shorter gate is centred in it. Outside the main devices each side holds the tap inverter, a slot for a tap buffer and the start force device, with diffusion contacts 0.51 um apart. At the present sizes the stage pitch is 19.13 um.
+A stage's main devices form one pMOS and one nMOS row on common columns: starve device, inverter, the output contact, keeper, keeper's starve device and the middle rail contact, then the same mirrored for the other side. Each column is as long as the longer of its pMOS and nMOS device. A shorter inverter or keeper gate is centred in its column, while a shorter starve gate (MSP and MKSP, 2 um in columns of 5.4 um) is set against the shared node, so that the extra diffusion lies on the rail side and the starved node keeps its small junction. Outside the main devices each side holds the tap inverter, a slot for a tap buffer and the start force device, with diffusion contacts 0.51 um apart. At the present sizes the stage pitch is 33.25 um.
 
-The row grid is derived from the widest device of each type in the stage, the tap inverter, the buffer and the start force inverter. The nMOS row is centred 0.55 um plus half that width above the nMOS gate contacts, and the keeper and input tracks, the nwell edge, the pMOS row, its gate contacts, the p bias bus and the vdd rail follow upwards at fixed spacings. At the present sizes a row is 8.05 um high and the row pitch is 7.55 um.
+The row grid is derived from the widest device of each type in the stage, the tap inverter, the buffer and the start force inverter. The nMOS row is centred 0.55 um plus half that width above the nMOS gate contacts, and the keeper and input tracks, the nwell edge, the pMOS row, its gate contacts, the p bias bus and the vdd rail follow upwards at fixed spacings. At the present sizes a row is 8.92 um high and the row pitch is 8.42 um.
 
 Every edge is placed on the nearest point of the 5 nm grid, halves downwards, so a centred width of an odd number of grid steps (0.395 um, for example) keeps its size. When a row is so tall that a dummy's metal1 plate and the next row's would join across their vss rail into more than 10 um of wide metal1, the dummy's nMOS gates are contacted on the y_n keeper track in place of the input track, which keeps the plates lower.
 
@@ -43,24 +43,24 @@ Each line's limiter sits at the left end of its row, in the row's own grid, and 
 
 | Row | Devices, left to right |
 |---|---|
-| pMOS | tail ML0 (8 fingers of 1.2 um), pair ML1 and ML2 as A B B A (each finger as four strips of 1 um, 16 gates of 1 um), loads ML5 and ML7 (4 fingers of 1.2 um each) about a shared vdd contact |
-| nMOS | diodes ML3 and ML4 (two strips of 0.6 um each) about a shared vss contact under the pair, sinks ML6 and ML8 (two strips each) under the load drain that carries their output |
+| pMOS | tail ML0 (8 fingers of 1.2 um), pair ML1 and ML2 as A B B A (two fingers of 16 um each, every finger as eleven strips of 1.45 to 1.455 um, 44 gates of 0.5 um), loads ML5 and ML7 (4 fingers of 1.2 um each) about a shared vdd contact |
+| nMOS | diodes ML3 and ML4 (three strips of 0.9 um each) centred under the pair, sinks ML6 and ML8 (three strips each) from the load drain that carries their output, ML6 towards the left and ML8 towards the right |
 
-The pair's A gates are joined on metal1 just above the row and its B gates 0.5 um higher. Three metal2 tracks of the limiter's own run between the device rows: db and the load drains, the tail, and da. The diodes are placed so that db's drain sits right under a db contact of the pair and da's drain is clear of every pair contact, as near the pair's centre as that allows. ML6 takes da from the da track through a gate contact between the rows, and ML8 takes db on metal2 below the nMOS row. The outputs rise on metal2 to the link tracks at the load drains nearest each other, 4.9 um apart.
+The pair's A gates are joined on metal1 just above the row and its B gates 0.5 um higher. Three metal2 tracks of the limiter's own run between the device rows: db and the load drains, the tail, and da. The pair's contacts are 0.94 um apart, so no diode drain can rise on metal1 clear of them. Each diode drain therefore rises on metal3 to its own track (da or db), and the gates of each diode and of each sink are joined by a poly bar below the nMOS row, which passes under the source contacts' metal1. ML6 takes da from the da track through a gate contact between the rows, and ML8 takes db on metal2 below the nMOS row. A sink drain away from the load's pickup joins the output's metal2 track between the rows. The outputs rise on metal2 to the link tracks at the load drains nearest each other, 4.9 um apart.
 
-With both links starting at their own pickups lim_n carried 0.24 fF more than lim_p, although lim_p's link is the longer, so lim_p's link starts in a dead end 4 um long (`lim_spur`, set from the extraction). With it the two outputs differ by 0.01 fF. The limiter is 63.4 um long, and together with its 2.6 um gap to the left dummy it lengthens the rows to 220.0 um, which still ends inside the tuning cell's width.
+With both links starting at their own pickups lim_n carries 0.64 fF more than lim_p, although lim_p's link is the longer, so lim_p's link starts in a dead end 14.2 um long (`lim_spur`, set from the extraction). With it the two outputs of each limiter carry the same load to within 0.01 fF. The limiter is 82.1 um long, and together with its 2.6 um gap to the left dummy it lengthens the rows to 351.3 um.
 
 ## Turns and padding
 
-The ring's two turns cross both lines. Each side of a turn runs along its own link track in the two ring rows to a column on metal5. At the right end r5 drives r6 uncrossed: the y_n column stands on r5's output and the y_p column 2.5 um to its right, because closer columns couple more than the longer track adds. At the left end the ring is crossed (s11_n to a_p of r0, s11_p to a_n), with each column 0.6 um left of r0's input. The columns cross stage 0 and stage 5 of both lines at the same places, so the outputs of those stages couple 0.09 to 0.12 fF to the ring, the same in line I and line Q.
+The ring's two turns cross both lines. Each side of a turn runs along its own link track in the two ring rows to a column on metal5. At the right end r5 drives r6 uncrossed: the y_n column stands on r5's output and the y_p column 2.5 um to its right, because closer columns couple more than the longer track adds. At the left end the ring is crossed (s11_n to a_p of r0, s11_p to a_n), with each column 0.6 um left of r0's input. The columns cross stage 0 and stage 5 of both lines at the same places, so the outputs of those stages couple 0.03 to 0.13 fF to the ring, the same in line I and line Q.
 
-A turn carries more wiring than a link in a row, so every other output is padded to the longest turn (r5's y_p). Each gets a dead-end spur on metal4 that leaves its output pin and runs along its own link over the row's bias bus. The script computes each spur from the output's drawn track lengths and a few offsets taken from the extraction: the y_n side's own straps, the ends of each turn, the next stage's input that a line end lacks, and the tap feed and buffer that a line stage without buffers lacks. The last stage of each line drives a link to an input pad on the dummy and is padded like the others. Without the spurs the outputs in the rows carry 5.10 to 5.42 fF and the turns up to 6.39 fF.
+A turn carries more wiring than a link in a row, so every other output is padded to the heaviest turn (r5's y_n). Each gets a dead-end spur on metal4 that leaves its output pin and runs along its own link over the row's bias bus. The script computes each spur from the output's drawn track lengths and a few offsets taken from the extraction: the y_n side's own straps, the ends of each turn, the next stage's input that a line end lacks, the tap feed and buffer that a line stage without buffers lacks, and r0's y_p, which the extraction finds 0.11 fF lighter than the other links. The last stage of each line drives a link to an input pad on the dummy and is padded like the others. Without the spurs the outputs carry 6.91 to 8.27 fF, the turns the most. A spur adds 0.14 to 0.18 fF for its jog and vias and 0.088 fF per um, so an output less than about 0.2 fF below the reference is left unpadded (r5's y_p).
 
 ## Taps and buffers
 
 Every ring stage drives a tap inverter on each output, and each tap inverter drives a buffer pair of 1u and 0.5u by 0.13u, the size of the lines' quad drivers. The buffers sit in the stage's slots between the tap inverter and the start force device, with the output outwards, and are fed on metal2 from the tap output. Their outputs are the core's ports `tap0_p` to `tap11_n`, labelled on metal2 on the output straps (tap6 is the former `ring_p` and `ring_n`). Stages 0 to 4 of the lines leave their slots empty.
 
-The tap inverter outputs carry 1.33 to 1.36 fF of wiring and the buffer outputs 0.88 to 0.90 fF. The four of each that face a dummy at a row end (t0_p, t6_p, t5_n, t11_n and their buffers) carry 0.06 to 0.08 fF less.
+The tap inverter outputs carry 1.39 to 1.41 fF of wiring and the buffer outputs 0.90 to 0.93 fF. The four of each that face a dummy at a row end (t0_p, t6_p, t5_n, t11_n and their buffers) carry 0.06 to 0.12 fF less.
 
 ## Tuning cell
 
@@ -68,38 +68,34 @@ The tuning cell sits below the stage rows, on both sides of a group of metal3 co
 
 | Block | Contents |
 |---|---|
-| pMOS masters | MP0 (four units), MP1, MP2, MP3, MP4, MP5 and MP7 in two rows of five, with MP6, MPB and MPK beside them |
-| nMOS masters | MN5, MN1, MN3, MN0, MN4, MN2 and MNB in one row, MCB, MC2, MC4, RR, RK and RG in the other |
-| tuning units | MT0 to MT3, MTR, MTK and the enable switches MEN, MENR and MENK in one row, RT0 to RT3 in the other |
+| pMOS masters | MP0 (nine units), MP1 (six units), MP2, MP4 and MP7 (two halves each), MP3 and MP5 in two rows of eleven, with MP6 and MPK beside one row and the ninth MP0 unit and MPB beside the other |
+| nMOS masters | MN0 (six units), MN1, MN3, MN2 and MN4 in one row, MN5, MNB, MCB, MC2, MC4, RR, RK and RG in the other |
+| tuning units | MT0 to MT8, MTR, MTK and the enable switches MEN (three parts), MENR and MENK in one row, RT0 to RT8 in the other |
 | DAC diode | MN6, 16 units of 1 by 60 um, two to a strip about a shared drain, in eight strips |
 
-In the pMOS group the ring's four diode units take the corners and MP7 and MP1 the centre. The line copies MP2 and MP4 are point-symmetric about the centre, as are the line diodes MP3 and MP5. In the nMOS row the diode and copy of line I (MN1, MN2) and those of line Q (MN3, MN4) are both centred on the ring's diode MN0. Every transistor is drawn as one finger of the schematic's size (the widest is 4.8 um), all with the same orientation.
+The two rows of pMOS masters are point-symmetric about their centre. The ring's diode units MP0 take the corners, MP7's halves the centre, and MP0 and MP1 are each common-centroid with it, except for the ninth MP0 unit beside the array. The halves of the line copies MP2 and MP4 sit crosswise, so both are common-centroid, and the line diodes MP3 and MP5 are point-symmetric. In the nMOS row line Q's diode and copy (MN3, MN4) are those of line I (MN1, MN2) moved by one place, so a gradient along the row shifts both mirror ratios alike, and both pairs are centred on the ring's units MN0, two at each end and two in the middle. A bus instance of the schematic is drawn as its units, and a device whose table entry has a third figure (MP2, MP4, MP7, MEN) is split into that many equal parts, so that no row is deeper than 4.8 um except for MP6 (6.6 um). All transistors have the same orientation, and the script stops if a device is drawn a number of times other than its units times its parts.
 
 The rppd resistors are straight bars 0.5 um wide, with heads drawn as the kit's PCell draws them with `bar 0`. Magic writes them without EXTBlock (111/0), so `layout/extblock.py` adds it over each resistor's poly, 0.18 um beyond, once Magic has written the GDS.
 
 ## Junction areas
 
-The delay cell's devices carry `as`, `ad`, `ps` and `pd` from Magic's extraction of the drawn cell, which the script writes alone as `build/layout/delaycell.gds` (`extract all` and `ext2spice` on that cell). Shared diffusion is split between the two devices as Magic splits it.
+The delay cell's devices carry `as`, `ad`, `ps` and `pd` from Magic's extraction of the drawn cell, which the script writes alone as `build/layout/delaycell.gds` (`gds read`, `extract all` and `ext2spice` on that cell). Shared diffusion is split between the two devices as Magic splits it. The starve devices' sources (MSP 6.30 pm2, MKSP 1.52 pm2) are large because the pMOS columns are as long as the 5.4 um nMOS gates, and they are tied to vdd.
 
 ## Status
 
-`signoff run signoff/core.toml --only drc,lvs -j 1` finds the core DRC clean, and LVS matches 659 devices and 42 ports with the dummies dropped. The drawing holds 849 devices: 842 transistors, of which 128 sit in the eight dummy stages and 80 in the two limiters, and 7 rppd. The core's bounding box is 263.9 by 78.3 um (20,662 um2, read from `build/layout/core.gds`), of which the stage rows take 220.0 by 30.7 um. The tuning cell grew by 1.8 um in height when the DAC bias mirror MP6 was widened from 4.8 to 6.6 um. `make pex` gives 1,982 fF of wiring capacitance.
+`signoff run signoff/core.toml --only drc,lvs -j 1` finds the core DRC clean, and LVS matches 684 devices and 42 ports with the dummies dropped and parallel devices merged. The drawing holds 943 devices: 931 transistors, of which 128 sit in the eight dummy stages and 144 in the two limiters, and 12 rppd. The core's bounding box is 507.6 by 82.2 um (41,740 um2, read from `build/layout/core.gds`), of which the stage rows take 351.3 by 34.2 um. The tuning cell reaches 116 um beyond the rows' left end and 41 um beyond their right end. `make pex` gives 3,505 fF of wiring capacitance.
 
 `python3 layout/stage_caps.py`, run after `make pex`, prints the wiring capacitance on every stage output of `build/extracted/core.spice`, tap inverter input and link included, and the mean of each chain.
 
 | Outputs | Mean | Lowest | Highest |
 |---|---|---|---|
-| ring | 6.471 fF | 6.45 fF | 6.53 fF |
-| line I | 6.492 fF | 6.47 fF | 6.56 fF |
-| line Q | 6.492 fF | 6.47 fF | 6.56 fF |
+| ring | 8.355 fF | 8.30 fF | 8.42 fF |
+| line I | 8.360 fF | 8.33 fF | 8.41 fF |
+| line Q | 8.359 fF | 8.33 fF | 8.41 fF |
 
 | Limiter outputs | lim_p | lim_n |
 |---|---|---|
-| line I | 5.56 fF | 5.56 fF |
-| line Q | 5.60 fF | 5.61 fF |
-
-The tables were also drawn with a trial delay cell (MIP 0.8/0.4, MIN 0.5/0.4, MKP 0.4/0.4, MKN 0.3/0.4 and every starve device twice as wide), in a copy of the script, against a copy of `xschem/delaycell.sch` with the same sizes. That drawing is DRC clean and matches, and its stage outputs carry 7.53 to 7.66 fF (ring mean 7.559 fF, each line 7.596 fF). It was made with an earlier limiter.
-
-A second candidate delay cell (MSP 1.67/2, MIP 0.6/0.26, MIN 0.3/0.26, MSN 1.58/3.8, MKSP 0.42/2, MKP 0.3/0.26, MKN 0.3/0.26, MKSN 0.395/3.8, the rest as today) was drawn the same way with the present script and limiter. It is DRC clean and LVS matches 659 devices and 42 ports. Its rows are 9.5 um high, the core is 325.6 by 82.3 um (26,800 um2), and its stage outputs carry 7.92 to 8.22 fF (ring mean 8.006 fF, line I 8.027 fF, line Q 8.026 fF) with the padding offsets left as they are for the present cell. Its limiter outputs carry 6.20 and 6.53 fF in line I, because `lim_spur` was not set again for it.
+| line I | 7.55 fF | 7.55 fF |
+| line Q | 7.60 fF | 7.60 fF |
 
 The ring's frequency on this extraction has not been measured, and no bench has been run on it.
