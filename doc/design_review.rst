@@ -165,7 +165,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - D2
      - Line I against line Q at 10 MHz and code 64 on the extracted core: sigma 3.52 degrees over 20 seeds, worst -8.35 degrees, four times what the residual rows allow, because both lines take one code and only line Q is calibrated.
      - high
-     - Partly mended. The limiter is sized for 2.9 mV of offset sigma and the two lines are drawn side by side between the ring's halves, which brought the sigma to 2.49 degrees (5 seeds outside 3). The delay stage and the line masters keep their first-cut sizes, so the row is still missed (``match_iq`` and ``stage_match`` in the pending list).
+     - Mended. The two lines are drawn side by side between the ring's halves. The limiter's pair is 32 by 0.5 um and its loads 2.7 by 2.25 um. The stage's inverter and keeper devices are doubled in width and length, its nMOS starve devices are 5.4 um long, and the line masters are 2.55 by 17 um (nMOS) and 7.2 by 16 um (pMOS). The ring keeps the lines' stage, and the tuning cell grew to nine tuning units and six ring nMOS units, so the ring's bias poles stay near 3.4 and 2.3 MHz at the 10 MHz point. On the redrawn extraction the sigma is 0.69 degrees over 20 seeds, every seed within 1.15 degrees (run I3 of the README).
      - ``match`` at 20 seeds (rows ``match_iq``, every seed within 3 degrees, and ``match_iq_sigma``, printed), ``layout/stage_caps.py`` (each line's mean stage load), then ``residual_i_mc`` and ``residual_q_mc``.
    * - D3
      - Every whole-circuit deck rested on continuation, which stalls where a keeper-latched stage or the PFD passes its fold, so the prbs decks hold stage and PFD nodes by ``.ic`` and the acquisition aid was kept out of the product.

@@ -60,20 +60,24 @@ Figures come from runs of the project's benches, named under the table. "Schemat
 | prbs10 bits / power / smallest margin, phase 0 / 45 | at least 63 / stretch at most 200 uW | 63 / 63, 123.4 / 125.4 uW, 129.7 / 243.0 mV | | | schematic | T1 |
 | residual phase of line I / Q after the search at 10 MHz (`residual_i`, `residual_q`) | within 5 deg | 14.32 / 14.31 (missed) | not run | not run | schematic | K1 |
 | searched code / best code by the delay fit / error before trim at code 64 (printed) | | 40 / 63 / -0.80 deg | | | schematic | K1 |
-| line I less line Q at 10 MHz and code 64, 20 seeds: worst / sigma / seeds outside 3 degrees (`match_iq`, `match_iq_sigma`, own rows) | within 3 deg, aim of 1 deg sigma | -4.9 / 2.49 / 5 (missed); -6.34 / 2.88 / 7 on the first-cut core | | | extracted | I2; I1 |
-| ring at vdd - 0.25 V, core alone (`ring_top`, the core's own row) | at least 12 MHz | 22.49 | 12.15 | 29.74 | extracted | C4; R3 |
-| core: DRC / LVS / area / stage-output wiring | 0 errors / match | 0 / match / 20,662 um2 / 6.45 to 6.56 fF | | | drawn | G2; C4 |
+| line I less line Q at 10 MHz and code 64, 20 seeds: worst / sigma / seeds outside 3 degrees (`match_iq`, `match_iq_sigma`, own rows) | within 3 deg, aim of 1 deg sigma | -1.149 / 0.69 / 0; -4.9 / 2.49 / 5 and -6.34 / 2.88 / 7 on the earlier stages | | | extracted | I3; I2; I1 |
+| ring at vdd - 0.25 V, core alone (`ring_top`, the core's own row) | at least 12 MHz | 22.93 | 16.18 | 26.47 | extracted | R4 |
+| core: DRC / LVS / area / stage-output wiring | 0 errors / match | 0 / match / 41,740 um2 / 8.30 to 8.42 fF | | | drawn | G3 |
 | model code, jitter, logic bench, flow | | not built | | | | |
 
-The core is now drawn with the two lines side by side between the ring's halves, so that a gradient across the rows reaches both lines alike, and every ring tap drives an identical buffer pair brought out of the core (`tap0_p` to `tap11_n`, with `ring_p` and `ring_n` at tap 6) for the calibration source. Every stage output is padded to the ring's turns, 6.45 to 6.56 fF against 2 fF in the schematic, so the extracted ring needs 0.653 V for 10 MHz at tt and reaches 12.11 MHz at the top of the window at ss_cold, 0.9% above the row. The DAC's full scale was raised from 0.8 to 1.1 times the ring's current, which brings the span below 90 degrees at ss_cold from 17.34 to 30.45 degrees on this core. The crossings of the specification's ranges are in `doc/crossings.md` and were run on the first cut only.
+The core is drawn with the two lines side by side between the ring's halves, so that a gradient across the rows reaches both lines alike, and every ring tap drives an identical buffer pair brought out of the core (`tap0_p` to `tap11_n`, with `ring_p` and `ring_n` at tap 6) for the calibration source. Every stage output is padded to the same wiring load, 8.30 to 8.42 fF, with each line's mean within 0.005 fF of the ring's. The DAC's full scale is 1.1 tuning units, raised from 0.8 for the span below 90 degrees at ss_cold. The crossings of the specification's ranges are in `doc/crossings.md` and were run on the first cut only.
 
-Line I less line Q is what the calibration cannot trim. A split by device group on six seeds (`doc/budgets.md`) put 61% of its variance in the limiters, 19% in the line masters and 18% in the stages. The limiter was resized for 2.9 mV of input offset (7.5 mV before), which brought the sigma on the extraction from 2.88 to 2.49 degrees, still with 5 of 20 seeds beyond 3 degrees, so `match_iq` is missed and listed. The stage and the masters keep their first-cut sizes in this version.
+Line I less line Q is what the calibration cannot trim. The delay stage, the limiter and the line masters are sized for matching: the stage's inverter and keeper devices are twice the first cut's width and length, its nMOS starve devices 5.4 um long, the limiter's pair 32 by 0.5 um with 2.7 by 2.25 um loads, and the masters 2.55 by 17 um and 7.2 by 16 um. The ring keeps the lines' stage, and its tuning masters grew to nine and six units, which holds the poles of its bias nodes at 3.4 and 2.3 MHz at the 10 MHz point (run B1, `doc/budgets.md`). On the extraction the sigma of line I less line Q is 0.69 degrees over 20 seeds, every seed within 1.15 degrees (run I3), against 2.49 and 2.88 degrees on the earlier stages (runs I2 and I1). The core's area doubled to 41,740 um2 for it, mostly in the tuning cell.
 
 In run C1 at ss_cold and carrier phase 0 the operating point failed, and ngspice fell back to a transient one that dropped the initial tuning voltage. The ring and both lines then ran without current, and both lines' quad drives sat at 0 V for the whole run. The cause was the loop filter's knee follower, whose tail and output were held only by leakage while en is high. They are now clamped, the prbs deck stops on a failed operating point instead of falling back, and run C2 gives 0 errors at every corner and phase. The prbs benches now start the reference on the ring's first edge and print the longest PFD pulse over the counted bits: it stays near 2.5 ns at tt but reaches 17 ns at ss_cold and 26 ns at ff_hot, where Vtune swings by 68 mV, so the loop is not yet quiet there (listed). The DAC reversals of run D1 fall at codes 0, 7 and 8, where the bench stepped codes 400 ns apart, faster than the line bias settles at the 2.5 MHz current. The bench now starts each code from its own operating point, and run D2 finds no reversal on seed 1. The same seed shows line I 9.3 ns slower than line Q at code 0, about 8 degrees of the 2.5 MHz tone, which is listed until the residual rows bound it.
 
 Rows run C3, E1, E2, P2, F1 and R2 were run on the first-cut stage and limiter and, where extracted, on the core's earlier four-row drawing with the DAC's full scale at 0.8 times the ring's current; they have not been rerun on this version unless a C4 figure stands beside them.
 
 Runs:
+- I3: `signoff sim signoff/qshift.toml match --corner tt -j 6` on commit c1a0048 (the redrawn core of this version), 20.7 CPU-minutes.
+- R4: `signoff sim signoff/core.toml ring_top --corner tt,ss_cold,ff_hot -j 2` on commit c1a0048.
+- G3: `make layout` and `make pex` on commit c1a0048, then `python3 layout/stage_caps.py`; 684 devices after merging.
+- B1: `benches/bias_pole.sp` at tt, ss_cold and ff_hot on the extraction of commit c1a0048, run through a scratch copy of `signoff/qshift.toml` with that bench added (`signoff sim ... bias_pole --samples 0 --at vt=0.6528`).
 - C4: `.ci/run` (`make check`) in a clean clone of commit 0862905 (the circuits of this version; later commits change documents and the pending list) with an empty HOME, started 2026-12-22 00:02, with up to three simulations of a helper sharing the 8 cores for its first 45 minutes. `signoff/core.toml` ended SIGNOFF PASS. The machine was shut down before `signoff/qshift.toml` finished, and its log went with it, so that run has no verdict and no wall time. The C4 figures above were read from its log while it ran; its prbs40, power and match figures were never read.
 - I1: `signoff sim signoff/qshift.toml match --corner tt -j 3` on commit 0864ea2, the first-cut core in its earlier four rows (line I, ring, ring, line Q), 44.7 CPU-minutes on a machine running up to six other simulations.
 - I2: the same on commit b441bbe (lines side by side, resized limiter, DAC full scale 0.8 times the ring's current).

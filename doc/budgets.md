@@ -58,6 +58,20 @@ A second estimate shifted each device's threshold by one sigma, one device at a 
 
 The limiter's input offset was then measured alone, by a DC sweep of one line with mismatch on the limiter only, 12 to 16 seeds at tt in a scratch deck. One degree of the 10 MHz tone at 300 mV peak differential is 5.24 mV at the crossing. The first-cut limiter has 7.5 mV of offset sigma (1.44 degrees a line), almost all from its 0.6 by 1 um nMOS loads and mirrors, which run in weak inversion, where 5 mV of Vt sigma is 14% of their current. Loads of 1.2 by 2 um, a pair of 8 by 1 um and twice the tail current bring it to 2.9 mV (0.56 degrees a line) and lengthen the limiter's delay from 3.6 to 4.3 ns, with 9 uA more supply current a line. Four times the tail current gave no further gain.
 
+The scaled stage, limiter and masters of this version were then drawn. On their extraction, seeds 1 to 20 at tt give line I less line Q a sigma of 0.69 degrees, from -1.15 to +1.13 degrees (run I3 of the README), against the one-sigma estimate of 1.07 degrees above. The run took 20.7 CPU-minutes, one 600 ns transient a seed, since the ring ran within 2% of 10 MHz at the bench's first tuning voltage on every seed but one.
+
+## Bias poles of the tuning cell
+
+The ring's tuning nodes set a pole in the loop. With the larger stage, the ring's pMOS master is nine tuning units and its nMOS master six units of the lines' 2.55 by 17 um mirror device. An AC analysis of the extracted core at its operating point (`benches/bias_pole.sp`, code 64, Vtune 0.6528 V at every corner, which is the 10 MHz point at tt only) gives the poles below (run B1 of the README). The line bias is not in the loop, and its slow pole is why the DAC and lines settle over microseconds after a code change.
+
+| Node | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vp_ring | 3.43 MHz | 3.55 MHz | 3.29 MHz |
+| vn_ring | 2.31 MHz | 2.50 MHz | 2.25 MHz |
+| vp_li | 48 kHz | 50 kHz | 44 kHz |
+
+The first cut's ring master, four units into four diodes, had its poles near 3 MHz. The 2.3 MHz pole of vn_ring is set by the 17 um length of the MN0 units, chosen equal to the line masters' so that the line-to-ring ratio tracks over corners. The loop's margin with these poles has not been computed yet (review C9, under `review` in the pending list).
+
 ## Time-step collapse
 
 Each 'timestep too small' stop examined (ring deck, front-end deck and a chain of four delay cells) is one Newton failure that ngspice cannot recover from. When one time step spans most of a stage edge, Newton diverges, because the PSP model loaded through OSDI has no voltage limiting. The diverged iterate holds NaN in every node voltage (read back with `show all` after the stop), and ngspice starts each shorter retry from that iterate rather than from the last accepted point. Every retry then runs its 100 iterations without converging, whatever `itl4` is set to, and the step is cut by 8 each time down to about 1e-20 s. The node named in the message is the first unknown in matrix order and not the cause: `en` in the ring deck, `xbias.kick` in the front-end deck and the first cell's `sp_p` in a four-cell chain.

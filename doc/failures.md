@@ -144,3 +144,7 @@ The first line I against line Q deck started from the unpowered circuit. Its lin
 
 ## Line I against line Q: attempt 1
 On the first-cut drawn core the delay of line I less line Q at 10 MHz and code 64 had a sigma of 2.88 degrees over 20 seeds at tt, with 7 seeds outside 3 degrees (run I1). A split by device group on six seeds put 61% of the variance in the limiters, 19% in the line masters and 18% in the stages. A DC sweep of one limiter found 7.5 mV of input offset sigma from its 0.6 by 1 um nMOS loads, which run in weak inversion. The limiter was resized (loads 1.2 by 2 um, pair 8 by 1 um, twice the tail current) for 2.9 mV, and the lines were drawn side by side. The extracted sigma fell to 2.49 degrees, with 5 seeds outside 3 degrees (run I2), so the row is still missed. The stage and the masters keep their first-cut sizes; the next attempt resizes them, which needs the tuning cell redrawn.
+
+## Line I against line Q: attempt 2
+The stage, limiter and line masters were sized on the schematic from a one-sigma shift of each device's threshold, which found the limiter's nMOS loads and the stage's MSN the largest terms. The inverter and keeper devices were doubled in width and length, the nMOS starve devices made 5.4 um long, the limiter's pair made 32 by 0.5 um in weak inversion with 2.7 by 2.25 um loads, and the line masters 2.55 by 17 um and 7.2 by 16 um. The tuning cell grew to nine tuning units and six MP1 and MN0 units to drive the larger stage gates. The core was redrawn for it. On the extraction the sigma of line I less line Q is 0.69 degrees over 20 seeds and every seed lies within 1.15 degrees (run I3), so the row is met. The core's area doubled to 41,740 um2, mostly from the tuning cell.
+
