@@ -71,7 +71,7 @@ Line I less line Q is what the calibration cannot trim. The delay stage, the lim
 
 In run C1 at ss_cold and carrier phase 0 the operating point failed, and ngspice fell back to a transient one that dropped the initial tuning voltage. The ring and both lines then ran without current, and both lines' quad drives sat at 0 V for the whole run. The cause was the loop filter's knee follower, whose tail and output were held only by leakage while en is high. They are now clamped, the prbs deck stops on a failed operating point instead of falling back, and run C2 gives 0 errors at every corner and phase. The prbs benches now start the reference on the ring's first edge and print the longest PFD pulse over the counted bits: it stays near 2.5 ns at tt but reaches 17 ns at ss_cold and 26 ns at ff_hot, where Vtune swings by 68 mV, so the loop is not yet quiet there (listed). The DAC reversals of run D1 fall at codes 0, 7 and 8, where the bench stepped codes 400 ns apart, faster than the line bias settles at the 2.5 MHz current. The bench now starts each code from its own operating point, and run D2 finds no reversal on seed 1. The same seed shows line I 9.3 ns slower than line Q at code 0, about 8 degrees of the 2.5 MHz tone, which is listed until the residual rows bound it.
 
-Rows run C3, E1, E2, P2, F1 and R2 were run on the first-cut stage and limiter and, where extracted, on the core's earlier four-row drawing with the DAC's full scale at 0.8 times the ring's current; they have not been rerun on this version unless a C4 figure stands beside them.
+Rows run C3, E1, E2, P2, F1 and R2 were run on the first-cut stage and limiter and, where extracted, on the core's earlier four-row drawing with the DAC's full scale at 0.8 times the ring's current; they have not been rerun on this version unless a C5 figure stands beside them.
 
 Runs:
 - I3: `signoff sim signoff/qshift.toml match --corner tt -j 6` on commit c1a0048 (the redrawn core of this version), 20.7 CPU-minutes.

@@ -54,7 +54,7 @@ The split below keeps mismatch on for one group of devices at a time and switche
 | the rest | ring, other tuning devices, bias | 0.01 | 0 |
 | sum of squares | | 2.82 | |
 
-A second estimate shifted each device's threshold by one sigma, one device at a time, in a run without mismatch on the schematic with 5 fF on every stage output, and added the effects in squares. It gives, in degrees a line: limiter 1.98 (its nMOS loads and mirrors), starve devices 0.90 (MSN first), the 0.15 by 0.13 um switching and keeper devices 0.58, line masters and the DAC's split 0.53 (MN1 first), taps and drivers 0.11, and 3.29 degrees of line I less Q against 3.42 measured over 20 seeds on the same scratch bench. The small switching devices are therefore a minor term, and the limiter the major one. For the scaled stage of commit c3706d2 (not in this version) the same method gives 0.35, 0.36, 0.31, 0.48 and 0.09, about 1.07 degrees of I less Q, where 20 seeds measured 1.11.
+A second estimate shifted each device's threshold by one sigma, one device at a time, in a run without mismatch on the schematic with 5 fF on every stage output, and added the effects in squares. It gives, in degrees a line: limiter 1.98 (its nMOS loads and mirrors), starve devices 0.90 (MSN first), the 0.15 by 0.13 um switching and keeper devices 0.58, line masters and the DAC's split 0.53 (MN1 first), taps and drivers 0.11, and 3.29 degrees of line I less Q against 3.42 measured over 20 seeds on the same scratch bench. The small switching devices are therefore a minor term, and the limiter the major one. For the scaled stage of commit c3706d2, which this version draws, the same method gives 0.35, 0.36, 0.31, 0.48 and 0.09, about 1.07 degrees of I less Q, where 20 seeds measured 1.11.
 
 The limiter's input offset was then measured alone, by a DC sweep of one line with mismatch on the limiter only, 12 to 16 seeds at tt in a scratch deck. One degree of the 10 MHz tone at 300 mV peak differential is 5.24 mV at the crossing. The first-cut limiter has 7.5 mV of offset sigma (1.44 degrees a line), almost all from its 0.6 by 1 um nMOS loads and mirrors, which run in weak inversion, where 5 mV of Vt sigma is 14% of their current. Loads of 1.2 by 2 um, a pair of 8 by 1 um and twice the tail current bring it to 2.9 mV (0.56 degrees a line) and lengthen the limiter's delay from 3.6 to 4.3 ns, with 9 uA more supply current a line. Four times the tail current gave no further gain.
 
