@@ -66,7 +66,8 @@ def run_deck(corner, name, text, timeout_s=None):
         output = handle.read()
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    for pattern in ("Error", "error:", "aborted", "Timestep too small", "singular matrix"):
+    # a failed operating point that ngspice replaced by a transient one has dropped the .ic holds
+    for pattern in ("Error", "error:", "aborted", "Timestep too small", "singular matrix", "Transient op started"):
         if pattern in output:
             raise BenchError(f"{name}: '{pattern}' in {log}")
     return output

@@ -64,7 +64,11 @@ def calibration_sources(calibrate, vdd, frequency, bit_time):
 
 
 def deck(corner, vtune, code, frequency, stop_s, calibrate=False):
-    """The whole circuit with the loop broken at its own filter: Vtune forced, the reference held low."""
+    """The whole circuit with the loop broken at its own filter: Vtune forced, the reference held low.
+
+    The limiters are not held at the operating point: each tone starts at its peak, which decides
+    them, and holding them as well made gmin and source stepping fail at ss_cold and code 96.
+    """
     vdd = corner.vdd
     bit_time = 0.25 / frequency
     return corner.preamble("line delay and ring frequency at a forced tuning voltage") + f"""
@@ -79,7 +83,6 @@ ven en 0 {vdd}
 {calibration_sources(calibrate, vdd, frequency, bit_time)}
 {ring_start(corner, "x1.")}
 {pfd_start(vdd, "x1.")}
-{line_start(corner, "x1.", i_high=False, q_high=None if calibrate else False)}
 {code_sources(code, vdd)}
 {tone_sources(frequency, amplitude=0.0 if calibrate else 0.15)}
 .control

@@ -148,3 +148,6 @@ On the first-cut drawn core the delay of line I less line Q at 10 MHz and code 6
 ## Line I against line Q: attempt 2
 The stage, limiter and line masters were sized on the schematic from a one-sigma shift of each device's threshold, which found the limiter's nMOS loads and the stage's MSN the largest terms. The inverter and keeper devices were doubled in width and length, the nMOS starve devices made 5.4 um long, the limiter's pair made 32 by 0.5 um in weak inversion with 2.7 by 2.25 um loads, and the line masters 2.55 by 17 um and 7.2 by 16 um. The tuning cell grew to nine tuning units and six MP1 and MN0 units to drive the larger stage gates. The core was redrawn for it. On the extraction the sigma of line I less line Q is 0.69 degrees over 20 seeds and every seed lies within 1.15 degrees (run I3), so the row is met. The core's area doubled to 41,740 um2, mostly from the tuning cell.
 
+
+## Front-end operating point failed at ss_cold on the redrawn core
+In the clean-clone CI run on commit 9fe0b30, the front-end deck that fits the line code failed its operating point at ss_cold and code 96. With each line's limiter output held by .ic, dynamic gmin, true gmin and source stepping all failed, and ngspice silently went on from a transient operating point, which had dropped the holds and left the line bias elsewhere. Line Q then read 102.3 degrees at code 32 and 109.8 at code 96, the wrong way round, and the fit gave code 0. The same deck converged by gmin stepping without the limiter holds, at codes 32 and 96 at tt, ss_cold and ff_hot: each tone starts at its peak, which already decides the limiters. The front-end deck now holds only the ring's stage 0 and the PFD, and every deck run through the benches' own runner stops on a transient operating point instead of going on. The cure at the cause, a start from the unpowered circuit, is still to come for these decks (op_fragile).
