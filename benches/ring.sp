@@ -12,7 +12,9 @@ ren en_source en 1k
 ibias vbp 0 pwl(0 0 10n 1u)
 xmbias vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 
-vtune tune_source 0 {vt}
+* every source ramps with the supply, so the operating point is all zeros: with the tuning voltage
+* and the line inputs already applied to the unpowered circuit it failed at ss_cold
+vtune tune_source 0 pwl(0 0 10n {vt})
 rtune tune_source vtune 10k
 
 xcore vtune en vbp li_p li_n lq_p lq_n loi_p loi_n loq_p loq_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n tap5_p tap5_n ring_p ring_n tap7_p tap7_n tap8_p tap8_n tap9_p tap9_n tap10_p tap10_n tap11_p tap11_n dac_i dac_q vn_dac icp knee vdd 0 core
@@ -21,8 +23,8 @@ xcore vtune en vbp li_p li_n lq_p lq_n loi_p loi_n loq_p loq_n tap0_p tap0_n tap
 xmicp icp icp vdd vdd sg13_lv_pmos w=4.8u l=8u ng=1 m=1
 
 * line inputs held 100 mV apart, so the limiters rest away from their balance point
-vin_p in_p 0 0.40
-vin_n in_n 0 0.30
+vin_p in_p 0 pwl(0 0 10n 0.40)
+vin_n in_n 0 pwl(0 0 10n 0.30)
 rli_p in_p li_p 1k
 rli_n in_n li_n 1k
 rlq_p in_p lq_p 1k

@@ -19,8 +19,8 @@ xcore vtune en vdd li_p li_n lq_p lq_n loi_p loi_n loq_p loq_n tap0_p tap0_n tap
 xmicp icp icp vdd vdd sg13_lv_pmos w=4.8u l=8u ng=1 m=1
 
 * line inputs held 100 mV apart, so the limiters rest away from their balance point
-vin_p in_p 0 0.40
-vin_n in_n 0 0.30
+vin_p in_p 0 pwl(0 0 10n 0.40)
+vin_n in_n 0 pwl(0 0 10n 0.30)
 rli_p in_p li_p 1k
 rli_n in_n li_n 1k
 rlq_p in_p lq_p 1k

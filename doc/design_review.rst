@@ -155,7 +155,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - C11
      - The extracted core was to be checked for ring frequency only, while longer line links would slow the lines against the ring.
      - medium
-     - Every ring and line link spans one stage pitch, so their loads agree within 0.24 fF, and ``prbs40``, ``span`` and ``ring`` run on the extraction. On it the span below 90 degrees is 16.95 degrees at ss_cold, under the 20 of the row (listed); the layout fault is not yet written.
+     - Every ring and line link spans one stage pitch, so their loads agree within 0.24 fF, and ``prbs40``, ``span`` and ``ring`` run on the extraction. On the first drawing the span below 90 degrees was 16.95 degrees at ss_cold; on the redrawn core of this version it is 34.1, 28.86 and 36.03 degrees at tt, ss_cold and ff_hot (run C6 of the README). The layout fault is not yet written.
      - ``span``, ``prbs40`` and ``ring`` on the extracted core; ``fault_layout`` listed.
    * - D1
      - The calibration at 10 MHz settled on code 40, 14.3 degrees from line Q's target. Cell A is linear on its input, so the averaged product nulls at a quarter period only for a source whose lobes are symmetric, and the ring's square through one RC nulls 8.4 degrees late. The cell's own lag of 3.4 degrees is the same in both modes and is not an error.
@@ -185,7 +185,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - D6
      - The span below 90 degrees on the extraction is 16.95 degrees at ss_cold, and a full scale of 1.6 times the ring's current leaves only 0.6 degrees of margin.
      - medium
-     - The DAC's full scale is raised to 1.1 times the ring's current (MP6 6.6 um), which gives 30.45 degrees at ss_cold on the redrawn core with the span above 90 degrees unchanged. The crossing has not been rerun.
+     - The DAC's full scale is raised to 1.1 times the ring's current (MP6 6.6 um), which gave 30.45 degrees at ss_cold on the first-cut stage with the lines side by side (run N1 of the README); on the resized stage of this version the span below 90 degrees is 34.1, 28.86 and 36.03 degrees at tt, ss_cold and ff_hot (run C6). The crossing has not been rerun.
      - ``span`` on the extraction (row ``span_minus``) at every corner; the crossing is listed as ``crossings``.
    * - D7
      - CI's CPU time (371 CPU-minutes for 13 of 33 locked rows) would take over three hours on a 2-core machine.

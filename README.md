@@ -34,23 +34,26 @@ Figures come from runs of the project's benches, named under the table. "Schemat
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Run |
 |---|---|---|---|---|---|---|
-| prbs40 errors, phase 0 / 45 (`main_tt`, `prbs40`) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted | C3; E1 |
-| prbs40 bits compared | at least 127 | 127 / 127 | 127 / 127 | 127 / 127 | extracted | E1 |
-| power at 40 Mb/s, phase 0 / 45 | at most 450 uW | 191.5 / 196.3 uW | 148.6 / 151.0 uW | 287.7 / 297.5 uW | extracted | E1 |
-| smallest decision margin at 40 Mb/s, phase 0 / 45 (printed) | | 102.9 / 236.0 mV | 95.7 / 227.6 mV | 100.1 / 224.2 mV | extracted | E1 |
-| longest PFD pulse over the counted bits, phase 0 / 45 (`pfd_pulse`, own row) | at most 2 ns | 2.57 / 2.60 ns (missed) | 18.8 / 18.7 ns (missed) | 1.68 / 1.73 ns | extracted | C3; E1 |
-| Vtune swing over the counted bits, phase 0 / 45 (printed) | | 11.4 / 11.5 mV | 35.7 / 35.3 mV | 11.5 / 11.8 mV | extracted | E1 |
-| line code and tuning voltage found by the prbs40 bench (printed) | | 65, 0.616 V | 79, 0.706 V | 66, 0.591 V | extracted | E1 |
-| the same on the schematic | | 60, 0.544 V | 71, 0.634 V | 60, 0.508 V | schematic | P2; F1 |
-| trim span below / above 90 degrees | at least 20 / 20 | 31.93 / 38.76 | 30.45 / 46.7 | see C4 | extracted | C4 |
+| prbs40 errors, phase 0 / 45 (`main_tt`, `prbs40`) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted | C6 |
+| prbs40 bits compared | at least 127 | 127 / 127 | 127 / 127 | 127 / 127 | extracted | C6 |
+| power at 40 Mb/s, phase 0 / 45 | at most 450 uW (tt) | 282.4 / 289.5 uW | 208.0 / 212.4 uW | 415.0 / 428.0 uW | extracted | C6 |
+| the same with the first-cut stage and limiter | | 191.5 / 196.3 uW | 148.6 / 151.0 uW | 287.7 / 297.5 uW | extracted | E1 |
+| smallest decision margin at 40 Mb/s, phase 0 / 45 (printed) | | 101.5 / 235.3 mV | 94.5 / 227.2 mV | 98.6 / 223.2 mV | extracted | C6 |
+| longest PFD pulse over the counted bits, phase 0 / 45 (`pfd_pulse`, own row) | at most 2 ns | 2.14 / 2.33 ns (missed) | 2.79 / 2.91 ns (missed) | 1.80 / 1.84 ns | extracted | C6 |
+| Vtune swing over the counted bits, phase 0 / 45 (printed) | | 7.8 / 8.8 mV | 5.3 / 5.9 mV | 10.6 / 10.9 mV | extracted | C6 |
+| line code and tuning voltage found by the prbs40 bench (printed) | | 45, 0.654 V | 51, 0.669 V | 44, 0.674 V | extracted | C6 |
+| the same with the first-cut stage on the core's earlier drawing | | 65, 0.616 V | 79, 0.706 V | 66, 0.591 V | extracted | E1 |
+| trim span below / above 90 degrees | at least 20 / 20 | 34.1 / 31.64 | 28.86 / 33.7 | 36.03 / 31.06 | extracted | C6 |
+| the same with the first-cut stage, lines side by side, DAC full scale 1.1 times the ring's current | at least 20 / 20 | 31.93 / 38.76 | 30.45 / 46.7 | not read | extracted | C4 |
 | the same on the first-cut drawn core, DAC full scale 0.8 times the ring's current | at least 20 / 20 | 23.68 / 37.73 | 16.95 (missed) / 46.6 | 23.97 / 38.82 | extracted | C3; E2 |
 | the same on the schematic | at least 20 / 20 | 27.0 / 36.1 | 20.9 / 44.5 | 27.1 / 35.2 | schematic | C2 |
-| ring tuning, lowest steady / highest | at most 2 / at least 12 MHz | 0 / 27.19 | 0 / 14.55 | 0.895 / 35.94 | extracted | C3 |
+| ring tuning, lowest steady / highest | at most 2 / at least 12 MHz | 0 / 22.87 | 0 / 16.18 | 0.632 / 26.32 | extracted | C6 |
+| the same on the first-cut drawn core | at most 2 / at least 12 MHz | 0 / 27.19 | 0 / 14.55 | 0.895 / 35.94 | extracted | C3 |
 | the same on the schematic | at most 2 / at least 12 MHz | 0 / 41.70 | 0 / 21.31 | 1.355 / 57.12 | schematic | R2 |
-| charge-pump buffer phase margin | at least 45 deg | 89.6 | 89.3 | 90.2 | schematic | C3 |
-| mixer common-mode loop phase margin | at least 45 deg | 75.1 | 79.2 | 72.5 | schematic | C3 |
-| bias start-up: settling after a 10 us ramp / current | at most 10 us / at least 0.1 uA | 0 / 0.999 | 0 / 0.674 | 0 / 1.507 | schematic | C3 |
-| mixer bench: errors / smallest margin over carrier phases 0 to 90 in 15 degree steps and +/-13, quads on time and 5 degrees late (own rows) | 0 / at least 10 mV | 0 / 52.8 mV at +13 degrees, 5 late | 0 / 48.6 mV | 0 / 50.5 mV | schematic | C3 |
+| charge-pump buffer phase margin | at least 45 deg | 89.6 | 89.3 | 90.2 | schematic | C6; C3 the same |
+| mixer common-mode loop phase margin | at least 45 deg | 75.1 | 79.2 | 72.5 | schematic | C6; C3 the same |
+| bias start-up: settling after a 10 us ramp / current | at most 10 us / at least 0.1 uA | 0 / 0.999 | 0 / 0.674 | 0 / 1.507 | schematic | C6; C3 the same |
+| mixer bench: errors / smallest margin over carrier phases 0 to 90 in 15 degree steps and +/-13, quads on time and 5 degrees late (own rows) | 0 / at least 10 mV | 0 / 52.8 mV at +13 degrees, 5 late | 0 / 48.6 mV | 0 / 50.5 mV | schematic | C6; C3 the same |
 | lock at 2.5 MHz: time / phase error | at most 20 us / 2 ns | 16.9 / 0.62 | not run | not run | schematic | L1 |
 | lock at 10 MHz | at most 20 us / 2 ns | no lock without the aid; 7.93 us / 0.49 ns with the aid of commit 3d807bd | | | schematic | A1 |
 | DAC DNL | at most 0.5 LSB | 0.18 (seed 1); 0.14 / 0.17 before the loop changes | | | schematic | D2; D1 |
@@ -60,20 +63,24 @@ Figures come from runs of the project's benches, named under the table. "Schemat
 | prbs10 bits / power / smallest margin, phase 0 / 45 | at least 63 / stretch at most 200 uW | 63 / 63, 123.4 / 125.4 uW, 129.7 / 243.0 mV | | | schematic | T1 |
 | residual phase of line I / Q after the search at 10 MHz (`residual_i`, `residual_q`) | within 5 deg | 14.32 / 14.31 (missed) | not run | not run | schematic | K1 |
 | searched code / best code by the delay fit / error before trim at code 64 (printed) | | 40 / 63 / -0.80 deg | | | schematic | K1 |
-| line I less line Q at 10 MHz and code 64, 20 seeds: worst / sigma / seeds outside 3 degrees (`match_iq`, `match_iq_sigma`, own rows) | within 3 deg, aim of 1 deg sigma | -1.149 / 0.69 / 0; -4.9 / 2.49 / 5 and -6.34 / 2.88 / 7 on the earlier stages | | | extracted | I3; I2; I1 |
+| line I less line Q at 10 MHz and code 64, 20 seeds: worst / sigma / seeds outside 3 degrees (`match_iq`, `match_iq_sigma`, own rows) | within 3 deg, aim of 1 deg sigma | -1.149 / 0.69 / 0 (from -1.149 to +1.132); -4.9 / 2.49 / 5 and -6.34 / 2.88 / 7 on the earlier stages | | | extracted | C6 and I3 alike; I2; I1 |
 | ring at vdd - 0.25 V, core alone (`ring_top`, the core's own row) | at least 12 MHz | 22.93 | 16.18 | 26.47 | extracted | R4 |
 | core: DRC / LVS / area / stage-output wiring | 0 errors / match | 0 / match / 41,740 um2 / 8.30 to 8.42 fF | | | drawn | G3 |
 | model code, jitter, logic bench, flow | | not built | | | | |
 
 The core is drawn with the two lines side by side between the ring's halves, so that a gradient across the rows reaches both lines alike, and every ring tap drives an identical buffer pair brought out of the core (`tap0_p` to `tap11_n`, with `ring_p` and `ring_n` at tap 6) for the calibration source. Every stage output is padded to the same wiring load, 8.30 to 8.42 fF, with each line's mean within 0.005 fF of the ring's. The DAC's full scale is 1.1 tuning units, raised from 0.8 for the span below 90 degrees at ss_cold. The crossings of the specification's ranges are in `doc/crossings.md` and were run on the first cut only.
 
-Line I less line Q is what the calibration cannot trim. The delay stage, the limiter and the line masters are sized for matching: the stage's inverter and keeper devices are twice the first cut's width and length, its nMOS starve devices 5.4 um long, the limiter's pair 32 by 0.5 um with 2.7 by 2.25 um loads, and the masters 2.55 by 17 um and 7.2 by 16 um. The ring keeps the lines' stage, and its tuning masters grew to nine and six units, which holds the poles of its bias nodes at 3.4 and 2.3 MHz at the 10 MHz point (run B1, `doc/budgets.md`). On the extraction the sigma of line I less line Q is 0.69 degrees over 20 seeds, every seed within 1.15 degrees (run I3), against 2.49 and 2.88 degrees on the earlier stages (runs I2 and I1). The core's area doubled to 41,740 um2 for it, mostly in the tuning cell.
+Line I less line Q is what the calibration cannot trim. The delay stage, the limiter and the line masters are sized for matching: the stage's inverter and keeper devices are twice the first cut's width and length, its nMOS starve devices 5.4 um long, the limiter's pair 32 by 0.5 um with 2.7 by 2.25 um loads, and the masters 2.55 by 17 um and 7.2 by 16 um. The ring keeps the lines' stage, and its tuning masters grew to nine and six units, which holds the poles of its bias nodes at 3.4 and 2.3 MHz at the 10 MHz point (run B1, `doc/budgets.md`). On the extraction the sigma of line I less line Q is 0.69 degrees over 20 seeds, every seed within 1.15 degrees (run I3), against 2.49 and 2.88 degrees on the earlier stages (runs I2 and I1). The core's area doubled to 41,740 um2 for it, mostly in the tuning cell. Power at 40 Mb/s at tt rose from 191.5 uW on the first-cut stage (run E1) to 282.4 uW (run C6), within the 450 uW limit; how the rise splits between the blocks was not measured.
 
 In run C1 at ss_cold and carrier phase 0 the operating point failed, and ngspice fell back to a transient one that dropped the initial tuning voltage. The ring and both lines then ran without current, and both lines' quad drives sat at 0 V for the whole run. The cause was the loop filter's knee follower, whose tail and output were held only by leakage while en is high. They are now clamped, the prbs deck stops on a failed operating point instead of falling back, and run C2 gives 0 errors at every corner and phase. The prbs benches now start the reference on the ring's first edge and print the longest PFD pulse over the counted bits: it stays near 2.5 ns at tt but reaches 17 ns at ss_cold and 26 ns at ff_hot, where Vtune swings by 68 mV, so the loop is not yet quiet there (listed). The DAC reversals of run D1 fall at codes 0, 7 and 8, where the bench stepped codes 400 ns apart, faster than the line bias settles at the 2.5 MHz current. The bench now starts each code from its own operating point, and run D2 finds no reversal on seed 1. The same seed shows line I 9.3 ns slower than line Q at code 0, about 8 degrees of the 2.5 MHz tone, which is listed until the residual rows bound it.
 
-Rows run C3, E1, E2, P2, F1 and R2 were run on the first-cut stage and limiter and, where extracted, on the core's earlier four-row drawing with the DAC's full scale at 0.8 times the ring's current; they have not been rerun on this version unless a C5 figure stands beside them.
+In run C5 the front-end fit at ss_cold rested on an operating point that had failed with both limiters held by .ic and had fallen back to a transient one, and it gave code 0. The front-end deck now holds only the ring's stage 0 and the PFD, every deck the benches run stops on a transient operating point instead of going on, and run P3 gives 0 errors at ss_cold at both phases with code 51 (`doc/failures.md`).
+
+Rows run C3, E1, E2, P2, F1 and R2 were run on the first-cut stage and limiter and, where extracted, on the core's earlier four-row drawing with the DAC's full scale at 0.8 times the ring's current; they have not been rerun on this version unless a C6 figure stands beside them.
 
 Runs:
+- P3: `signoff sim signoff/qshift.toml prbs40 --corner ss_cold -j 2` on commit f79c66c, started 2026-12-22 03:26 on a machine running nothing else but short operating-point decks for its first 10 minutes: 44 and 47 minutes of wall time for phases 0 and 45, one core each, about 10 of them in the tuning and code search.
+- C5: `.ci/run` (`make check`) in a clean clone of commit 9fe0b30 with an empty HOME, started 2026-12-22 01:54. `signoff/core.toml` ended SIGNOFF PASS. The machine was shut down while the prbs40 decks at ss_cold ran, so the run has no verdict and no wall time; its span, ring and prbs40 figures at tt and ff_hot were read from its log while it ran, and its ss_cold front-end fit had failed (above).
 - I3: `signoff sim signoff/qshift.toml match --corner tt -j 6` on commit c1a0048 (the redrawn core of this version), 20.7 CPU-minutes.
 - R4: `signoff sim signoff/core.toml ring_top --corner tt,ss_cold,ff_hot -j 2` on commit c1a0048.
 - G3: `make layout` and `make pex` on commit c1a0048, then `python3 layout/stage_caps.py`; 684 devices after merging.

@@ -151,3 +151,6 @@ The stage, limiter and line masters were sized on the schematic from a one-sigma
 
 ## Front-end operating point failed at ss_cold on the redrawn core
 In the clean-clone CI run on commit 9fe0b30, the front-end deck that fits the line code failed its operating point at ss_cold and code 96. With each line's limiter output held by .ic, dynamic gmin, true gmin and source stepping all failed, and ngspice silently went on from a transient operating point, which had dropped the holds and left the line bias elsewhere. Line Q then read 102.3 degrees at code 32 and 109.8 at code 96, the wrong way round, and the fit gave code 0. The same deck converged by gmin stepping without the limiter holds, at codes 32 and 96 at tt, ss_cold and ff_hot: each tone starts at its peak, which already decides the limiters. The front-end deck now holds only the ring's stage 0 and the PFD, and every deck run through the benches' own runner stops on a transient operating point instead of going on. The cure at the cause, a start from the unpowered circuit, is still to come for these decks (op_fragile).
+
+## Ring bench: an operating point of the unpowered circuit that did not converge
+In the clean-clone CI run on commit f79c66c (run C6 of the README) the sign-off tool noted that the ring bench's operating point at ss_cold converged only by ngspice's transient fallback. The bench starts from the unpowered circuit, but its tuning voltage (0.25 V through 10 kOhm) and its line inputs (0.40 and 0.30 V) were already applied at time zero, so the operating point was not all zeros, and gmin and source stepping failed on the extracted core. With those sources ramped with the supply, the operating point of the same deck converges at once. The ring bench now ramps them, and so does the core's own ring_top bench, whose line inputs were applied at time zero as well.
