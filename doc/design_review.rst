@@ -190,5 +190,5 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - D7
      - CI's CPU time (371 CPU-minutes for 13 of 33 locked rows) would take over three hours on a 2-core machine.
      - medium
-     - Not yet mended. The budget is stated in CPU-minutes, at most 480 for every locked row, with cheaper structures for the prbs, lock and calpath benches.
+     - Not yet mended. The budget is stated in CPU-minutes, at most 480 for every locked row, with cheaper structures for the prbs, lock and calpath benches. On the resized stage CI spent about 421 CPU-minutes (run C6 of the README) and about 574 (run C7) on the same decks for 16 of 34 items; listed as ``ci_time``.
      - ``doc/budgets.md`` and CI's printed total.

@@ -19,23 +19,26 @@ The ring and lines switch somewhere in almost every 0.15 ns, so the step count i
 
 ## Per-bench cost
 
-The CI column gives the CPU time of each run in the clean-clone CI run of commit 2c10774 (run C3 of the README), where the sign-off tool ran one simulation a core on an otherwise idle machine, so a run's wall time is its CPU time. The core is the extraction there.
+The CI column gives the CPU time of each run in the clean-clone CI run of commit f79c66c (run C6 of the README), where the sign-off tool ran one simulation a core on 8 cores with nothing else on the machine, so a run's wall time, read from the first and last file times of its run folder, is its CPU time. The core is the extraction of the resized stage there. The figures of run C3, on the first-cut stage, stand beside them.
 
-| Bench | Runs in sign-off | CPU a run | In CI |
-|---|---|---|---|
-| `prbs40` | 6 (three corners, two carrier phases) | 37.3 to 40.9 minutes (235 in all): tuning search, line-code fit, operating point and the PRBS deck | yes |
-| `ring` | 3 | 18.6 (tt), 14.0 (ss_cold), 24.0 (ff_hot) minutes at gear, reltol=1e-3 with the step bound | yes |
-| `span` | 3 | 9.3 (tt), 14.3 (ss_cold), 11.6 (ff_hot) minutes | yes |
-| `mixer` | 54 (three corners, 18 carrier cases) | 0.7 to 0.9 minutes (44 in all) | yes |
-| `stability`, `startup` | 3 each | a few seconds | yes |
-| `signoff/core.toml` | DRC, LVS, extraction | 13 s | yes |
-| `lock` | 6 (three corners, two references) | 19 minutes at 2.5 MHz; 55 minutes at 10 MHz at tt with the aid of commit 3d807bd | no, `benches/long.toml` |
-| `prbs10` | 6 | about 57 minutes at tt: 20 for the tuning and code search, 37 for the PRBS deck (run T1) | no, `benches/long.toml` |
-| `cal` | 23 (three corners and 20 seeds) | about 70 minutes at tt (run K1) | no, `benches/long.toml` |
-| `dac` | 23 | 30 minutes or more | no, `benches/long.toml` |
-| `system` | outside sign-off | 227 minutes at trap, reltol=1e-3 (run S1) | no, `make system` |
+| Bench | Runs in sign-off | CPU a run, run C6 | Run C3 | In CI |
+|---|---|---|---|---|
+| `prbs40` | 6 (three corners, two carrier phases) | 45.1 / 48.0 (tt), 37.7 / 39.7 (ss_cold), 46.2 / 49.6 (ff_hot) minutes at phase 0 / 45, 266 in all: tuning search, line-code fit, operating point and the PRBS deck | 37.3 to 40.9 (235 in all) | yes |
+| `ring` | 3 | 17.0 (tt), 13.4 (ss_cold), 23.4 (ff_hot) minutes at gear, reltol=1e-3 with the step bound | 18.6, 14.0, 24.0 | yes |
+| `span` | 3 | 14.4 (tt), 12.9 (ss_cold), 10.9 (ff_hot) minutes | 9.3, 14.3, 11.6 | yes |
+| `mixer` | 54 (three corners, 18 carrier cases) | 33 minutes in all | 44 in all | yes |
+| `match` | 20 seeds at tt | 1.1 to 2.5 minutes, 27.6 in all | not in C3 | yes |
+| `stability`, `startup` | 3 each | a few seconds | a few seconds | yes |
+| `signoff/core.toml` | DRC, LVS, extraction, `ring_top` at three corners | 135 s for the row's runs | 13 s, no row | yes |
+| `lock` | 6 (three corners, two references) | 19 minutes at 2.5 MHz; 55 minutes at 10 MHz at tt with the aid of commit 3d807bd | | no, `benches/long.toml` |
+| `prbs10` | 6 | about 57 minutes at tt: 20 for the tuning and code search, 37 for the PRBS deck (run T1) | | no, `benches/long.toml` |
+| `cal` | 23 (three corners and 20 seeds) | about 70 minutes at tt (run K1) | | no, `benches/long.toml` |
+| `dac` | 23 | 30 minutes or more | | no, `benches/long.toml` |
+| `system` | outside sign-off | 227 minutes at trap, reltol=1e-3 (run S1) | | no, `make system` |
 
-CI runs 371 CPU-minutes of benches on 8 workers in 57 minutes of wall time, so it meets the 60-minute bound and exceeds the 30-minute aim. The benches outside CI would add about 1,700 CPU-minutes, and with them CI would pass its 120-minute limit. Their rows stand in `signoff/pending` until they are made cheaper or the model carries them.
+Run C7, on commit 928e8c6 a little later on the same idle machine, printed the same figures but took 4553 s (76 minutes): `prbs40` 56.3 to 68.6 minutes a run (385 in all), `ring` 23.4, 21.2 and 26.6, `span` 21.4, 19.1 and 15.6, `mixer` 32.7 and `match` 26.9 in all, about 574 CPU-minutes, with every ngspice process at 83 to 92% of a core. The same decks thus cost up to 40% more from one run to the next, and the budget below is read from C6 with that spread in mind.
+
+Run C6 spent about 421 CPU-minutes on the benches of `signoff/qshift.toml` and `signoff/core.toml` in 3431 s (57 minutes) of wall time on 8 workers: under the 480 CPU-minutes and the 60-minute bound, over the 240 CPU-minutes of the goal and the 30-minute aim; run C7 missed both bounds with the same decks. The six `prbs40` runs are 63% of it; each repeats the tuning search and code fit that the other phase at its corner also runs. The benches outside CI would add about 1,700 CPU-minutes, and with them CI would pass its 120-minute limit. Their rows stand in `signoff/pending` until they are made cheaper or the model carries them.
 
 ## Line I against line Q
 
