@@ -66,8 +66,9 @@ def calibration_sources(calibrate, vdd, frequency, bit_time):
 def deck(corner, vtune, code, frequency, stop_s, calibrate=False):
     """The whole circuit with the loop broken at its own filter: Vtune forced, the reference held low.
 
-    The limiters are not held at the operating point: each tone starts at its peak, which decides
-    them, and holding them as well made gmin and source stepping fail at ss_cold and code 96.
+    The limiters are not held at the operating point: in data mode each tone starts at its peak and
+    in calibration mode each idle input carries its small offset, which decides them, and holding
+    them as well made gmin and source stepping fail in data mode at ss_cold and code 96.
     """
     vdd = corner.vdd
     bit_time = 0.25 / frequency
