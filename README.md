@@ -36,12 +36,12 @@ Figures come from runs of the project's benches, named under the table. "Schemat
 |---|---|---|---|---|---|---|
 | prbs40 errors, phase 0 / 45 (`main_tt`, `prbs40`) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted | C6, C7 the same |
 | prbs40 bits compared | at least 127 | 127 / 127 | 127 / 127 | 127 / 127 | extracted | C6, C7 the same |
-| power at 40 Mb/s, phase 0 / 45 | at most 450 uW (tt) | 282.4 / 289.5 uW | 208.0 / 212.4 uW | 415.0 / 428.0 uW | extracted | C6, C7 the same |
+| power at 40 Mb/s, phase 0 / 45 | at most 450 uW (tt) | 282.4 / 289.5 uW | 208.0 / 212.4 uW | 415.0 / 428.0 uW | extracted | C6; C7 the same at tt |
 | the same with the first-cut stage and limiter | | 191.5 / 196.3 uW | 148.6 / 151.0 uW | 287.7 / 297.5 uW | extracted | E1 |
-| smallest decision margin at 40 Mb/s, phase 0 / 45 (printed) | | 101.5 / 235.3 mV | 94.5 / 227.2 mV | 98.6 / 223.2 mV | extracted | C6, C7 the same |
+| smallest decision margin at 40 Mb/s, phase 0 / 45 (printed) | | 101.5 / 235.3 mV | 94.5 / 227.2 mV | 98.6 / 223.2 mV | extracted | C6 |
 | longest PFD pulse over the counted bits, phase 0 / 45 (`pfd_pulse`, own row) | at most 2 ns | 2.14 / 2.33 ns (missed) | 2.79 / 2.91 ns (missed) | 1.80 / 1.84 ns | extracted | C6, C7 the same |
-| Vtune swing over the counted bits, phase 0 / 45 (printed) | | 7.8 / 8.8 mV | 5.3 / 5.9 mV | 10.6 / 10.9 mV | extracted | C6, C7 the same |
-| line code and tuning voltage found by the prbs40 bench (printed) | | 45, 0.654 V | 51, 0.669 V | 44, 0.674 V | extracted | C6, C7 the same |
+| Vtune swing over the counted bits, phase 0 / 45 (printed) | | 7.8 / 8.8 mV | 5.3 / 5.9 mV | 10.6 / 10.9 mV | extracted | C6 |
+| line code and tuning voltage found by the prbs40 bench (printed) | | 45, 0.654 V | 51, 0.669 V | 44, 0.674 V | extracted | C6 |
 | the same with the first-cut stage on the core's earlier drawing | | 65, 0.616 V | 79, 0.706 V | 66, 0.591 V | extracted | E1 |
 | trim span below / above 90 degrees | at least 20 / 20 | 34.1 / 31.64 | 28.86 / 33.7 | 36.03 / 31.06 | extracted | C6, C7 the same |
 | the same with the first-cut stage, lines side by side, DAC full scale 1.1 times the ring's current | at least 20 / 20 | 31.93 / 38.76 | 30.45 / 46.7 | not read | extracted | C4 |
@@ -79,7 +79,7 @@ In run C5 the front-end fit at ss_cold rested on an operating point that had fai
 Rows run C3, E1, E2, P2, F1 and R2 were run on the first-cut stage and limiter and, where extracted, on the core's earlier four-row drawing with the DAC's full scale at 0.8 times the ring's current; they have not been rerun on this version unless a C6 figure stands beside them.
 
 Runs:
-- C7: `.ci/run` (`make check`) in a clean clone of commit 928e8c6 with an empty HOME, started 2026-12-22 05:32 with nothing else running on the 8 cores: 4553 s, `signoff/core.toml` SIGNOFF PASS and `signoff/qshift.toml` SIGNOFF OPEN (16 of 34 items passed, every failed row listed). Every figure but the ring bench's agrees with run C6 to the printed digit; no operating point fell back.
+- C7: `.ci/run` (`make check`) in a clean clone of commit 928e8c6 with an empty HOME, started 2026-12-22 05:32 with nothing else running on the 8 cores: 4553 s, `signoff/core.toml` SIGNOFF PASS and `signoff/qshift.toml` SIGNOFF OPEN (16 of 34 items passed, every failed row listed). The figures in its table of values (errors, bits, power at tt, PFD pulse, span, match, mixer, stability and start-up) agree with run C6 to the printed digit, as does all that prbs40 printed at ss_cold and phase 0; its other prbs40 printouts (margin, Vtune swing, code and power at ss_cold and ff_hot) were not compared before its folder was removed. No operating point fell back.
 - R5: `signoff sim signoff/qshift.toml ring --corner ss_cold` and `signoff sim signoff/core.toml ring_top --corner tt,ss_cold,ff_hot -j 3` on the benches of commit 928e8c6, which ramp the tuning voltage and the line inputs with the supply, on the extraction of the same core: every operating point converged without continuation; the ring reads 0 / 16.23 MHz at ss_cold (16.18 in run C6), and ring_top 22.93, 16.18 and 26.47 MHz, as in run R4.
 - C6: `.ci/run` (`make check`) in a clean clone of commit f79c66c with an empty HOME, started 2026-12-22 04:16 with nothing else running on the 8 cores: 3431 s, `signoff/core.toml` SIGNOFF PASS and `signoff/qshift.toml` SIGNOFF OPEN (16 of 34 items passed, every failed row listed), about 421 CPU-minutes (`doc/budgets.md`). The sign-off tool noted that the ring bench's operating point at ss_cold converged only by ngspice's transient fallback; the ring benches were mended for it (`doc/failures.md`, run R5).
 - P3: `signoff sim signoff/qshift.toml prbs40 --corner ss_cold -j 2` on commit f79c66c, started 2026-12-22 03:26 on a machine running nothing else but short operating-point decks for its first 10 minutes: 44 and 47 minutes of wall time for phases 0 and 45, one core each, about 10 of them in the tuning and code search.
@@ -138,7 +138,7 @@ The loop did not lock within 20 us, because the acquisition aid is not in this v
 
 ### CI time
 
-`.ci/run` in a clean clone of commit 928e8c6 with an empty HOME took 4553 s (76 minutes) on 2026-12-22 with nothing else on the 8 cores, and ended SIGNOFF OPEN (run C7). That is within CI's 120-minute limit but over the 60-minute bound and the 30-minute aim. Run C6, on commit f79c66c, whose benches differ only in the ring benches' start, took 3431 s (57 minutes) on the same machine a little earlier. The two runs printed the same figures for `prbs40`, `span`, `match` and `mixer`, yet C7's runs took longer: each `prbs40` run took 56 to 69 minutes against 38 to 50 in C6, and `span` 16 to 21 minutes against 11 to 14. The process table showed each ngspice run of C7 at 83 to 92% of a core with nothing else running, so the difference, about 40%, lies in the machine rather than in the decks. The run is long because of the six whole-circuit PRBS runs (385 of C7's about 574 CPU-minutes, 266 of C6's 421), each of which repeats the tuning search and code fit that the other phase at its corner also runs. The longest single bench is `prbs40` at ff_hot, phase 45: 68.6 minutes in C7, 49.6 in C6. `doc/budgets.md` lists every bench's cost. `.ci/run` prints its wall time as its last line.
+`.ci/run` in a clean clone of commit 928e8c6 with an empty HOME took 4553 s (76 minutes) on 2026-12-22 with nothing else on the 8 cores, and ended SIGNOFF OPEN (run C7). That is within CI's 120-minute limit but over the 60-minute bound and the 30-minute aim. Run C6, on commit f79c66c, whose benches differ only in the ring benches' start, took 3431 s (57 minutes) on the same machine a little earlier. The two runs printed the same figures wherever they were compared (run C7 below), yet C7's runs took longer: each `prbs40` run took 56 to 69 minutes against 38 to 50 in C6, and `span` 16 to 21 minutes against 11 to 14. One reading of the process table during C7 showed each ngspice run at 83 to 92% of a core with nothing else running, so the difference, about 40%, lies in the machine rather than in the decks. The run is long because of the six whole-circuit PRBS runs (385 of C7's about 574 CPU-minutes, 266 of C6's 421), each of which repeats the tuning search and code fit that the other phase at its corner also runs. The longest single bench is `prbs40` at ff_hot, phase 45: 68.6 minutes in C7, 49.6 in C6. `doc/budgets.md` lists every bench's cost. `.ci/run` prints its wall time as its last line.
 
 ## Using it
 
