@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
 
 from qshift.measure import (MeasureError, crossings, delay, lag_deg, longest_high, pair_edges, pair_lag_deg,
-                            period, phase_deg, read_wrdata, sign_change, worst, wrap_deg)
+                            period, phase_deg, read_wrdata, settle_time, sign_change, worst, wrap_deg)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -214,3 +214,46 @@ def test_pair_with_a_dead_side_fails():
     t = np.linspace(0.0, 1e-6, 20001)
     with pytest.raises(MeasureError):
         pair_edges(t, square(t, 10e6, 0.0), np.zeros_like(t), 0.6)
+
+
+# settling to a fraction of the final value
+
+def charging(tau, start=20e-6, stop=300e-6, final=-4e-7, points=30001):
+    t = np.linspace(0.0, stop, points)
+    v = final * (1.0 - np.exp(-np.clip(t - start, 0.0, None) / tau))
+    return t, v
+
+
+def test_exponential_settles_in_its_log_of_the_band():
+    t, v = charging(8e-6)
+    # half an LSB at code 64 is 1/128 of the current
+    assert settle_time(t, v, 20e-6, 1 / 128, 30e-6) == pytest.approx(8e-6 * math.log(128), rel=2e-3)
+
+
+def test_settling_catches_a_factor_of_two():
+    t, slow = charging(16e-6)
+    _, fast = charging(8e-6)
+    ratio = settle_time(t, slow, 20e-6, 1 / 128, 30e-6) / settle_time(t, fast, 20e-6, 1 / 128, 30e-6)
+    assert ratio == pytest.approx(2.0, rel=2e-3)
+
+
+def test_overshoot_counts_until_its_last_exit():
+    t = np.linspace(0.0, 100e-6, 10001)
+    v = np.where(t <= 10e-6, 0.0, np.where(t < 30e-6, 1.5, 1.0))
+    assert settle_time(t, v, 0.0, 0.01, 20e-6) == pytest.approx(30e-6, abs=2e-8)
+
+
+def test_run_too_short_fails():
+    t, v = charging(60e-6)
+    with pytest.raises(MeasureError):
+        settle_time(t, v, 20e-6, 1 / 128, 30e-6)
+
+
+def test_settling_of_nothing_fails():
+    t = np.linspace(0.0, 100e-6, 101)
+    with pytest.raises(MeasureError):
+        settle_time(t, np.zeros_like(t), 0.0, 1 / 128, 10e-6)
+    with pytest.raises(MeasureError):
+        settle_time(t, np.ones(50), 0.0, 1 / 128, 10e-6)
+    with pytest.raises(MeasureError):
+        settle_time(t, np.ones_like(t), 95e-6, 1 / 128, 10e-6)

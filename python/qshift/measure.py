@@ -127,6 +127,35 @@ def delay(t, a, b, level_a, level_b, edge="rise", edge_b=None, after=0.0, ends=N
     return float(np.mean(delays))
 
 
+def settle_time(t, v, start, fraction, tail):
+    """Time from start after which v stays within fraction of its final value.
+
+    The final value is the last sample. Over the last tail seconds v must already lie within a
+    quarter of that band, or the run was too short to tell.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2:
+        raise MeasureError("waveform too short or time and value differ in length")
+    if not np.all(np.isfinite(v)):
+        raise MeasureError("non-finite sample")
+    if not (t[0] <= start < t[-1] - tail) or tail <= 0 or not 0 < fraction < 1:
+        raise MeasureError(f"start {start:g} s or tail {tail:g} s does not fit the waveform")
+    final = v[-1]
+    band = abs(final) * fraction
+    if band == 0.0:
+        raise MeasureError("final value is zero")
+    error = np.abs(v - final)
+    if np.any(error[t >= t[-1] - tail] > band / 4):
+        raise MeasureError("still moving at the end of the run")
+    outside = np.nonzero((t >= start) & (error > band))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    e0, e1 = error[last], error[last + 1]
+    return float(t[last] + (t[last + 1] - t[last]) * (e0 - band) / (e0 - e1) - start)
+
+
 def phase_deg(delay_s, period_s):
     """Phase of a delay, in degrees of the period measured in the same run."""
     if not (math.isfinite(delay_s) and math.isfinite(period_s)) or period_s <= 0:
