@@ -25,7 +25,8 @@ CELLS = ["bias", "pfd", "chargepump", "loopfilter", "dac", "gilbert", "cmfb", "a
 REF_MHZ = 10.0
 RATE = 40.0
 EN_AT = 1e-6
-START_AT = 15e-6
+# earliest start of the search for a 10 MHz tone, the README's operating sequence
+START_AT = EN_AT + 70e-6
 LEAD_BITS = 8
 
 
@@ -175,7 +176,7 @@ def simulate(args, corner, folder, bits, start_data):
     os.replace(os.path.join(folder, ".so"), library)
 
     stop = args.stop_us * 1e-6 if args.stop_us else None
-    bench.run_deck(corner, "system", deck(corner, bits, library, start_data, stop), timeout_s=6 * 3600)
+    bench.run_deck(corner, "system", deck(corner, bits, library, start_data, stop), timeout_s=12 * 3600)
     if stop:
         print(f"stopped early at {args.stop_us} us")
         return None

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked cases by hand from the kit's model files and reported the faults below, each with its failing case. A second reading of the plan later added the cases S1 to S3. Nothing in either reading was simulated. A review of the first cut later added the cases C1 to C13, and a review of the drawn core the cases D1 to D7, which were worked on short review decks at tt. Those not yet mended stand open in the sign-off pending list as well. The table keeps each finding with its fix and the bench or test that covers it in this project.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked cases by hand from the kit's model files and reported the faults below, each with its failing case. A second reading of the plan later added the cases S1 to S3. Nothing in either reading was simulated. A review of the first cut later added the cases C1 to C13, and a review of the drawn core the cases D1 to D7, which were worked on short review decks at tt. A later check of the operating sequence added D8. Those not yet mended stand open in the sign-off pending list as well. The table keeps each finding with its fix and the bench or test that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - Not yet mended. The budget is stated in CPU-minutes, at most 480 for every locked row, with cheaper structures for the prbs, lock and calpath benches. On the resized stage CI spent about 421 CPU-minutes (run C6 of the README) and about 574 (run C7) on the same decks for 16 of 34 items; listed as ``ci_time``.
      - ``doc/budgets.md`` and CI's printed total.
+   * - D8
+     - A search started 15 us after ``en`` reads a DAC at 1 to 64% of its current.
+     - low
+     - Start 50 (10 MHz) or 80 us after lock (README, operating sequence).
+     - ``dac_settle_10``, ``dac_settle_2m5``.

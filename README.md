@@ -26,6 +26,21 @@ whose sign is the bit at any carrier phase. A clocked comparator slices it on th
                       └────────────────────────────┘
 ```
 
+## Operating sequence
+
+The supply comes up with `en` low, which holds the loop filter at the tuning knee, the pump off and the ring stopped. When `en` rises, the loop locks the ring to `ref`, and the DAC's bias starts to charge: the diode MN6 in the tuning cell and the gates of the 127 DAC units (each 1 by 60 um, about 60 pF in all) are charged by MP6 with a fraction of a microampere that follows the tuning current. The search logic holds code 64 from reset.
+
+`start` may rise only once the DAC has settled:
+
+| Tone | Earliest `start` after lock | After `en`, with lock at 20 us |
+|---|---|---|
+| 10 MHz | 50 us | 70 us |
+| 2.5 MHz, and any tone from 2.5 to 10 MHz | 80 us | 100 us |
+
+These times are the rows `dac_settle_10` and `dac_settle_2m5`: the DAC's current at code 64 comes within half an LSB of its final value at most 43.7 us (10 MHz point) and 74.5 us (2.5 MHz point) after `en` over the three corners, with the tuning voltage at the tone's point from `en` (run W1). The DAC's reference reaches its final value only when the loop has locked, so the time counts from lock. 15 us after `en`, where `make system` started the search before, the DAC gives 58 to 64% of its final current at the 10 MHz point and 1 to 38% at the 2.5 MHz point. The loop of this version does not yet lock within 20 us (`lock_time` in `signoff/pending`), so `start` must wait for lock as the first column gives.
+
+`start` raises `cal`. Each of the seven steps sets its bit, clears the averager for 2 reference cycles, lets it settle for 30 and then keeps or drops the bit on `cmp`, so the search takes 22.4 us at 10 MHz and 89.6 us at 2.5 MHz. After the last step the logic holds the code, drops `cal`, waits 8 reference cycles and raises `done`. `dout` is valid from the first full bit after `done`.
+
 ## Results
 
 Figures come from runs of the project's benches, named under the table. "Schematic" means the xschem and SPICE netlists with estimated wire loads; "extracted" means the core (ring, both lines and the tuning cell) as drawn in `layout/core.tcl` and extracted by Magic (capacitance only), with every other block still schematic. All are simulated in ngspice 45 on the PDK's models. No figure below comes from the model, which is not built yet. Until it is, the prbs benches take the line code from a delay-against-code fit at their own corner and start the loop from the tuning voltage at which the ring runs at the tone frequency, both found by the bench itself.
@@ -50,6 +65,7 @@ Figures come from runs of the project's benches, named under the table. "Schemat
 | ring tuning, lowest steady / highest | at most 2 / at least 12 MHz | 0 / 22.90 | 0 / 16.23 | 0.625 / 26.08 | extracted | C7 (C6, before the sources ramped: 0 / 22.87, 0 / 16.18, 0.632 / 26.32) |
 | the same on the first-cut drawn core | at most 2 / at least 12 MHz | 0 / 27.19 | 0 / 14.55 | 0.895 / 35.94 | extracted | C3 |
 | the same on the schematic | at most 2 / at least 12 MHz | 0 / 41.70 | 0 / 21.31 | 1.355 / 57.12 | schematic | R2 |
+| DAC settling from `en` to half an LSB at code 64, 10 / 2.5 MHz point (`dac_settle_10`, `dac_settle_2m5`, own rows) | at most 50 / 80 us | 40.38 / 73.79 us | 38.63 / 71.34 us | 43.74 / 74.46 us | extracted | W1 |
 | charge-pump buffer phase margin | at least 45 deg | 89.6 | 89.3 | 90.2 | schematic | C6; C3 the same |
 | mixer common-mode loop phase margin | at least 45 deg | 75.1 | 79.2 | 72.5 | schematic | C6; C3 the same |
 | bias start-up: settling after a 10 us ramp / current | at most 10 us / at least 0.1 uA | 0 / 0.999 | 0 / 0.674 | 0 / 1.507 | schematic | C6; C3 the same |
@@ -79,6 +95,7 @@ In run C5 the front-end fit at ss_cold rested on an operating point that had fai
 Rows run C3, E1, E2, P2, F1 and R2 were run on the first-cut stage and limiter and, where extracted, on the core's earlier four-row drawing with the DAC's full scale at 0.8 times the ring's current; they have not been rerun on this version unless a C6 figure stands beside them.
 
 Runs:
+- W1: `signoff sim signoff/qshift.toml dac_settle --corner tt,ss_cold,ff_hot --at ftone=10e6,2.5e6 --samples 0 -j 6` on commit 095b5b9, 19 CPU-minutes for the six runs. Its tuning search put the ring at 10.20, 9.54 and 9.82 MHz (tt, ss_cold, ff_hot) for the 10 MHz point and 2.47, 2.49 and 2.51 MHz for the 2.5 MHz point.
 - C7: `.ci/run` (`make check`) in a clean clone of commit 928e8c6 with an empty HOME, started 2026-12-22 05:32 with nothing else running on the 8 cores: 4553 s, `signoff/core.toml` SIGNOFF PASS and `signoff/qshift.toml` SIGNOFF OPEN (16 of 34 items passed, every failed row listed). The figures in its table of values (errors, bits, power at tt, PFD pulse, span, match, mixer, stability and start-up) agree with run C6 to the printed digit, as does all that prbs40 printed at ss_cold and phase 0; its other prbs40 printouts (margin, Vtune swing, code and power at ss_cold and ff_hot) were not compared before its folder was removed. No operating point fell back.
 - R5: `signoff sim signoff/qshift.toml ring --corner ss_cold` and `signoff sim signoff/core.toml ring_top --corner tt,ss_cold,ff_hot -j 3` on the benches of commit 928e8c6, which ramp the tuning voltage and the line inputs with the supply, on the extraction of the same core: every operating point converged without continuation; the ring reads 0 / 16.23 MHz at ss_cold (16.18 in run C6), and ring_top 22.93, 16.18 and 26.47 MHz, as in run R4.
 - C6: `.ci/run` (`make check`) in a clean clone of commit f79c66c with an empty HOME, started 2026-12-22 04:16 with nothing else running on the 8 cores: 3431 s, `signoff/core.toml` SIGNOFF PASS and `signoff/qshift.toml` SIGNOFF OPEN (16 of 34 items passed, every failed row listed), about 421 CPU-minutes (`doc/budgets.md`). The sign-off tool noted that the ring bench's operating point at ss_cold converged only by ngspice's transient fallback; the ring benches were mended for it (`doc/failures.md`, run R5).
@@ -134,7 +151,7 @@ These were run on 2026-12-20, before the averager's hold devices and the loop an
 | railed | no |
 | CPU time | 13,615 s (227 minutes) for 42.1 us, 5.4 CPU-minutes per us |
 
-The loop did not lock within 20 us, because the acquisition aid is not in this version and the knee follower leaves C1 under the knee at enable (see `signoff/pending`). The search therefore ran on a ring that was still slewing and ended at code 126, 65 codes from the best code, and the 127 bits still came out without error once the ring had locked. Earlier runs on 2026-12-20 (gear, reltol=1e-4) and 2026-12-21 (first-cut loop) were stopped unfinished.
+`make system` now raises `start` 70 us after `en`, as the operating sequence gives for a 10 MHz tone, and has not been run with that start, which lengthens the run to about 100 us of circuit time (about nine CPU-hours at S1's rate). In S1 the loop did not lock within 20 us, because the acquisition aid is not in this version and the knee follower leaves C1 under the knee at enable (see `signoff/pending`). The search therefore ran on a ring that was still slewing and ended at code 126, 65 codes from the best code, and the 127 bits still came out without error once the ring had locked. Earlier runs on 2026-12-20 (gear, reltol=1e-4) and 2026-12-21 (first-cut loop) were stopped unfinished.
 
 ### CI time
 

@@ -28,6 +28,7 @@ The CI column gives the CPU time of each run in the clean-clone CI run of commit
 | `span` | 3 | 14.4 (tt), 12.9 (ss_cold), 10.9 (ff_hot) minutes | 9.3, 14.3, 11.6 | yes |
 | `mixer` | 54 (three corners, 18 carrier cases) | 33 minutes in all | 44 in all | yes |
 | `match` | 20 seeds at tt | 1.1 to 2.5 minutes, 27.6 in all | not in C3 | yes |
+| `dac_settle` | 6 (three corners, two tuning points) | not in C6; 1.3 to 5.2 minutes a run in run W1 (from the run folders' file times), 19 in all: one to four ring runs of seven tone periods for the tuning point, about 1 minute each, then 14 to 20 s for the 200 us settling run with the ring and lines held | | yes |
 | `stability`, `startup` | 3 each | a few seconds | a few seconds | yes |
 | `signoff/core.toml` | DRC, LVS, extraction, `ring_top` at three corners | 135 s for the row's runs | 13 s, no row | yes |
 | `lock` | 6 (three corners, two references) | 19 minutes at 2.5 MHz; 55 minutes at 10 MHz at tt with the aid of commit 3d807bd | | no, `benches/long.toml` |

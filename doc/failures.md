@@ -154,3 +154,8 @@ In the clean-clone CI run on commit 9fe0b30, the front-end deck that fits the li
 
 ## Ring bench: an operating point of the unpowered circuit that did not converge
 In the clean-clone CI run on commit f79c66c (run C6 of the README) the sign-off tool noted that the ring bench's operating point at ss_cold converged only by ngspice's transient fallback. The bench starts from the unpowered circuit, but its tuning voltage (0.25 V through 10 kOhm) and its line inputs (0.40 and 0.30 V) were already applied at time zero, so the operating point was not all zeros, and gmin and source stepping failed on the extracted core. With those sources ramped with the supply, the operating point of the same deck converges at once. The ring bench now ramps them, and so does the core's own ring_top bench, whose line inputs were applied at time zero as well.
+
+## Search could start on a DAC still coming up
+The search logic holds code 64 from reset, and the DAC's bias (MN6, 16 units of 1 by 60 um, and the gates of the 127 units, about 60 pF) charges after `en` from MP6 at a fraction of a microampere. The only start the project named was 15 us after `en` (`make system`), where the DAC gives 58 to 64% of its final current at the 10 MHz point and 1 to 38% at the 2.5 MHz point (run W1), so the first decisions would read a DAC still settling. No bench had shown it, because every line and calibration deck started from the DAC's operating point and the one deck that started from `en` stopped 3 us after it. The bench `dac_settle` now reads the time to half an LSB at code 64 at both tuning points and every corner, at most 43.7 and 74.5 us, and the README's operating sequence starts the search 50 or 80 us after lock; `make system` starts it 70 us after `en`. The circuit is unchanged: the charge is slow because the units are sized for matching at the 2.5 MHz current.
+
+The bench's first version held only ring stage 0 during its 200 us settling run. The other ring stages and both lines' stages then flipped once after `en` inside 250 ns steps, and the run stopped with timestep too small at ss_cold and ff_hot, so every stage output and limiter output is now held. Its tuning search also read three ring rises as none at tt and 2.5 MHz, because the rise count, a mean times a length, came out just under 3; it is rounded now.
