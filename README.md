@@ -152,7 +152,7 @@ These were run on 2026-12-20, before the averager's hold devices and the loop an
 | railed | no |
 | CPU time | 13,615 s (227 minutes) for 42.1 us, 5.4 CPU-minutes per us |
 
-`make system` now raises `start` 70 us after `en`, as the operating sequence gives for a 10 MHz tone, and has not been run with that start, which lengthens the run to about 100 us of circuit time (about nine CPU-hours at S1's rate). In S1 the loop did not lock within 20 us, because the acquisition aid is not in this version and the knee follower leaves C1 under the knee at enable (see `signoff/pending`). The search therefore ran on a ring that was still slewing and ended at code 126, 65 codes from the best code, and the 127 bits still came out without error once the ring had locked. Earlier runs on 2026-12-20 (gear, reltol=1e-4) and 2026-12-21 (first-cut loop) were stopped unfinished.
+`make system` now raises `start` 70 us after `en`, as the operating sequence gives for a 10 MHz tone, and has not been run with that start, which lengthens the run to about 100 us of circuit time (about nine CPU-hours at S1's rate). That start assumes lock within 20 us. The loop of this version took about 29 us in S1, so a run may start the search about 41 us after lock, short of the 50 us the operating sequence asks; the run prints its lock time (`lock_us`) beside its result. In S1 the loop did not lock within 20 us, because the acquisition aid is not in this version and the knee follower leaves C1 under the knee at enable (see `signoff/pending`). The search therefore ran on a ring that was still slewing and ended at code 126, 65 codes from the best code, and the 127 bits still came out without error once the ring had locked. Earlier runs on 2026-12-20 (gear, reltol=1e-4) and 2026-12-21 (first-cut loop) were stopped unfinished.
 
 ### CI time
 
