@@ -95,6 +95,7 @@ In run C5 the front-end fit at ss_cold rested on an operating point that had fai
 Rows run C3, E1, E2, P2, F1 and R2 were run on the first-cut stage and limiter and, where extracted, on the core's earlier four-row drawing with the DAC's full scale at 0.8 times the ring's current; they have not been rerun on this version unless a C6 figure stands beside them.
 
 Runs:
+- C10: `.ci/run` in a clean clone of commit 1833630 (the circuits and benches of C9; later commits change documents only) with an empty HOME, started 2026-12-22 20:10: 3951 s, `signoff/core.toml` SIGNOFF PASS, `signoff/qshift.toml` SIGNOFF OPEN (18 of 36 items passed, every failed row listed), the lock comparison passed in both. Its `dac_settle` figures agree with run W1 to the printed digit; no other figure was compared.
 - C9: `.ci/run` (`make check`) in a clean clone of commit 9802950 with an empty HOME, started 2026-12-22 18:54 with nothing else running on the 8 cores: 3946 s, `signoff/core.toml` SIGNOFF PASS and `signoff/qshift.toml` SIGNOFF OPEN (18 of 36 items passed, the two `dac_settle` rows among them, every failed row listed), about 476 CPU-minutes on the benches of `signoff/qshift.toml` read from the run folders' file times (`prbs40` 41.1 to 54.6 minutes a run, 291 in all; `dac_settle` 19.5). Its `dac_settle` figures agree with run W1 to the printed digit; no other figure was compared.
 - W1: `signoff sim signoff/qshift.toml dac_settle --corner tt,ss_cold,ff_hot --at ftone=10e6,2.5e6 --samples 0 -j 6` on commit 095b5b9, 19 CPU-minutes for the six runs. Its tuning search put the ring at 10.20, 9.54 and 9.82 MHz (tt, ss_cold, ff_hot) for the 10 MHz point and 2.47, 2.49 and 2.51 MHz for the 2.5 MHz point.
 - C7: `.ci/run` (`make check`) in a clean clone of commit 928e8c6 with an empty HOME, started 2026-12-22 05:32 with nothing else running on the 8 cores: 4553 s, `signoff/core.toml` SIGNOFF PASS and `signoff/qshift.toml` SIGNOFF OPEN (16 of 34 items passed, every failed row listed). The figures in its table of values (errors, bits, power at tt, PFD pulse, span, match, mixer, stability and start-up) agree with run C6 to the printed digit, as does all that prbs40 printed at ss_cold and phase 0; its other prbs40 printouts (margin, Vtune swing, code and power at ss_cold and ff_hot) were not compared before its folder was removed. No operating point fell back.
