@@ -39,7 +39,7 @@ The supply comes up with `en` low, which holds the loop filter at the tuning kne
 
 These times are the rows `dac_settle_10` and `dac_settle_2m5`: the DAC's current at code 64 comes within half an LSB of its final value at most 43.7 us (10 MHz point) and 74.5 us (2.5 MHz point) after `en` over the three corners, with the tuning voltage at the tone's point from `en` (run W1). The DAC's reference reaches its final value only when the loop has locked, so the time counts from lock. 15 us after `en`, where `make system` started the search before, the DAC gives 58 to 64% of its final current at the 10 MHz point and 1 to 38% at the 2.5 MHz point. The loop of this version does not yet lock within 20 us (`lock_time` in `signoff/pending`), so `start` must wait for lock as the first column gives.
 
-`start` raises `cal`. Each of the seven steps sets its bit, clears the averager for 2 reference cycles, lets it settle for 30 and then keeps or drops the bit on `cmp`, so the search takes 22.4 us at 10 MHz and 89.6 us at 2.5 MHz. After the last step the logic holds the code, drops `cal`, waits 8 reference cycles and raises `done`. `dout` is valid from the first full bit after `done`.
+`start` raises `cal`. Each of the seven steps sets its bit, clears the averager for 2 reference cycles, lets it settle for 30 and then keeps or drops the bit on `cmp`, so the search takes 22.4 us at 10 MHz and 89.6 us at 2.5 MHz. After the last step the logic holds the code, drops `cal`, waits 8 reference cycles and raises `done`. `dout` is valid from the first full bit after `done`. `dout` is high for a bit that advances the carrier phase by 90 degrees, with `ip` - `in` proportional to the cosine of the carrier phase and `qp` - `qn` to its sine; this is how the prbs benches define their bits.
 
 ## Results
 
@@ -61,24 +61,24 @@ Figures come from runs of the project's benches, named under the table. "Schemat
 | trim span below / above 90 degrees | at least 20 / 20 | 34.1 / 31.64 | 28.86 / 33.7 | 36.03 / 31.06 | extracted | C6, C7 the same |
 | the same with the first-cut stage, lines side by side, DAC full scale 1.1 times the ring's current | at least 20 / 20 | 31.93 / 38.76 | 30.45 / 46.7 | not read | extracted | C4 |
 | the same on the first-cut drawn core, DAC full scale 0.8 times the ring's current | at least 20 / 20 | 23.68 / 37.73 | 16.95 (missed) / 46.6 | 23.97 / 38.82 | extracted | C3; E2 |
-| the same on the schematic | at least 20 / 20 | 27.0 / 36.1 | 20.9 / 44.5 | 27.1 / 35.2 | schematic | C2 |
+| the same on the schematic | at least 20 / 20 | 27.0 / 36.1 | 20.9 / 44.5 | 27.1 / 35.2 | schematic, first-cut stage | C2 |
 | ring tuning, lowest steady / highest | at most 2 / at least 12 MHz | 0 / 22.90 | 0 / 16.23 | 0.625 / 26.08 | extracted | C7 (C6, before the sources ramped: 0 / 22.87, 0 / 16.18, 0.632 / 26.32) |
 | the same on the first-cut drawn core | at most 2 / at least 12 MHz | 0 / 27.19 | 0 / 14.55 | 0.895 / 35.94 | extracted | C3 |
-| the same on the schematic | at most 2 / at least 12 MHz | 0 / 41.70 | 0 / 21.31 | 1.355 / 57.12 | schematic | R2 |
+| the same on the schematic | at most 2 / at least 12 MHz | 0 / 41.70 | 0 / 21.31 | 1.355 / 57.12 | schematic, first-cut stage | R2 |
 | DAC settling from `en` to half an LSB at code 64, 10 / 2.5 MHz point (`dac_settle_10`, `dac_settle_2m5`, own rows) | at most 50 / 80 us | 40.38 / 73.79 us | 38.63 / 71.34 us | 43.74 / 74.46 us | extracted | W1 |
 | charge-pump buffer phase margin | at least 45 deg | 89.6 | 89.3 | 90.2 | schematic | C6; C3 the same |
 | mixer common-mode loop phase margin | at least 45 deg | 75.1 | 79.2 | 72.5 | schematic | C6; C3 the same |
 | bias start-up: settling after a 10 us ramp / current | at most 10 us / at least 0.1 uA | 0 / 0.999 | 0 / 0.674 | 0 / 1.507 | schematic | C6; C3 the same |
 | mixer bench: errors / smallest margin over carrier phases 0 to 90 in 15 degree steps and +/-13, quads on time and 5 degrees late (own rows) | 0 / at least 10 mV | 0 / 52.8 mV at +13 degrees, 5 late | 0 / 48.6 mV | 0 / 50.5 mV | schematic | C6; C3 the same |
-| lock at 2.5 MHz: time / phase error | at most 20 us / 2 ns | 16.9 / 0.62 | not run | not run | schematic | L1 |
-| lock at 10 MHz | at most 20 us / 2 ns | no lock without the aid; 7.93 us / 0.49 ns with the aid of commit 3d807bd | | | schematic | A1 |
-| DAC DNL | at most 0.5 LSB | 0.18 (seed 1); 0.14 / 0.17 before the loop changes | | | schematic | D2; D1 |
-| DAC reversals | 0 | 0 (seed 1); 2 / 2 from the earlier bench, see below | | | schematic | D2; D1 |
-| line delay at code 0 / 127, 2.5 MHz current, line I / Q (printed) | | 139.4 / 59.1, 130.1 / 54.9 ns (seed 1) | | | schematic | D2 |
-| prbs10 errors, phase 0 / 45 (`prbs10`) | 0 | 0 / 0 | not run | not run | schematic | T1 |
-| prbs10 bits / power / smallest margin, phase 0 / 45 | at least 63 / stretch at most 200 uW | 63 / 63, 123.4 / 125.4 uW, 129.7 / 243.0 mV | | | schematic | T1 |
-| residual phase of line I / Q after the search at 10 MHz (`residual_i`, `residual_q`) | within 5 deg | 14.32 / 14.31 (missed) | not run | not run | schematic | K1 |
-| searched code / best code by the delay fit / error before trim at code 64 (printed) | | 40 / 63 / -0.80 deg | | | schematic | K1 |
+| lock at 2.5 MHz: time / phase error | at most 20 us / 2 ns | 16.9 / 0.62 | not run | not run | schematic, first-cut stage | L1 |
+| lock at 10 MHz | at most 20 us / 2 ns | no lock without the aid; 7.93 us / 0.49 ns with the aid of commit 3d807bd | | | schematic, first-cut stage | A1 |
+| DAC DNL | at most 0.5 LSB | 0.18 (seed 1); 0.14 / 0.17 before the loop changes | | | schematic, first-cut stage | D2; D1 |
+| DAC reversals | 0 | 0 (seed 1); 2 / 2 from the earlier bench, see below | | | schematic, first-cut stage | D2; D1 |
+| line delay at code 0 / 127, 2.5 MHz current, line I / Q (printed) | | 139.4 / 59.1, 130.1 / 54.9 ns (seed 1) | | | schematic, first-cut stage | D2 |
+| prbs10 errors, phase 0 / 45 (`prbs10`) | 0 | 0 / 0 | not run | not run | schematic, first-cut stage | T1 |
+| prbs10 bits / power / smallest margin, phase 0 / 45 | at least 63 / stretch at most 200 uW | 63 / 63, 123.4 / 125.4 uW, 129.7 / 243.0 mV | | | schematic, first-cut stage | T1 |
+| residual phase of line I / Q after the search at 10 MHz (`residual_i`, `residual_q`) | within 5 deg | 14.32 / 14.31 (missed) | missed on this version, no figure | missed on this version, no figure | schematic, first-cut stage at tt | K1 |
+| searched code / best code by the delay fit / error before trim at code 64 (printed) | | 40 / 63 / -0.80 deg | | | schematic, first-cut stage | K1 |
 | line I less line Q at 10 MHz and code 64, 20 seeds: worst / sigma / seeds outside 3 degrees (`match_iq`, `match_iq_sigma`, own rows) | within 3 deg, aim of 1 deg sigma | -1.149 / 0.69 / 0 (from -1.149 to +1.132); -4.9 / 2.49 / 5 and -6.34 / 2.88 / 7 on the earlier stages | | | extracted | C6, C7 and I3 alike; I2; I1 |
 | ring at vdd - 0.25 V, core alone (`ring_top`, the core's own row) | at least 12 MHz | 22.93 | 16.18 | 26.47 | extracted | R4 |
 | core: DRC / LVS / area / stage-output wiring | 0 errors / match | 0 / match / 41,740 um2 / 8.30 to 8.42 fF | | | drawn | G3 |
@@ -92,7 +92,7 @@ In run C1 at ss_cold and carrier phase 0 the operating point failed, and ngspice
 
 In run C5 the front-end fit at ss_cold rested on an operating point that had failed with both limiters held by .ic and had fallen back to a transient one, and it gave code 0. The front-end deck now holds only the ring's stage 0 and the PFD, every deck the benches run stops on a transient operating point instead of going on, and run P3 gives 0 errors at ss_cold at both phases with code 51 (`doc/failures.md`).
 
-Rows run C3, E1, E2, P2, F1 and R2 were run on the first-cut stage and limiter and, where extracted, on the core's earlier four-row drawing with the DAC's full scale at 0.8 times the ring's current; they have not been rerun on this version unless a C6 figure stands beside them.
+Rows run A1, C2, C3, D1, D2, E1, E2, F1, K1, L1, P2, R2, S1 and T1 were run on the first-cut stage and limiter with the DAC's full scale at 0.8 times the ring's current, and, where extracted, on the core's earlier four-row drawing; T1, K1, D1, D2, L1, C2 and S1 ran on commits d1a2bd8, e35fb21 and earlier, and A1 on commit 3d807bd, all before the stage was resized and the core redrawn. They have not been rerun on this version unless a C6 figure stands beside them. Power at 10 Mb/s has not been run on this version: run T1's 123.4 uW is the first-cut stage's, and the resized stage raised power at 40 Mb/s at tt from 191.5 to 282.4 uW (runs E1 and C6), so this version draws more at 10 Mb/s than T1 shows.
 
 Runs:
 - C10: `.ci/run` in a clean clone of commit 1833630 (the circuits and benches of C9; later commits change documents only) with an empty HOME, started 2026-12-22 20:10: 3951 s, `signoff/core.toml` SIGNOFF PASS, `signoff/qshift.toml` SIGNOFF OPEN (18 of 36 items passed, every failed row listed), the lock comparison passed in both. Its `dac_settle` figures agree with run W1 to the printed digit; no other figure was compared.
@@ -143,7 +143,7 @@ These were run on 2026-12-20, before the averager's hold devices and the loop an
 
 ### Whole sequence
 
-`make system` (enable, lock at 10 MHz, search by `qshift_sar` in Verilator through d_cosim, exit, 127 PRBS7 bits at 40 Mb/s counted from `done`) ran to the end at tt as run S1: `make system CORNER=tt OPTIONS="method=trap reltol=1e-3"` on the netlists of commit d1a2bd8, started 2026-12-21. Its result script then stopped on a numpy integer it could not write, and the same code judged the waveform again with `python3 benches/system.py --corner tt --options "method=trap reltol=1e-3" --post-only` after the fix.
+`make system` (enable, lock at 10 MHz, search by `qshift_sar` in Verilator through d_cosim, exit, 127 PRBS7 bits at 40 Mb/s counted from `done`) ran to the end at tt as run S1: `make system CORNER=tt OPTIONS="method=trap reltol=1e-3"` on the netlists of commit d1a2bd8 (the first-cut stage, not rerun on this version), started 2026-12-21. Its result script then stopped on a numpy integer it could not write, and the same code judged the waveform again with `python3 benches/system.py --corner tt --options "method=trap reltol=1e-3" --post-only` after the fix.
 
 | Figure | S1 |
 |---|---|

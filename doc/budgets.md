@@ -32,10 +32,10 @@ The CI column gives the CPU time of each run in the clean-clone CI run of commit
 | `stability`, `startup` | 3 each | a few seconds | a few seconds | yes |
 | `signoff/core.toml` | DRC, LVS, extraction, `ring_top` at three corners | 135 s for the row's runs | 13 s, no row | yes |
 | `lock` | 6 (three corners, two references) | 19 minutes at 2.5 MHz; 55 minutes at 10 MHz at tt with the aid of commit 3d807bd | | no, `benches/long.toml` |
-| `prbs10` | 6 | about 57 minutes at tt: 20 for the tuning and code search, 37 for the PRBS deck (run T1) | | no, `benches/long.toml` |
-| `cal` | 23 (three corners and 20 seeds) | about 70 minutes at tt (run K1) | | no, `benches/long.toml` |
+| `prbs10` | 6 | about 57 minutes at tt: 20 for the tuning and code search, 37 for the PRBS deck (run T1, on the first-cut stage) | | no, `benches/long.toml` |
+| `cal` | 23 (three corners and 20 seeds) | about 70 minutes at tt (run K1, on the first-cut stage) | | no, `benches/long.toml` |
 | `dac` | 23 | 30 minutes or more | | no, `benches/long.toml` |
-| `system` | outside sign-off | 227 minutes at trap, reltol=1e-3 (run S1) | | no, `make system` |
+| `system` | outside sign-off | 227 minutes at trap, reltol=1e-3 (run S1, on the first-cut stage) | | no, `make system` |
 
 Run C7, on commit 928e8c6 a little later on the same idle machine, printed the same figures wherever they were compared (README, run C7) but took 4553 s (76 minutes): `prbs40` 56.3 to 68.6 minutes a run (385 in all), `ring` 23.4, 21.2 and 26.6, `span` 21.4, 19.1 and 15.6, `mixer` 32.7 and `match` 26.9 in all, about 574 CPU-minutes, with every ngspice process at 83 to 92% of a core in one reading of the process table. The same decks thus cost up to 40% more from one run to the next, and the budget below is read from C6 with that spread in mind.
 
