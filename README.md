@@ -92,10 +92,10 @@ In run C1 at ss_cold and carrier phase 0 the operating point failed, and ngspice
 
 In run C5 the front-end fit at ss_cold rested on an operating point that had failed with both limiters held by .ic and had fallen back to a transient one, and it gave code 0. The front-end deck now holds only the ring's stage 0 and the PFD, every deck the benches run stops on a transient operating point instead of going on, and run P3 gives 0 errors at ss_cold at both phases with code 51 (`doc/failures.md`).
 
-Rows run A1, C2, C3, D1, D2, E1, E2, F1, K1, L1, P2, R2, S1 and T1 were run on the first-cut stage and limiter with the DAC's full scale at 0.8 times the ring's current, and, where extracted, on the core's earlier four-row drawing; T1, K1, D1, D2, L1, C2 and S1 ran on commits d1a2bd8, e35fb21 and earlier, and A1 on commit 3d807bd, all before the stage was resized and the core redrawn. They have not been rerun on this version unless a C6 figure stands beside them. Power at 10 Mb/s has not been run on this version: run T1's 123.4 uW is the first-cut stage's, and the resized stage raised power at 40 Mb/s at tt from 191.5 to 282.4 uW (runs E1 and C6), so this version draws more at 10 Mb/s than T1 shows.
+Rows run A1, C2, C3, D1, D2, E1, E2, F1, K1, L1, P2, R2, S1 and T1 were run on the first-cut stage and limiter with the DAC's full scale at 0.8 times the ring's current, and, where extracted, on the core's earlier four-row drawing; T1, K1, D1, D2, L1, C2 and S1 ran on commits d1a2bd8, e35fb21 and earlier, and A1 on commit 3d807bd, all before the stage was resized and the core redrawn. They have not been rerun on this version unless a C6 figure stands beside them. Power at 10 Mb/s has not been run on this version: run T1's 123.4 uW is the first-cut stage's, and the resized stage raised power at 40 Mb/s at tt from 191.5 to 282.4 uW (runs E1 and C6), so this version is expected to draw more at 10 Mb/s than T1 shows; by how much has not been measured.
 
 Runs:
-- C11: `.ci/run` in a clean clone of commit 228bdaf (the circuits and benches of C9 and C10; later commits change documents only) with an empty HOME, started 2026-12-23 00:01 with nothing else running on the 8 cores: 6037 s, `signoff/core.toml` SIGNOFF PASS, `signoff/qshift.toml` SIGNOFF OPEN (18 of 36 items passed, every failed row listed), the lock comparison passed in both, about 740 CPU-minutes on the benches of `signoff/qshift.toml` read from the run folders' file times (`prbs40` 64.8 to 82.1 minutes a run, 449 in all). The figures of its report (errors, bits, power, span, ring tuning, stability, start-up, mixer, PFD pulse, match and DAC settling) agree with runs C6, C7 and W1 to the printed digit; its other printouts were not compared.
+- C11: `.ci/run` in a clean clone of commit 228bdaf (the circuits and benches of C9 and C10; later commits change documents only) with an empty HOME, started 2026-12-23 00:01 with nothing else running on the 8 cores: 6037 s, `signoff/core.toml` SIGNOFF PASS, `signoff/qshift.toml` SIGNOFF OPEN (18 of 36 items passed, every failed row listed), the lock comparison passed in both, about 740 CPU-minutes on the benches of `signoff/qshift.toml` read from the run folders' file times (`prbs40` 64.8 to 82.1 minutes a run, 449 in all). The figure its report gives for each row (the worst over the row's runs: errors, bits, power, span, ring tuning, stability, start-up, mixer, PFD pulse, match and DAC settling) agrees with runs C6, C7 and W1 to the digit printed here; its other printouts were not compared.
 - C10: `.ci/run` in a clean clone of commit 1833630 (the circuits and benches of C9; later commits change documents only) with an empty HOME, started 2026-12-22 20:10: 3951 s, `signoff/core.toml` SIGNOFF PASS, `signoff/qshift.toml` SIGNOFF OPEN (18 of 36 items passed, every failed row listed), the lock comparison passed in both. Its `dac_settle` figures agree with run W1 to the printed digit; no other figure was compared.
 - C9: `.ci/run` (`make check`) in a clean clone of commit 9802950 with an empty HOME, started 2026-12-22 18:54 with nothing else running on the 8 cores: 3946 s, `signoff/core.toml` SIGNOFF PASS and `signoff/qshift.toml` SIGNOFF OPEN (18 of 36 items passed, the two `dac_settle` rows among them, every failed row listed), about 476 CPU-minutes on the benches of `signoff/qshift.toml` read from the run folders' file times (`prbs40` 41.1 to 54.6 minutes a run, 291 in all; `dac_settle` 19.5). Its `dac_settle` figures agree with run W1 to the printed digit; no other figure was compared.
 - W1: `signoff sim signoff/qshift.toml dac_settle --corner tt,ss_cold,ff_hot --at ftone=10e6,2.5e6 --samples 0 -j 6` on commit 095b5b9, 19 CPU-minutes for the six runs. Its tuning search put the ring at 10.20, 9.54 and 9.82 MHz (tt, ss_cold, ff_hot) for the 10 MHz point and 2.47, 2.49 and 2.51 MHz for the 2.5 MHz point.
@@ -158,7 +158,7 @@ These were run on 2026-12-20, before the averager's hold devices and the loop an
 
 ### CI time
 
-`.ci/run` in a clean clone of commit 928e8c6 with an empty HOME took 4553 s (76 minutes) on 2026-12-22 with nothing else on the 8 cores, and ended SIGNOFF OPEN (run C7). That is within CI's 120-minute limit but over the 60-minute bound and the 30-minute aim. Run C6, on commit f79c66c, whose benches differ only in the ring benches' start, took 3431 s (57 minutes) on the same machine a little earlier. The two runs printed the same figures wherever they were compared (run C7 below), yet C7's runs took longer: each `prbs40` run took 56 to 69 minutes against 38 to 50 in C6, and `span` 16 to 21 minutes against 11 to 14. One reading of the process table during C7 showed each ngspice run at 83 to 92% of a core with nothing else running, so the difference, about 40%, lies in the machine rather than in the decks. The run is long because of the six whole-circuit PRBS runs (385 of C7's about 574 CPU-minutes, 266 of C6's 421), each of which repeats the tuning search and code fit that the other phase at its corner also runs. The longest single bench is `prbs40` at ff_hot, phase 45: 68.6 minutes in C7, 49.6 in C6. Run C9, on commit 9802950 with the `dac_settle` rows added, took 3946 s (66 minutes) and about 476 CPU-minutes on the same machine. Run C11, with the same decks, took 6037 s (101 minutes) and about 740 CPU-minutes, each `prbs40` run 65 to 82 minutes, with the same figures wherever compared: the machine's rate varies by half between runs, and at C11's rate CI comes within 19 minutes of its 120-minute limit. `doc/budgets.md` lists every bench's cost. `.ci/run` prints its wall time as its last line.
+`.ci/run` in a clean clone of commit 928e8c6 with an empty HOME took 4553 s (76 minutes) on 2026-12-22 with nothing else on the 8 cores, and ended SIGNOFF OPEN (run C7). That is within CI's 120-minute limit but over the 60-minute bound and the 30-minute aim. Run C6, on commit f79c66c, whose benches differ only in the ring benches' start, took 3431 s (57 minutes) on the same machine a little earlier. The two runs printed the same figures wherever they were compared (run C7 below), yet C7's runs took longer: each `prbs40` run took 56 to 69 minutes against 38 to 50 in C6, and `span` 16 to 21 minutes against 11 to 14. One reading of the process table during C7 showed each ngspice run at 83 to 92% of a core with nothing else running, so the difference, about 40%, lies in the machine rather than in the decks. The run is long because of the six whole-circuit PRBS runs (385 of C7's about 574 CPU-minutes, 266 of C6's 421), each of which repeats the tuning search and code fit that the other phase at its corner also runs. The longest single bench is `prbs40` at ff_hot, phase 45: 68.6 minutes in C7, 49.6 in C6. Run C9, on commit 9802950 with the `dac_settle` rows added, took 3946 s (66 minutes) and about 476 CPU-minutes on the same machine. Run C11, with the same decks, took 6037 s (101 minutes) and about 740 CPU-minutes, each `prbs40` run 65 to 82 minutes, with the same figures wherever compared: each bench took 35 to 67% longer than in C9, so the machine's rate varies that much between runs. At C11's rate CI spends more than the 480 CPU-minutes of its bound and comes within 19 minutes of its 120-minute limit. `doc/budgets.md` lists every bench's cost. `.ci/run` prints its wall time as its last line.
 
 ## Using it
 

@@ -39,7 +39,7 @@ The CI column gives the CPU time of each run in the clean-clone CI run of commit
 
 Run C7, on commit 928e8c6 a little later on the same idle machine, printed the same figures wherever they were compared (README, run C7) but took 4553 s (76 minutes): `prbs40` 56.3 to 68.6 minutes a run (385 in all), `ring` 23.4, 21.2 and 26.6, `span` 21.4, 19.1 and 15.6, `mixer` 32.7 and `match` 26.9 in all, about 574 CPU-minutes, with every ngspice process at 83 to 92% of a core in one reading of the process table. The same decks thus cost up to 40% more from one run to the next, and the budget below is read from C6 with that spread in mind.
 
-Run C9, on commit 9802950 with `dac_settle` added, took 3946 s (66 minutes) and about 476 CPU-minutes on the benches of `signoff/qshift.toml`, read from the run folders' file times: `prbs40` 41.1 to 54.6 minutes a run (291 in all), `ring` 54.4 and `span` 45.9 in all, `mixer` 37.9, `match` 27.0 and `dac_settle` 19.5. Run C11, on commit 228bdaf with the same decks, took 6037 s (101 minutes) and about 740 CPU-minutes, read the same way: `prbs40` 64.8 to 82.1 minutes a run (449 in all), `ring` 85.3 and `span` 70.3 in all, `mixer` 63.0, `match` 45.1 and `dac_settle` 26.4, every bench slower by about half than in C9 with the same figures.
+Run C9, on commit 9802950 with `dac_settle` added, took 3946 s (66 minutes) and about 476 CPU-minutes on the benches of `signoff/qshift.toml`, read from the run folders' file times: `prbs40` 41.1 to 54.6 minutes a run (291 in all), `ring` 54.4 and `span` 45.9 in all, `mixer` 37.9, `match` 27.0 and `dac_settle` 19.5. Run C11, on commit 228bdaf with the same decks, took 6037 s (101 minutes) and about 740 CPU-minutes, read the same way: `prbs40` 64.8 to 82.1 minutes a run (449 in all), `ring` 85.3 and `span` 70.3 in all, `mixer` 63.0, `match` 45.1 and `dac_settle` 26.4, each bench 35 to 67% slower than in C9 (`dac_settle` 35%, `prbs40` 54%, `match` 67%), with the same report figures. C11 is over the 480 CPU-minute bound.
 
 Run C6 spent about 421 CPU-minutes on the benches of `signoff/qshift.toml` and `signoff/core.toml` in 3431 s (57 minutes) of wall time on 8 workers: under the 480 CPU-minutes and the 60-minute bound, over the 240 CPU-minutes of the goal and the 30-minute aim; run C7 missed both bounds with the same decks. The six `prbs40` runs are 63% of it; each repeats the tuning search and code fit that the other phase at its corner also runs. The benches outside CI would add about 1,700 CPU-minutes, and with them CI would pass its 120-minute limit. Their rows stand in `signoff/pending` until they are made cheaper or the model carries them.
 
