@@ -95,6 +95,7 @@ In run C5 the front-end fit at ss_cold rested on an operating point that had fai
 Rows run A1, C2, C3, D1, D2, E1, E2, F1, K1, L1, P2, R2, S1 and T1 were run on the first-cut stage and limiter with the DAC's full scale at 0.8 times the ring's current, and, where extracted, on the core's earlier four-row drawing; T1, K1, D1, D2, L1, C2 and S1 ran on commits d1a2bd8, e35fb21 and earlier, and A1 on commit 3d807bd, all before the stage was resized and the core redrawn. They have not been rerun on this version unless a C6 figure stands beside them. Power at 10 Mb/s has not been run on this version: run T1's 123.4 uW is the first-cut stage's, and the resized stage raised power at 40 Mb/s at tt from 191.5 to 282.4 uW (runs E1 and C6), so this version is expected to draw more at 10 Mb/s than T1 shows; by how much has not been measured.
 
 Runs:
+- C12: `.ci/run` in a clean clone of commit b373fa2 (the circuits and benches of C9 to C11; later commits change documents only) with an empty HOME, started 2026-12-23 01:51 with nothing else running on the 8 cores: 6072 s, `signoff/core.toml` SIGNOFF PASS, `signoff/qshift.toml` SIGNOFF OPEN (18 of 36 items passed, every failed row listed); every figure of its report equals C11's.
 - C11: `.ci/run` in a clean clone of commit 228bdaf (the circuits and benches of C9 and C10; later commits change documents only) with an empty HOME, started 2026-12-23 00:01 with nothing else running on the 8 cores: 6037 s, `signoff/core.toml` SIGNOFF PASS, `signoff/qshift.toml` SIGNOFF OPEN (18 of 36 items passed, every failed row listed), the lock comparison passed in both, about 740 CPU-minutes on the benches of `signoff/qshift.toml` read from the run folders' file times (`prbs40` 64.8 to 82.1 minutes a run, 449 in all). The figure its report gives for each row (the worst over the row's runs: errors, bits, power, span, ring tuning, stability, start-up, mixer, PFD pulse, match and DAC settling) agrees with runs C6, C7 and W1 to the digit printed here; its other printouts were not compared.
 - C10: `.ci/run` in a clean clone of commit 1833630 (the circuits and benches of C9; later commits change documents only) with an empty HOME, started 2026-12-22 20:10: 3951 s, `signoff/core.toml` SIGNOFF PASS, `signoff/qshift.toml` SIGNOFF OPEN (18 of 36 items passed, every failed row listed), the lock comparison passed in both. Its `dac_settle` figures agree with run W1 to the printed digit; no other figure was compared.
 - C9: `.ci/run` (`make check`) in a clean clone of commit 9802950 with an empty HOME, started 2026-12-22 18:54 with nothing else running on the 8 cores: 3946 s, `signoff/core.toml` SIGNOFF PASS and `signoff/qshift.toml` SIGNOFF OPEN (18 of 36 items passed, the two `dac_settle` rows among them, every failed row listed), about 476 CPU-minutes on the benches of `signoff/qshift.toml` read from the run folders' file times (`prbs40` 41.1 to 54.6 minutes a run, 291 in all; `dac_settle` 19.5). Its `dac_settle` figures agree with run W1 to the printed digit; no other figure was compared.
